@@ -1,0 +1,149 @@
+"""ngspice runs for the command benches: header, deck, run and figure parsing."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
+CELLS = ["bulref_core", "bulref_mux", "bulref_level_shifter", "bulref_filter", "bulref_buffer"]
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+SPICEINIT = """\
+set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def typical_header():
+    """Model and corner lines of the typical corner, for runs outside sign-off."""
+    continuous = KIT / "continuous"
+    lines = ["* tt, 3.3 V, 27 C",
+             ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
+    for name in ["parameters_fet_tt", "parameters_res_nom", "parameters_cap_nom", "models_global",
+                 "models_fet", "models_bjt", "models_diodes", "models_resistors", "models_capacitors"]:
+        lines.append(f".include {continuous / name}.spice")
+    lines += [f".include {KIT / 'corners' / 'tt.spice'}",
+              f".include {KIT / 'corners' / 'tt' / 'specialized_cells.spice'}",
+              f".include {KIT / 'rescap' / 'res_typical__cap_typical.spice'}",
+              f".include {KIT / 'rescap' / 'res_typical__cap_typical__lin.spice'}",
+              ".temp 27", ".param vdd=3.3", ".param vdd_dig=1.8"]
+    lines += [f".include {ROOT / 'circuit' / cell}.spice" for cell in CELLS]
+    return "\n".join(lines) + "\n"
+
+
+def header():
+    """Models, corner and cells: sign-off's when it runs the bench, the typical corner otherwise."""
+    if "SIGNOFF_HEADER" in os.environ:
+        return (f".include {os.environ['SIGNOFF_HEADER']}\n"
+                f".include {os.environ['SIGNOFF_NETLIST']}\n")
+    return typical_header()
+
+
+def work_dir(default):
+    path = Path(os.environ.get("SIGNOFF_DIR", ROOT / default))
+    path.mkdir(parents=True, exist_ok=True)
+    (path / ".spiceinit").write_text(SPICEINIT)
+    return path
+
+
+def corner_value(name, default):
+    """A corner parameter from sign-off's environment, or the typical value."""
+    return float(os.environ.get(f"SIGNOFF_{name.upper()}", default))
+
+
+def include(path):
+    """Return a project file's text with its $ROOT references resolved."""
+    return (ROOT / path).read_text().replace("$ROOT", str(ROOT))
+
+
+def run(directory, name, deck, timeout=900):
+    """Run one deck in batch mode and return the figures it printed."""
+    deck_path = directory / f"{name}.sp"
+    deck_path.write_text(deck)
+    log_path = directory / f"{name}.log"
+    try:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=directory, capture_output=True,
+                                text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise SpiceError(f"{name}: ngspice did not finish in {timeout} s") from error
+    log_path.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise SpiceError(f"{name}: ngspice exited with {result.returncode}, see {log_path}")
+    errors = [line for line in result.stdout.splitlines() + result.stderr.splitlines()
+              if line.lower().startswith("error") or "failed!" in line]
+    if errors:
+        raise SpiceError(f"{name}: {errors[0].strip()} (see {log_path})")
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                pass
+    return figures
+
+
+def need(figures, *names, run_name=""):
+    """Return the named figures, failing on any that the run did not print."""
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise SpiceError(f"{run_name}: no value for {', '.join(missing)}")
+    return [figures[name] for name in names]
+
+
+def fail(message):
+    print(f"error: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def settled_deck(title, control, load="Cload vref 0 50p"):
+    """Whole circuit with the code held at the level-shifter inputs by the global parameter code."""
+    return f"""{title}
+{header()}
+{include("benches/hold_code.inc")}
+{include("circuit/bulref.spice")}
+.param code=32
+
+* supplies and load
+VDDA vdda 0 {{vdd}}
+{load}
+
+* device under test, code held at the level-shifter inputs
+Xref vdda 0 vref vref c0 c1 c2 c3 c4 c5 cn0 cn1 cn2 cn3 cn4 cn5 bulref
+Xcode 0 c0 c1 c2 c3 c4 c5 cn0 cn1 cn2 cn3 cn4 cn5 hold_code code={{code}} level={{vdd_dig}}
+
+.control
+{control}
+.endc
+.end
+"""
+
+
+def op_reads(codes):
+    """Control lines that print VREF and the R1 current at each code, as vref_K and core_K."""
+    lines = []
+    for index, code in enumerate(codes):
+        lines += [f"alterparam code={code}", "reset", "op",
+                  f"let vref_{index} = v(vref)",
+                  f"let core_{index} = @r.xref.xcore.xrr0.rbody[i]",
+                  f"echo \"vref_{index} = $&vref_{index}\"",
+                  f"echo \"core_{index} = $&core_{index}\""]
+    return "\n".join(lines)
+
+
+def check_started(figures, count, run_name):
+    for index in range(count):
+        (current,) = need(figures, f"core_{index}", run_name=run_name)
+        if current < 0.5e-6:
+            raise SpiceError(f"{run_name}: core has not started at read {index} ({current:.3g} A in R1)")

@@ -1,0 +1,45 @@
+Bulref power-up with fuse load
+.include benches/trim_register.inc
+.include circuit/bulref.spice
+.param cload=50p trim_code=32
+.param fuse_word={trim_code < 32 ? trim_code + 32 : trim_code - 32}
+.param f0={floor(fuse_word/1)-2*floor(fuse_word/2)} f1={floor(fuse_word/2)-2*floor(fuse_word/4)}
+.param f2={floor(fuse_word/4)-2*floor(fuse_word/8)} f3={floor(fuse_word/8)-2*floor(fuse_word/16)}
+.param f4={floor(fuse_word/16)-2*floor(fuse_word/32)} f5={floor(fuse_word/32)-2*floor(fuse_word/64)}
+
+* supplies ramp together over 10 us
+VDDA vdda 0 pwl(0 0 10u {vdd})
+VDDD vddd 0 pwl(0 0 10u {vdd_dig})
+Cload vref 0 {cload}
+
+* reset released at 20 us, fuse load on the third clock edge
+Vrst rst_n 0 pwl(0 0 20u 0 20.005u {vdd_dig})
+Vclk clk 0 pulse(0 {vdd_dig} 20.5u 5n 5n 0.5u 1u 3)
+Vtest test_mode 0 0
+Vscan scan_in 0 0
+Vload scan_load 0 0
+Vf0 fuse0 0 {f0*vdd_dig}
+Vf1 fuse1 0 {f1*vdd_dig}
+Vf2 fuse2 0 {f2*vdd_dig}
+Vf3 fuse3 0 {f3*vdd_dig}
+Vf4 fuse4 0 {f4*vdd_dig}
+Vf5 fuse5 0 {f5*vdd_dig}
+
+* device under test
+Xreg vddd 0 rst_n clk test_mode scan_in scan_load fuse0 fuse1 fuse2 fuse3 fuse4 fuse5
++ c0 c1 c2 c3 c4 c5 cn0 cn1 cn2 cn3 cn4 cn5 scan_out trim_register
+Xref vdda 0 vref vref c0 c1 c2 c3 c4 c5 cn0 cn1 cn2 cn3 cn4 cn5 bulref
+
+.control
+save v(vref) v(c0) v(c5) v(xref.tap32)
+tran 50n 250u uic
+meas tran v100 find v(vref) at=100u
+meas tran vsettled avg v(vref) from=240u to=250u
+meas tran code0 find v(c0) at=240u
+meas tran code5 find v(c5) at=240u
+let error_pct = 100 * abs(v100 - vsettled) / vsettled
+echo "vref_100us = $&v100"
+echo "vref_settled = $&vsettled"
+echo "error_pct = $&error_pct"
+.endc
+.end

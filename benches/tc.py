@@ -1,0 +1,66 @@
+#!/usr/bin/env python3
+"""Bulref temperature coefficient after the trim at 27 C, from operating points and one .dc sweep."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "trim"))
+
+import spice
+import trim_code
+from trim import SAME_SAMPLE_UV, progress, target
+
+SWEEP = (-40, 85, 5)
+
+
+def reads(directory, name, codes):
+    """Operating points at 27 C, mid-code first, then each code."""
+    figures = spice.run(directory, name, spice.settled_deck("Bulref trim by operating points",
+                                                             spice.op_reads([32] + codes)))
+    spice.check_started(figures, len(codes) + 1, name)
+    return [spice.need(figures, f"vref_{k}", run_name=name)[0] for k in range(len(codes) + 1)]
+
+
+def main():
+    directory = spice.work_dir("build/tc")
+    vtarget, lsb = target()
+    try:
+        (mid,) = reads(directory, "read1", [])
+        code = trim_code.first_code(mid, vtarget, lsb)
+        mid_again, vcode = reads(directory, "read2", [code])
+        mids = [mid, mid_again]
+        corrected = trim_code.corrected_code(code, vcode, vtarget, lsb)
+        if corrected != code:
+            mid_third, vcode = reads(directory, "read3", [corrected])
+            mids.append(mid_third)
+            code = corrected
+        progress(f"trimmed to code {code} by operating points, {vcode:.6f} V at 27 C")
+
+        control = "\n".join(spice.op_reads([32, code]) .splitlines() + [
+            "save v(vref)",
+            f"dc temp {SWEEP[0]} {SWEEP[1]} {SWEEP[2]}",
+            "let box = (vecmax(v(vref)) - vecmin(v(vref))) / " f"({SWEEP[1] - SWEEP[0]})",
+            "let vmax = vecmax(v(vref))", "let vmin = vecmin(v(vref))",
+            "echo \"vmax = $&vmax\"", "echo \"vmin = $&vmin\""])
+        figures = spice.run(directory, "sweep", spice.settled_deck("Bulref temperature sweep", control))
+        spice.check_started(figures, 2, "sweep")
+        mid_sweep, v27, vmax, vmin = spice.need(figures, "vref_0", "vref_1", "vmax", "vmin", run_name="sweep")
+        mids.append(mid_sweep)
+    except (spice.SpiceError, trim_code.TrimError) as error:
+        spice.fail(str(error))
+
+    spread_uv = (max(mids) - min(mids)) * 1e6
+    if spread_uv > SAME_SAMPLE_UV:
+        spice.fail(f"mid-code reads differ by {spread_uv:.3f} uV, the runs did not keep one sample")
+    tc_ppm = (vmax - vmin) / (v27 * (SWEEP[1] - SWEEP[0])) * 1e6
+    progress(f"VREF from {vmin:.6f} to {vmax:.6f} V over {SWEEP[0]} to {SWEEP[1]} C, {tc_ppm:.2f} ppm/C")
+    print(f"code = {code}")
+    print(f"v27 = {v27:.7f}")
+    print(f"trim_error_mv = {(v27 - vtarget) * 1e3:.4f}")
+    print(f"mid_spread_uv = {spread_uv:.4f}")
+    print(f"tc_ppm = {tc_ppm:.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,183 @@
+"""Trim code tests."""
+
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+SCRIPT = Path(__file__).resolve().parents[1] / "trim" / "trim_code.py"
+sys.path.insert(0, str(SCRIPT.parent))
+
+import trim_code  # noqa: E402
+from trim_code import TrimError, corrected_code, first_code, fuse_word  # noqa: E402
+
+TARGET = 1.2
+LSB = 0.0025
+
+
+def run_script(*arguments):
+    return subprocess.run([sys.executable, str(SCRIPT), *arguments],
+                          capture_output=True, text=True, check=False)
+
+
+# known answers
+def test_known_answer_below_target():
+    assert first_code(1.19, TARGET, LSB) == 36
+
+
+def test_known_answer_rounds_to_nearest():
+    assert first_code(1.2063, TARGET, LSB) == 29
+    assert first_code("1.1937", TARGET, LSB) == 35
+
+
+def test_ties_round_away_from_zero():
+    lsb = 2.0 ** -9
+    target = 1.25
+    assert first_code(target - 2.5 * lsb, target, lsb) == 35
+    assert first_code(target + 2.5 * lsb, target, lsb) == 29
+
+
+def test_mid_code_on_target():
+    assert first_code(TARGET, TARGET, LSB) == 32
+
+
+# sign and scale
+def test_reading_above_target_lowers_code():
+    assert first_code(1.205, TARGET, LSB) == 30
+
+
+def test_reading_below_target_raises_code():
+    assert first_code(1.195, TARGET, LSB) == 34
+
+
+def test_lsb_scales_the_step():
+    assert first_code(1.19, TARGET, 0.005) == 34
+
+
+# one correction
+def test_correction_moves_up_when_low():
+    assert corrected_code(36, 1.1986, TARGET, LSB) == 37
+
+
+def test_correction_moves_down_when_high():
+    assert corrected_code(36, 1.2014, TARGET, LSB) == 35
+
+
+def test_correction_dead_band_inside_half_lsb():
+    assert corrected_code(36, 1.2012, TARGET, LSB) == 36
+    assert corrected_code(36, 1.1988, TARGET, LSB) == 36
+
+
+def test_correction_dead_band_edge():
+    # Use binary-exact values so the error equals half an LSB exactly.
+    lsb = 2.0 ** -9
+    target = 1.25
+    assert corrected_code(20, target + lsb / 2, target, lsb) == 20
+    assert corrected_code(20, target - lsb / 2, target, lsb) == 20
+    assert corrected_code(20, target + lsb * 0.51, target, lsb) == 19
+    assert corrected_code(20, target - lsb * 0.51, target, lsb) == 21
+
+
+def test_correction_moves_one_step_only():
+    assert corrected_code(36, 1.19, TARGET, LSB) == 37
+    assert corrected_code(36, 1.21, TARGET, LSB) == 35
+
+
+# fuse word
+@pytest.mark.parametrize("code, fuse", [(32, 0b000000), (36, 0b000100),
+                                        (0, 0b100000), (63, 0b011111),
+                                        (29, 0b111101)])
+def test_fuse_word(code, fuse):
+    assert fuse_word(code) == fuse
+
+
+def test_fuse_word_round_trip():
+    for code in range(64):
+        assert fuse_word(code) ^ 0b100000 == code
+
+
+# bad readings
+BAD_READINGS = [None, "", "   ", "abc", "1.2V", "1.2_0", "nan", "inf", "-inf",
+                math.nan, math.inf, True, 0.899, "0.8", 1.501, "1.6"]
+
+
+@pytest.mark.parametrize("reading", BAD_READINGS)
+def test_first_code_rejects_bad_reading(reading):
+    with pytest.raises(TrimError):
+        first_code(reading, TARGET, LSB)
+
+
+@pytest.mark.parametrize("reading", BAD_READINGS)
+def test_corrected_code_rejects_bad_reading(reading):
+    with pytest.raises(TrimError):
+        corrected_code(36, reading, TARGET, LSB)
+
+
+def test_non_finite_reading_message():
+    with pytest.raises(TrimError, match="not a finite number"):
+        first_code(math.nan, TARGET, LSB)
+
+
+def test_reading_window_edges_accepted():
+    assert trim_code.check_reading(0.9) == 0.9
+    assert trim_code.check_reading("1.5") == 1.5
+
+
+@pytest.mark.parametrize("reading", [1.0, 1.4])
+def test_first_code_out_of_range_fails(reading):
+    with pytest.raises(TrimError, match="outside 0 to 63"):
+        first_code(reading, TARGET, LSB)
+
+
+def test_corrected_code_out_of_range_fails():
+    with pytest.raises(TrimError, match="outside 0 to 63"):
+        corrected_code(63, 1.19, TARGET, LSB)
+    with pytest.raises(TrimError, match="outside 0 to 63"):
+        corrected_code(0, 1.21, TARGET, LSB)
+
+
+@pytest.mark.parametrize("code", [-1, 64, "x", 36.0, None, True])
+def test_bad_code_fails(code):
+    with pytest.raises(TrimError):
+        fuse_word(code)
+
+
+@pytest.mark.parametrize("lsb", [2.5, 0.0, -0.0025, "nan", None])
+def test_bad_lsb_fails(lsb):
+    with pytest.raises(TrimError):
+        first_code(1.19, TARGET, lsb)
+
+
+# command line
+def test_cli_first():
+    result = run_script("first", "--reading", "1.19", "--target", "1.2",
+                        "--lsb", "0.0025")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.strip() == "code=36 fuse=000100"
+
+
+def test_cli_correct():
+    result = run_script("correct", "--code", "36", "--reading", "1.2014",
+                        "--target", "1.2", "--lsb", "0.0025")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.strip() == "code=35 fuse=000011"
+
+
+def test_cli_fuse():
+    result = run_script("fuse", "--code", "32")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.strip() == "code=32 fuse=000000"
+
+
+@pytest.mark.parametrize("reading", [None, "", "abc", "nan", "inf", "0.5", "2.0",
+                                     "1.0"])
+def test_cli_bad_reading_fails(reading):
+    arguments = ["first", "--target", "1.2", "--lsb", "0.0025"]
+    if reading is not None:
+        arguments += ["--reading", reading]
+    result = run_script(*arguments)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "error" in result.stderr
