@@ -4,15 +4,26 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BUILD := build
 
-.PHONY: all circuit cosim test trim clean
+.PHONY: all circuit cosim setup test pytest check-generated signoff trim target clean
 
 all: circuit cosim
 
 # netlists written by scripts
-circuit: circuit/bulref_mux.spice
+GENERATED := circuit/bulref_core.spice circuit/bulref_mux.spice
+
+circuit: $(GENERATED)
+
+circuit/bulref_core.spice: circuit/gen_core.py
+	$(PYTHON) circuit/gen_core.py > $@
 
 circuit/bulref_mux.spice: circuit/gen_mux.py
 	$(PYTHON) circuit/gen_mux.py > $@
+
+# compare committed netlists with their generators
+check-generated:
+	$(PYTHON) circuit/gen_core.py | diff -q - circuit/bulref_core.spice
+	$(PYTHON) circuit/gen_mux.py 2>/dev/null | diff -q - circuit/bulref_mux.spice
+	@echo "check-generated: netlists match their generators"
 
 # trim register for d_cosim
 NGSPICE ?= ngspice
@@ -35,6 +46,30 @@ $(COSIM_LIB): $(COSIM_SOURCES)
 		|| { cat vlnggen.log; exit 1; }
 	@test -f $@ || { cat $(COSIM_DIR)/vlnggen.log; echo "cosim: $@ was not built"; exit 1; }
 	@echo "cosim: built $@"
+
+# test tools
+setup:
+	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest
+
+# production trim at 27 C on the typical corner
+trim: all
+	$(PYTHON) benches/trim.py
+
+# trim target from the typical corner's zero-TC point, committed in trim/target.inc
+target: all
+	$(PYTHON) trim/find_target.py
+
+pytest: setup all
+	$(PYTHON) -m pytest -v tests
+
+# sign-off of every configuration
+signoff: all
+	$(SIGNOFF) run signoff/bulref.toml
+	$(SIGNOFF) run signoff/bulref_core.toml
+
+test: check-generated pytest signoff
+	@echo "test: open items in signoff/pending"
+	@cat signoff/pending
 
 clean:
 	rm -rf $(BUILD) spec

@@ -24,7 +24,7 @@ class SpiceError(RuntimeError):
     pass
 
 
-def typical_header():
+def typical_header(cells=True):
     """Model and corner lines of the typical corner, for runs outside sign-off."""
     continuous = KIT / "continuous"
     lines = ["* tt, 3.3 V, 27 C",
@@ -37,15 +37,28 @@ def typical_header():
               f".include {KIT / 'rescap' / 'res_typical__cap_typical.spice'}",
               f".include {KIT / 'rescap' / 'res_typical__cap_typical__lin.spice'}",
               ".temp 27", ".param vdd=3.3", ".param vdd_dig=1.8"]
-    lines += [f".include {ROOT / 'circuit' / cell}.spice" for cell in CELLS]
+    if cells:
+        lines += [f".include {ROOT / 'circuit' / cell}.spice" for cell in CELLS]
     return "\n".join(lines) + "\n"
 
 
-def header():
-    """Models, corner and cells: sign-off's when it runs the bench, the typical corner otherwise."""
+def netlist_text():
+    """The cells' netlist: sign-off's when it runs the bench, the schematics otherwise."""
+    if "SIGNOFF_NETLIST" in os.environ:
+        return Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    return "\n".join((ROOT / "circuit" / f"{cell}.spice").read_text() for cell in CELLS)
+
+
+def header(netlist=None):
+    """Models, corner and cells: sign-off's when it runs the bench, the typical corner otherwise.
+
+    A given netlist file replaces the cells, for benches that probe inside a block."""
     if "SIGNOFF_HEADER" in os.environ:
-        return (f".include {os.environ['SIGNOFF_HEADER']}\n"
-                f".include {os.environ['SIGNOFF_NETLIST']}\n")
+        models = f".include {os.environ['SIGNOFF_HEADER']}\n"
+        cells = f".include {netlist or os.environ['SIGNOFF_NETLIST']}\n"
+        return models + cells
+    if netlist:
+        return typical_header(cells=False) + f".include {netlist}\n"
     return typical_header()
 
 
@@ -107,10 +120,10 @@ def fail(message):
     sys.exit(1)
 
 
-def settled_deck(title, control, load="Cload vref 0 50p"):
+def settled_deck(title, control, load="Cload vref 0 50p", netlist=None):
     """Whole circuit with the code held at the level-shifter inputs by the global parameter code."""
     return f"""{title}
-{header()}
+{header(netlist)}
 {include("benches/hold_code.inc")}
 {include("circuit/bulref.spice")}
 .param code=32

@@ -11,8 +11,9 @@ Bulref power-up with fuse load
 VDDA vdda 0 pwl(0 0 10u {vdd})
 VDDD vddd 0 pwl(0 0 10u {vdd_dig})
 Cload vref 0 {cload}
+Vexpect expected_code 0 {trim_code}
 
-* reset released at 20 us, fuse load on the third clock edge
+* reset released at 20 us, exactly three clock edges, the third loads the fuses
 Vrst rst_n 0 pwl(0 0 20u 0 20.005u {vdd_dig})
 Vclk clk 0 pulse(0 {vdd_dig} 20.5u 5n 5n 0.5u 1u 3)
 Vtest test_mode 0 0
@@ -31,12 +32,23 @@ Xreg vddd 0 rst_n clk test_mode scan_in scan_load fuse0 fuse1 fuse2 fuse3 fuse4 
 Xref vdda 0 vref vref c0 c1 c2 c3 c4 c5 cn0 cn1 cn2 cn3 cn4 cn5 bulref
 
 .control
-save v(vref) v(c0) v(c5) v(xref.tap32)
+save v(vref) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(expected_code)
 tran 50n 250u uic
 meas tran v100 find v(vref) at=100u
 meas tran vsettled avg v(vref) from=240u to=250u
-meas tran code0 find v(c0) at=240u
-meas tran code5 find v(c5) at=240u
+meas tran c0 find v(c0) at=240u
+meas tran c1 find v(c1) at=240u
+meas tran c2 find v(c2) at=240u
+meas tran c3 find v(c3) at=240u
+meas tran c4 find v(c4) at=240u
+meas tran c5 find v(c5) at=240u
+meas tran expected find v(expected_code) at=240u
+let code_loaded = (c0 gt 0.8) + 2 * (c1 gt 0.8) + 4 * (c2 gt 0.8) + 8 * (c3 gt 0.8) + 16 * (c4 gt 0.8) + 32 * (c5 gt 0.8)
+echo "code_loaded = $&code_loaded"
+if abs(code_loaded - expected) > 0.5
+  echo "error: the fuse load after three clock edges gave code $&code_loaded, expected $&expected"
+  quit 1
+end
 let error_pct = 100 * abs(v100 - vsettled) / vsettled
 echo "vref_100us = $&v100"
 echo "vref_settled = $&vsettled"

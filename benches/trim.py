@@ -52,18 +52,25 @@ def clock_steps(edges):
 
 
 def scan_steps(code):
-    """Return clock, test_mode, scan_in and scan_load steps that scan a code in MSB first."""
+    """Return the steps that scan a code in MSB first, load it, and shift it back out on scan_out."""
     bits = [(code >> (5 - k)) & 1 for k in range(6)]
     shift_edges = [SCAN_START + (k + 1) * CLOCK_PERIOD for k in range(6)]
     load_edge = shift_edges[-1] + CLOCK_PERIOD
+    readback_edges = [load_edge + (k + 2) * CLOCK_PERIOD for k in range(5)]
     data = [(edge - CLOCK_PERIOD / 2, bit) for edge, bit in zip(shift_edges, bits)]
     data.append((load_edge - CLOCK_PERIOD / 2, 0))
     return {
-        "clock": clock_steps(shift_edges + [load_edge]),
-        "test_mode": [(SCAN_START, 1), (load_edge + CLOCK_PERIOD, 0)],
+        "clock": clock_steps(shift_edges + [load_edge] + readback_edges),
+        "test_mode": [(SCAN_START, 1), (readback_edges[-1] + CLOCK_PERIOD, 0)],
         "scan_in": data,
         "scan_load": [(load_edge - CLOCK_PERIOD / 2, 1), (load_edge + CLOCK_PERIOD / 2, 0)],
     }
+
+
+def readback_times():
+    """Times at which scan_out holds bits 5 down to 0 of the loaded code."""
+    load_edge = SCAN_START + 7 * CLOCK_PERIOD
+    return [load_edge + (k + 1.5) * CLOCK_PERIOD for k in range(6)]
 
 
 def deck(code):
@@ -79,6 +86,12 @@ def deck(code):
     if code is not None:
         read_code = (f"meas tran vcode avg v(vref) from={CODE_READ[0]:g} to={CODE_READ[1]:g}\n"
                      "echo \"vcode = $&vcode\"\n")
+        for bit in range(6):
+            read_code += (f"meas tran pin{bit} find v(c{bit}) at={CODE_READ[1]:g}\n"
+                          f"echo \"pin{bit} = $&pin{bit}\"\n")
+        for index, time in enumerate(readback_times()):
+            read_code += (f"meas tran back{5 - index} find v(scan_out) at={time:.9g}\n"
+                          f"echo \"back{5 - index} = $&back{5 - index}\"\n")
     return f"""Bulref production trim read
 {spice.header()}
 {spice.include("benches/trim_register.inc")}
@@ -108,7 +121,7 @@ Xreg vddd 0 rst_n clk test_mode scan_in scan_load fuse0 fuse1 fuse2 fuse3 fuse4 
 Xref vdda 0 vref vref c0 c1 c2 c3 c4 c5 cn0 cn1 cn2 cn3 cn4 cn5 bulref
 
 .control
-save v(vref) @r.xref.xcore.xrr0.rbody[i]
+save v(vref) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(scan_out) @r.xref.xcore.xrr0.rbody[i]
 tran 50n {stop:g} uic
 meas tran vmid avg v(vref) from={MID_READ[0]:g} to={MID_READ[1]:g}
 meas tran core_current avg @r.xref.xcore.xrr0.rbody[i] from={MID_READ[0]:g} to={MID_READ[1]:g}
@@ -119,12 +132,24 @@ echo "core_current = $&core_current"
 """
 
 
+def decode(levels, threshold):
+    return sum(1 << bit for bit, level in enumerate(levels) if level > threshold)
+
+
 def read(directory, name, code=None):
     figures = spice.run(directory, name, deck(code))
     needed = ["vmid", "core_current"] + (["vcode"] if code is not None else [])
     values = dict(zip(needed, spice.need(figures, *needed, run_name=name)))
     if values["core_current"] < 0.5e-6:
         raise spice.SpiceError(f"{name}: core has not started ({values['core_current']:.3g} A in R1)")
+    if code is not None:
+        threshold = spice.corner_value("vdd_dig", 1.8) / 2
+        pins = decode(spice.need(figures, *[f"pin{bit}" for bit in range(6)], run_name=name), threshold)
+        back = decode(spice.need(figures, *[f"back{bit}" for bit in range(6)], run_name=name), threshold)
+        if pins != code or back != code:
+            raise spice.SpiceError(f"{name}: scanned code {code}, register pins give {pins}, "
+                                   f"read-back gives {back}")
+        progress(f"{name}: code pins and scan_out read-back both give {code}")
     return values
 
 

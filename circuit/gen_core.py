@@ -7,7 +7,7 @@ import sys
 TAPS = 64
 R1_UNITS = 22
 BASE_UNITS = 181
-CASCODE_UNITS = 150
+CASCODE_UNITS = 125
 UNIT_W = 1.41
 UNIT_L = 4.0
 
@@ -38,7 +38,7 @@ XMC4 ibias pb pa4 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1.25 ad=2.9 as=2.9 pd
 XMC5 vbn pb pa5 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * cascode bias resistor, {cascode_units} units
-* its PTAT drop of 0.25 to 0.45 V holds the main devices just out of triode
+* its PTAT drop of 0.2 to 0.4 V holds the main devices just out of triode
 * drawn over an n-well at VDDA, so its body capacitance does not pull the gates away from VDDA
 {cascode}
 

@@ -1,0 +1,58 @@
+# Design failures
+
+Each entry is a failure met while the first-cut circuits were designed, with its cause and the fix
+that the design now carries. Figures come from schematic simulations of the named bench.
+
+## Core cascodes in triode at slow_cold
+The first core kept the follower at W=2, L=4 and the mirror mains at W/L of 1. At 3.0 V, ss and
+-40 C the follower needed 1.37 V of gate drive (body effect), which put MN1's drain at 2.57 V. The
+PMOS cascode of that branch was left with 95 mV across it and MK2 with 12 mV, both in triode.
+The follower was widened to W=10, L=2, the mains to W=28, L=14 (same area, less Vdsat) and the
+cascodes to W/L of 8. The worst margin in `core_dc` is now 0.08 V on the mirrors and 0.2 V on
+the natives.
+
+## Core loop with 21 to 28 degrees of margin
+The level-shift follower drives about 2.4 pF of native gates, which adds a pole near 1 MHz to
+the loop through MN1. Tian's method gave 22.6 deg at tt, 27.7 deg at slow_cold and 20.8 deg at
+fast_hot. A 1.8 pF MIM capacitor across the follower bypasses that pole and gives 77 to 81 deg
+(`core_loop`).
+
+## Core supply rejection of 41 dB at the mid tap
+With W=40 cascodes and the cascode bias resistor over the substrate, VDDA reached MN1's drain
+through the cascode's drain junction and MK2's gate, and the unbalanced current moved the PTAT
+current by 0.34 % per volt at 10 kHz. The core alone rejected the supply by only 41.9 dB at
+10 kHz (tt). The cascodes were cut to W=10, L=1.25 and the NMOS cascodes to W=10, L=0.5, and the
+bias resistor is drawn over an n-well at VDDA. The core alone now gives 54 to 61 dB. In the whole
+circuit the mux switches' gate and well capacitance to VDDA bring it to 46 to 49 dB, which still
+misses the 55 dB design target (a stretch row of the project's own) but leaves the specification's
+40 dB row met with 4.8 dB to spare at slow_cold.
+
+## Slow settling after the fuse load
+The first filter had 29.8 pF. The tap's own source resistance (up to 300 kOhm of string under tap
+63) adds to the filter resistor, so the path settled with tau near 20 us instead of 10 us.
+`startup` with trim code 63 read 0.98 % at 100 us against its 1 % limit. The capacitor was cut to
+14.8 pF, which gives 0.011 % at tt and 0.065 % at slow_cold.
+
+## Buffer supply rejection with direct Miller compensation
+The plan's direct Miller capacitor with a nulling resistor gave the buffer 42.2, 39.9 and 44.8 dB
+of rejection at 10 kHz (tt, slow_cold, fast_hot), under the 45 dB that the plan asks of it. The
+capacitor was returned to the output-side cascode of the first stage. That version rang near
+20 MHz, because the compensation node's impedance was as high as the input pair's 1/gm. A 1 uA
+current through that cascode alone, a 2 uA tail and 0.3 pF of direct capacitance cure it. The
+buffer now rejects the supply by 56 to 61 dB and keeps 70 deg or more.
+
+## Current limit of 200 units too low
+With a 1 uA bias leg, 200 units of the leg device give about 140 uA at slow_cold, under the
+312 uA (2.5 times 125 uA) needed. The series PMOS has 480 units, which gives 356 to 705 uA
+in `short`.
+
+## Level shifter flipped at power-up in mismatch samples
+With equal cross-coupled loads, 4 of 10 mismatch samples at each corner brought out up to 2.2 V
+during a VDDA ramp with both inputs low, and the default pull-up corrected it only near 2.3 V.
+MP2 was made four times longer than MP1, so out_n wins the race.
+
+## Register model not in reset at time zero
+The Verilator model reacts to an asynchronous reset only on an edge, and rst_n held low from time
+zero gives none, so the register started at 000000 instead of mid-code. The cosimulation wrapper
+starts its internal reset high and follows the pin from the first evaluation, which gives the
+edge. The register itself is unchanged.
