@@ -22,10 +22,11 @@ With W=40 cascodes and the cascode bias resistor over the substrate, VDDA reache
 through the cascode's drain junction and MK2's gate, and the unbalanced current moved the PTAT
 current by 0.34 % per volt at 10 kHz. The core alone rejected the supply by only 41.9 dB at
 10 kHz (tt). The cascodes were cut to W=10, L=1.25 and the NMOS cascodes to W=10, L=0.5, and the
-bias resistor is drawn over an n-well at VDDA. The core alone now gives 54 to 61 dB. In the whole
-circuit the mux switches' gate and well capacitance to VDDA bring it to 46 to 49 dB, which still
-misses the 55 dB design target (a stretch row of the project's own) but leaves the specification's
-40 dB row met with 4.8 dB to spare at slow_cold.
+bias resistor is drawn over an n-well at VDDA. A run of the core alone, made while the cascode
+bias resistor still had 150 units (it has 125 now), gave 54 to 61 dB; that run was not repeated
+on the present core. In the whole circuit (`core_dc`, the mid tap as the mux passes it) the mux
+switches' gate and well capacitance to VDDA bring it to 46 to 49 dB, which still misses the 55 dB
+design target (a stretch row of the project's own) but leaves the specification's 40 dB row met.
 
 ## Slow settling after the fuse load
 The first filter had 29.8 pF. The tap's own source resistance (up to 300 kOhm of string under tap
