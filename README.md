@@ -1,0 +1,111 @@
+# Bulref
+
+Bulref is a trimmed bandgap reference macro for a sub-GHz radio on SKY130. From a 3.0 to 3.6 V
+analog supply and over -40 to 85 C it gives a buffered reference of about 1.2 V (VREF) that
+sources 0 to 100 uA into 5 to 50 pF. One production trim at 27 C, a 6-bit code held in a small
+register on the 1.8 V domain and blown into fuses, sets VREF within 3 mV of a fixed target.
+
+## Block diagram
+
+```
+            VDDA (3.0 to 3.6 V)                                  VDDD (1.6 to 1.95 V)
+              |                                                     |
+  +-----------+-------------------------------+          +----------+-----------+
+  | bulref_core           circuit/bulref_core |          | bulref_trim          |
+  |  start-up, cascode PMOS mirror            |          |  rtl/bulref_trim.sv  |
+  |  native pair MN1 MN2, follower, cascode   |          |  rst_n  fuse[5:0]    |
+  |  Q1 (1 unit) | R1 + Q2 (8 units)          |          |  clk  test_mode      |
+  |  PTAT copy -> res_high_po string -> Q3    |          |  scan_in  scan_load  |
+  +---+------------------------+--------------+          +----------+-----------+
+      | tap[63:0]              | ibias (PTAT)                       | code[5:0], code_n[5:0]
+      v                        |                         +----------v-----------+
+  +---+------------------+     |                         | bulref_level_shifter |
+  | bulref_mux           |<----------- sel[5:0], sel_n[5:0] (VDDA) | x6          |
+  | 6-level TG tree      |     |                         +----------------------+
+  +---+------------------+     |
+      | vtap                   |
+  +---v------------------+  +--v-------------------+
+  | bulref_filter        |->| bulref_buffer        |---> VREF, VSENSE
+  | res_high_po, MIM     |  | two-stage Miller     |
+  +----------------------+  +----------------------+
+```
+
+Each block is one hand-written SPICE subcircuit in `circuit/`, except `bulref_mux.spice` and
+`bulref_core.spice`, which are written by `circuit/gen_mux.py` and `circuit/gen_core.py` and say
+so in their first lines. `circuit/bulref.spice` is the top level with each block's estimated wire
+loads in a subcircuit of their own. The trim register is synthesisable SystemVerilog; the
+whole-circuit benches run it under ngspice's d_cosim, built from source with Verilator.
+
+## Results
+
+The table below is `spec/table.md` of `signoff run signoff/bulref.toml`, run on 2026-12-25 on
+commit 24cafc2 (the circuits and benches of that commit). Every figure is of the schematic: no
+block is drawn yet, so no figure comes from an extracted layout. Rows marked "not measured" are
+parts not built yet; they, the stretch rows that are missed, and the core's own row stand in
+`signoff/pending` with their reasons.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| VREF against the fixed target after the production trim at 27 C | at least -3, at most 3 | 1.044 | mV | tt temp=27 sample 2 | -1.036 | 1.044 | met on the schematic |
+| VREF against the fixed target at mid-code, before trim | at least -64, at most 64 | 19.297 | mV | tt sample 1 | -7.8042 | 19.297 | met on the schematic |
+| box-method temperature coefficient from -40 to 85 C after the trim at 27 C | at most 80 | 39.273 | ppm/C | tt temp=27 sample 1 | 23.064 | 39.273 | met on the schematic |
+| supply rejection at VREF at 10 kHz | at least 40 | 45.021 | dB | slow_cold iload=100u | 45.021 | 47.061 | met on the schematic |
+| settled VREF change for a 0 to 100 uA load step | at most 2 | 0.558 | mV | slow_cold cload=5p | 0.481 | 0.558 | met on the schematic |
+| output current with VREF shorted to ground | at most 1000 | 705.28 | uA | fast_hot | 355.55 | 705.28 | met on the schematic |
+| buffer loop phase margin | at least 50 | 70.632 | deg | fast_hot cload=50p iload=0 | 70.632 | 90.915 | met on the schematic |
+| VREF error against its settled value 100 us after a 10 us supply ramp | at most 1 | 0.064618 | % | slow_cold cload=5p trim_code=63 | 8.8547e-05 | 0.064618 | met on the schematic |
+| supply current with no load, from a transient | at most 60 | 52.461 | uA | tt | 52.461 | 52.461 | met on the schematic |
+| box-method temperature coefficient at the typical corner after trim | at most 30 | 17.773 | ppm/C | tt temp=27 | 17.773 | 17.773 | met on the schematic (stretch) |
+| output noise density at 10 kHz, estimated from .noise | at most 300 | 597.04 | nV/rtHz | fast_hot | 500.49 | 597.04 | missed on the schematic (stretch) |
+| whole circuit, power-up, fuse load, serial trim and read-back at the typical corner | at least -3, at most 3 | -0.906 | mV | tt temp=27 | -0.906 | -0.906 | met on the schematic |
+| whole circuit, power-up, fuse load, serial trim and read-back at every corner | at least -3, at most 3 | -0.906 | mV | tt temp=27 | -0.906 | 0.834 | met on the schematic |
+| largest difference between the fitted model and the transistors over all 64 codes at 27 C | at most 1 |  | mV |  |  |  | not measured |
+| failed checks of the trim register bench around the model | at most 0 |  |  |  |  |  | not measured |
+| unknown outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
+| worst setup slack at the slow Liberty corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack at the slow Liberty corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| worst setup slack at the fast Liberty corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack at the fast Liberty corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| detailed-routing DRC markers left in the routed trim register | at most 0 |  |  |  |  |  | not measured |
+| least VDS - Vdsat of the native pair from -40 to 85 C | at least 0.1 | 0.19874 | V | slow_cold | 0.19874 | 0.23319 | met on the schematic (stretch) |
+| least VDS - Vdsat of the core mirrors and cascodes from -40 to 85 C | at least 0.05 | 0.08017 | V | slow_cold | 0.08017 | 0.11311 | met on the schematic (stretch) |
+| supply rejection of the core at the mid tap, 10 kHz | at least 55 | 46.351 | dB | slow_cold | 46.351 | 48.555 | missed on the schematic (stretch) |
+| VREF at 100 us with VDDD still down, against its value once VDDD is up and the fuses are loaded | at most 1 | 0.039348 | % | slow_cold cload=5p | 0.00049019 | 0.039348 | met on the schematic |
+| phase margin of the core loop through the native gates, follower and MN1 | at least 50 | 77.915 | deg | fast_hot | 77.915 | 81.029 | met on the schematic |
+| VREF against the fixed target after the production trim at 27 C, 10 mismatch samples | at least -3, at most 3 | -1.196 | mV | slow_cold temp=27 sample 9 | -1.196 | 1.104 | met on the schematic |
+| VREF against the fixed target at mid-code, before trim, 10 mismatch samples | at least -64, at most 64 | 16.893 | mV | slow_cold sample 1 | -10.409 | 16.893 | met on the schematic |
+| box-method temperature coefficient after the trim at 27 C, 10 mismatch samples | at most 80 | 39.548 | ppm/C | slow_cold temp=27 sample 1 | 18.541 | 39.548 | met on the schematic |
+
+That run ended `SIGNOFF OPEN` (everything that failed is on the pending list), and
+`signoff run signoff/bulref_core.toml` ended `SIGNOFF OPEN` because the core has no layout yet.
+Two stretch rows are missed on the schematic: the noise at 10 kHz (500 to 597 nV/rtHz against
+300) and the core's own supply rejection (46.4 to 48.6 dB against the 55 dB design target). The
+project's own rows and the reasons for each fix are in `doc/design_review.rst`; the design
+failures met so far are in `doc/failures.md`.
+
+## Commands
+
+    make trim     production trim at 27 C on the typical corner, from blank fuses
+    make test     the trim code's tests, then signoff run on each configuration in signoff/
+
+Each command builds what it needs first (the Verilator library of the trim register for d_cosim,
+the generated netlists, and pytest if it is missing). `make target` takes the trim target again
+from the typical corner's zero-TC point and rewrites `trim/target.inc`, which is committed.
+
+`make trim` reads VREF at mid-code, computes the code with `trim/trim_code.py`, scans it in
+through the register, reads again, corrects by at most one code, and prints each reading, the
+code, the fuse word to program and the final error. On commit 24cafc2 at tt it read 1.2268 V at
+mid-code and 1.2243 V at code 31 (fuse word 63), 0.906 mV under the 1.225246 V target (schematic,
+the `trim` bench of the run above).
+
+## Tools
+
+The project needs ngspice 45 with its vlnggen script, Verilator, GNU make, Python 3 with pytest,
+the sky130A kit under `PDK_ROOT`, and `signoff`, the sign-off command of the machine, which
+judges the rows. The last line of a `signoff run` is its verdict: only `SIGNOFF PASS` is signed
+off. `SIGNOFF OPEN` means that everything which failed stands in `signoff/pending`.
+
+## Time
+
+The CPU time of each bench at the typical corner is in `doc/bench_times.md`. The whole CI run
+(`.ci/run` on a clean clone with an empty HOME) took CI_WALL on 2026-12-25.
