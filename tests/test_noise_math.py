@@ -114,30 +114,18 @@ def test_raw_file_is_read(tmp_path):
     assert math.isnan(vectors["onoise.m.xref.xmux.xn5_1.msky130_fd_pr__nfet_g5v0d10v5"])
 
 
-def test_short_raw_file_fails(tmp_path):
+BAD_RAW_FILES = {
+    "short": lambda text: text.rsplit("\t", 1)[0],
+    "garbled value": lambda text: text.replace("5.0e-07", "5.0e-07V"),
+    "garbled header": lambda text: text.replace("No. Points: 1", "No. Points: one"),
+    "operating point": lambda text: text.replace("Noise Spectral Density Curves", "Operating Point"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(BAD_RAW_FILES))
+def test_bad_raw_file_fails(tmp_path, case):
     path = tmp_path / "terms.raw"
-    path.write_text(RAW.rsplit("\t", 1)[0])
-    with pytest.raises(NoiseError):
-        noise.read_raw(path)
-
-
-def test_garbled_raw_value_fails(tmp_path):
-    path = tmp_path / "terms.raw"
-    path.write_text(RAW.replace("5.0e-07", "5.0e-07V"))
-    with pytest.raises(NoiseError):
-        noise.read_raw(path)
-
-
-def test_garbled_raw_header_fails(tmp_path):
-    path = tmp_path / "terms.raw"
-    path.write_text(RAW.replace("No. Points: 1", "No. Points: one"))
-    with pytest.raises(NoiseError):
-        noise.read_raw(path)
-
-
-def test_operating_point_raw_file_fails(tmp_path):
-    path = tmp_path / "terms.raw"
-    path.write_text(RAW.replace("Noise Spectral Density Curves", "Operating Point"))
+    path.write_text(BAD_RAW_FILES[case](RAW))
     with pytest.raises(NoiseError):
         noise.read_raw(path)
 
