@@ -40,6 +40,11 @@ save v(tap32) v(vref)
 tran 50n 250u uic
 meas tran v100 find v(tap32) at=100u
 meas tran vsettled avg v(tap32) from=240u to=250u
+* a core that never started would read near 0 V at both times and pass
+if vsettled < 1.0 or vsettled > 1.45
+  echo "error: tap 32 settled at $&vsettled V, outside 1.0 to 1.45 V: the core has not started"
+  quit 1
+end
 let error_pct = 100 * abs(v100 - vsettled) / vsettled
 echo "tap32_100us = $&v100"
 echo "tap32_settled = $&vsettled"

@@ -33,6 +33,11 @@ meas tran v100 find v(vref) at=100u
 meas tran vsettled avg v(vref) from=240u to=250u
 meas tran sel5_100 find v(xref.sel5) at=100u
 meas tran sel0_100 find v(xref.sel0) at=100u
+* a core that never started would read near 0 V at both times and pass
+if vsettled < 1.0 or vsettled > 1.45
+  echo "error: VREF settled at $&vsettled V, outside 1.0 to 1.45 V: the core has not started"
+  quit 1
+end
 let error_pct = 100 * abs(v100 - vsettled) / vsettled
 echo "vref_100us = $&v100"
 echo "vref_settled = $&vsettled"

@@ -49,6 +49,11 @@ if abs(code_loaded - expected) > 0.5
   echo "error: the fuse load after three clock edges gave code $&code_loaded, expected $&expected"
   quit 1
 end
+* a core that never started would read near 0 V at both times and pass
+if vsettled < 1.0 or vsettled > 1.45
+  echo "error: VREF settled at $&vsettled V, outside 1.0 to 1.45 V: the core has not started"
+  quit 1
+end
 let error_pct = 100 * abs(v100 - vsettled) / vsettled
 echo "vref_100us = $&v100"
 echo "vref_settled = $&vsettled"

@@ -2,14 +2,17 @@
 
 .subckt bulref_buffer VDDA VSSA ibias inp inn out
 
+* m= parallels a kit device's units; mult= set to the same count gives the kit's mismatch
+* formulas, which scale each draw by 1/sqrt(l*w*mult), the area of all the units.
+
 * Bias from ibias
 * The stack lifts ibias to about 1.6 to 2.1 V, so the core's PTAT output must comply with that.
 XMBC ibias ibias bias VSSA sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ narrow, sets the cascode gate about 1.1 V above bias
-XMB bias bias VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ two 1 uA units, weak inversion keeps every mirror Vdsat near 0.05 V
-XMT tail bias VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2 uA tail, saturated with 0.2 V at 1.12 V input
-XMX drain_inp bias VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 m=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1 uA more in XMC2 lowers the compensation node impedance
-XMD out bias VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 m=36 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 36 uA pull-down
-XML limit_source bias VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 m=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1 uA limit leg
+XMB bias bias VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 m=2 mult=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ two 1 uA units, weak inversion keeps every mirror Vdsat near 0.05 V
+XMT tail bias VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 m=2 mult=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2 uA tail, saturated with 0.2 V at 1.12 V input
+XMX drain_inp bias VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 m=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1 uA more in XMC2 lowers the compensation node impedance
+XMD out bias VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 m=36 mult=36 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 36 uA pull-down
+XML limit_source bias VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 m=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1 uA limit leg
 XMLC limit_gate ibias limit_source VSSA sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit size, holds XML at the diode's drain voltage
 
 * Amplify the input
@@ -19,11 +22,11 @@ XMC1 mirror ibias drain_inn VSSA sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as
 XMC2 stage1 ibias drain_inp VSSA sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ twice XMC1 for its 2 uA
 XM3 mirror mirror VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ long for output resistance and matching
 XM4 stage1 mirror VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matches XM3
-XMP stage1 limit_gate VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one limit unit, returns the 1 uA of XMX
+XMP stage1 limit_gate VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one limit unit, returns the 1 uA of XMX
 
 * Limit the output current
 XMLD limit_gate limit_gate VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ limit unit at 1 uA
-XMS supply limit_gate VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 m=480 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 480 units, 340 to 710 uA into a short
+XMS supply limit_gate VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 m=480 mult=480 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 480 units, 340 to 710 uA into a short
 
 * Drive the output
 XM6 out stage1 supply VDDA sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 ad=58 as=58 pd=400.58 ps=400.58 $ wide and short for gm at 36 uA
