@@ -39,16 +39,16 @@ whole-circuit benches run it under ngspice's d_cosim, built from source with Ver
 ## Results
 
 The table below is `spec/table.md` of `signoff run signoff/bulref.toml`, run on 2026-12-25 on
-commit 24cafc2 (the circuits and benches of that commit). Every figure is of the schematic: no
+commit ac32f6b (the circuits and benches of that commit). Every figure is of the schematic: no
 block is drawn yet, so no figure comes from an extracted layout. Rows marked "not measured" are
 parts not built yet; they, the stretch rows that are missed, and the core's own row stand in
 `signoff/pending` with their reasons.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| VREF against the fixed target after the production trim at 27 C | at least -3, at most 3 | 1.044 | mV | tt temp=27 sample 2 | -1.036 | 1.044 | met on the schematic |
-| VREF against the fixed target at mid-code, before trim | at least -64, at most 64 | 19.297 | mV | tt sample 1 | -7.8042 | 19.297 | met on the schematic |
-| box-method temperature coefficient from -40 to 85 C after the trim at 27 C | at most 80 | 39.273 | ppm/C | tt temp=27 sample 1 | 23.064 | 39.273 | met on the schematic |
+| VREF against the fixed target after the production trim at 27 C | at least -3, at most 3 | 1.044 | mV | tt temp=27 sample 2 | -1.016 | 1.044 | met on the schematic |
+| VREF against the fixed target at mid-code, before trim | at least -64, at most 64 | 19.312 | mV | tt sample 1 | -7.7724 | 19.312 | met on the schematic |
+| box-method temperature coefficient from -40 to 85 C after the trim at 27 C | at most 80 | 39.273 | ppm/C | tt temp=27 sample 1 | 23.129 | 39.273 | met on the schematic |
 | supply rejection at VREF at 10 kHz | at least 40 | 45.021 | dB | slow_cold iload=100u | 45.021 | 47.061 | met on the schematic |
 | settled VREF change for a 0 to 100 uA load step | at most 2 | 0.558 | mV | slow_cold cload=5p | 0.481 | 0.558 | met on the schematic |
 | output current with VREF shorted to ground | at most 1000 | 705.28 | uA | fast_hot | 355.55 | 705.28 | met on the schematic |
@@ -72,9 +72,9 @@ parts not built yet; they, the stretch rows that are missed, and the core's own 
 | supply rejection of the core at the mid tap, 10 kHz | at least 55 | 46.351 | dB | slow_cold | 46.351 | 48.555 | missed on the schematic (stretch) |
 | VREF at 100 us with VDDD still down, against its value once VDDD is up and the fuses are loaded | at most 1 | 0.039348 | % | slow_cold cload=5p | 0.00049019 | 0.039348 | met on the schematic |
 | phase margin of the core loop through the native gates, follower and MN1 | at least 50 | 77.915 | deg | fast_hot | 77.915 | 81.029 | met on the schematic |
-| VREF against the fixed target after the production trim at 27 C, 10 mismatch samples | at least -3, at most 3 | -1.196 | mV | slow_cold temp=27 sample 9 | -1.196 | 1.104 | met on the schematic |
-| VREF against the fixed target at mid-code, before trim, 10 mismatch samples | at least -64, at most 64 | 16.893 | mV | slow_cold sample 1 | -10.409 | 16.893 | met on the schematic |
-| box-method temperature coefficient after the trim at 27 C, 10 mismatch samples | at most 80 | 39.548 | ppm/C | slow_cold temp=27 sample 1 | 18.541 | 39.548 | met on the schematic |
+| VREF against the fixed target after the production trim at 27 C, 10 mismatch samples | at least -3, at most 3 | -1.176 | mV | slow_cold temp=27 sample 5 | -1.176 | 1.084 | met on the schematic |
+| VREF against the fixed target at mid-code, before trim, 10 mismatch samples | at least -64, at most 64 | 16.91 | mV | slow_cold sample 1 | -10.385 | 16.91 | met on the schematic |
+| box-method temperature coefficient after the trim at 27 C, 10 mismatch samples | at most 80 | 39.547 | ppm/C | slow_cold temp=27 sample 1 | 18.541 | 39.547 | met on the schematic |
 
 That run ended `SIGNOFF OPEN` (everything that failed is on the pending list), and
 `signoff run signoff/bulref_core.toml` ended `SIGNOFF OPEN` because the core has no layout yet.
@@ -94,9 +94,9 @@ from the typical corner's zero-TC point and rewrites `trim/target.inc`, which is
 
 `make trim` reads VREF at mid-code, computes the code with `trim/trim_code.py`, scans it in
 through the register, reads again, corrects by at most one code, and prints each reading, the
-code, the fuse word to program and the final error. On commit 24cafc2 at tt it read 1.2268 V at
-mid-code and 1.2243 V at code 31 (fuse word 63), 0.906 mV under the 1.225246 V target (schematic,
-the `trim` bench of the run above).
+code, the fuse word to program and the final error. In the `trim` bench of that run, at tt
+without mismatch, it read 1.2268 V at mid-code and 1.2243 V at code 31 (fuse word 63), 0.906 mV
+under the 1.225246 V target (schematic).
 
 ## Tools
 
