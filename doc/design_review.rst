@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it by hand. Each
+The plan was reviewed before design work by working concrete cases through it. Each
 finding below names the failing case, its severity, the fix that the design carries and the run
 that covers it. A second set of cases (S1 to S4) came from a later reading of the plan and was
 checked by simulation on the first-cut circuits. No limit of the specification was changed by
@@ -63,8 +63,9 @@ any finding.
    * - R7
      - A shorted nulling resistor costs only a few degrees, so it is no useful planted fault.
      - serious
-     - The planted circuit fault is a Miller capacitor typed a decade low. The buffer's block
-       bench gave 75.3 deg clean and 18.4 deg faulted at tt, 50 pF.
+     - The planted circuit fault is a Miller capacitor typed a decade low. A scratch bench of the
+       buffer alone, which is not in the repository, gave 75.3 deg clean and 18.4 deg faulted at
+       tt, 50 pF; the fault's own run will replace that figure.
      - the fault entry, not built yet (signoff/pending)
    * - R8
      - Free-running clocks and one transient per settled figure would take 1 to 3 hours of CI.

@@ -15,7 +15,12 @@ sys.path.insert(0, str(ROOT / "benches"))
 import core_loop
 import spice
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is required")
+
+
+@pytest.fixture(autouse=True)
+def ngspice_present():
+    """A missing simulator fails each test here; it never skips it."""
+    assert shutil.which("ngspice"), "ngspice is required and is not on PATH"
 
 
 def two_pole_loop(gain, pole1, pole2):
