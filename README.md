@@ -108,6 +108,6 @@ off. `SIGNOFF OPEN` means that everything which failed stands in `signoff/pendin
 ## Time
 
 The CPU time of each bench at the typical corner is in `doc/bench_times.md`. The whole CI run
-(`.ci/run` on a clean clone with an empty HOME) took 245 s of wall time on 2026-12-25, on commit
-4641185 and an 8-core machine; `make test` took 243 s of it. Its 120 pytest tests passed and both
+(`.ci/run` on a clean clone with an empty HOME) took 242 s of wall time on 2026-12-25, on commit
+8ca5082 and an 8-core machine; `make test` took 241 s of it. Its 120 pytest tests passed and both
 `signoff run`s ended `SIGNOFF OPEN` with the figures of the Results.
