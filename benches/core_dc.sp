@@ -1,9 +1,11 @@
 Bulref core headroom over temperature
+.include benches/supply.inc
 .include benches/hold_code.inc
 .include circuit/bulref.spice
 
 * supplies and load
-VDDA vdda 0 dc {vdd} ac 1
+VDDA vdda_source 0 dc {vdd} ac 1
+Xsupply_vdda vdda_source vdda 0 supply_network
 Cload vref 0 50p
 
 * device under test at mid-code

@@ -1,10 +1,12 @@
 Bulref core start-up
+.include benches/supply.inc
 .include circuit/bulref_mux.spice
 .include circuit/bulref_filter.spice
 .include circuit/bulref_buffer.spice
 
 * supply ramps over 10 us
-VDDA vdda 0 pwl(0 0 10u {vdd})
+VDDA vdda_source 0 pwl(0 0 10u {vdd})
+Xsupply_vdda vdda_source vdda 0 supply_network
 
 * core with its next stages as load, mux held at mid-code from VDDA
 Xcore vdda 0 ibias

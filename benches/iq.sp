@@ -1,10 +1,13 @@
 Bulref supply current
+.include benches/supply.inc
 .include benches/trim_register.inc
 .include circuit/bulref.spice
 
 * supplies ramp together over 10 us, no load current
-VDDA vdda 0 pwl(0 0 10u {vdd})
-VDDD vddd 0 pwl(0 0 10u {vdd_dig})
+VDDA vdda_source 0 pwl(0 0 10u {vdd})
+Xsupply_vdda vdda_source vdda 0 supply_network
+VDDD vddd_source 0 pwl(0 0 10u {vdd_dig})
+Xsupply_vddd vddd_source vddd 0 supply_network
 Cload vref 0 50p
 
 * blank fuses, reset released at 20 us, fuse load on the third clock edge

@@ -1,11 +1,14 @@
 Bulref power-up with VDDD late
+.include benches/supply.inc
 .include benches/trim_register.inc
 .include circuit/bulref.spice
 .param cload=50p
 
 * VDDA ramps over 10 us, VDDD only at 120 us as if made from VREF by an LDO
-VDDA vdda 0 pwl(0 0 10u {vdd})
-VDDD vddd 0 pwl(0 0 120u 0 130u {vdd_dig})
+VDDA vdda_source 0 pwl(0 0 10u {vdd})
+Xsupply_vdda vdda_source vdda 0 supply_network
+VDDD vddd_source 0 pwl(0 0 120u 0 130u {vdd_dig})
+Xsupply_vddd vddd_source vddd 0 supply_network
 Cload vref 0 {cload}
 
 * blank fuses, reset released at 140 us, fuse load on the third clock edge

@@ -1,10 +1,12 @@
 Bulref supply rejection at 10 kHz
+.include benches/supply.inc
 .include benches/hold_code.inc
 .include circuit/bulref.spice
 .param iload=0 cload=5p
 
 * supplies and load
-VDDA vdda 0 dc {vdd} ac 1
+VDDA vdda_source 0 dc {vdd} ac 1
+Xsupply_vdda vdda_source vdda 0 supply_network
 Iload vref 0 {iload}
 Cload vref 0 {cload}
 

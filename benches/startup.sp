@@ -1,4 +1,5 @@
 Bulref power-up with fuse load
+.include benches/supply.inc
 .include benches/trim_register.inc
 .include circuit/bulref.spice
 .param cload=50p trim_code=32
@@ -8,8 +9,10 @@ Bulref power-up with fuse load
 .param f4={floor(fuse_word/16)-2*floor(fuse_word/32)} f5={floor(fuse_word/32)-2*floor(fuse_word/64)}
 
 * supplies ramp together over 10 us
-VDDA vdda 0 pwl(0 0 10u {vdd})
-VDDD vddd 0 pwl(0 0 10u {vdd_dig})
+VDDA vdda_source 0 pwl(0 0 10u {vdd})
+Xsupply_vdda vdda_source vdda 0 supply_network
+VDDD vddd_source 0 pwl(0 0 10u {vdd_dig})
+Xsupply_vddd vddd_source vddd 0 supply_network
 Cload vref 0 {cload}
 Vexpect expected_code 0 {trim_code}
 

@@ -94,12 +94,15 @@ def deck(code):
                           f"echo \"back{5 - index} = $&back{5 - index}\"\n")
     return f"""Bulref production trim read
 {spice.header()}
+{spice.include("benches/supply.inc")}
 {spice.include("benches/trim_register.inc")}
 {spice.include("circuit/bulref.spice")}
 
 * supplies ramp together over 10 us, tester load on VREF
-VDDA vdda 0 pwl(0 0 10u {{vdd}})
-VDDD vddd 0 pwl(0 0 10u {{vdd_dig}})
+VDDA vdda_source 0 pwl(0 0 10u {{vdd}})
+Xsupply_vdda vdda_source vdda 0 supply_network
+VDDD vddd_source 0 pwl(0 0 10u {{vdd_dig}})
+Xsupply_vddd vddd_source vddd 0 supply_network
 Cload vref 0 50p
 
 * blank fuses, reset release, fuse load and scan
