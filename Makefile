@@ -4,26 +4,32 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BUILD := build
 
-.PHONY: all circuit cosim setup test pytest check-generated signoff trim target clean
+.PHONY: all circuit netlists cosim setup test pytest signoff trim target clean
 
 all: circuit cosim
 
 # netlists written by scripts
+# The committed netlists in circuit/ are what the benches simulate. `make circuit` writes
+# the generators' output to build/circuit/, and sign-off compares the two ([[rebuilt]]);
+# `make netlists` rewrites the committed ones after a change to a generator.
 GENERATED := circuit/bulref_core.spice circuit/bulref_mux.spice
+BUILT_NETLISTS := $(addprefix $(BUILD)/,$(GENERATED))
 
-circuit: $(GENERATED)
+circuit: $(BUILT_NETLISTS)
 
-circuit/bulref_core.spice: circuit/gen_core.py
+$(BUILD)/circuit/bulref_core.spice: circuit/gen_core.py FORCE
+	@mkdir -p $(dir $@)
 	$(PYTHON) circuit/gen_core.py > $@
 
-circuit/bulref_mux.spice: circuit/gen_mux.py
+$(BUILD)/circuit/bulref_mux.spice: circuit/gen_mux.py FORCE
+	@mkdir -p $(dir $@)
 	$(PYTHON) circuit/gen_mux.py > $@
 
-# compare committed netlists with their generators
-check-generated:
-	$(PYTHON) circuit/gen_core.py | diff -q - circuit/bulref_core.spice
-	$(PYTHON) circuit/gen_mux.py 2>/dev/null | diff -q - circuit/bulref_mux.spice
-	@echo "check-generated: netlists match their generators"
+netlists: $(BUILT_NETLISTS)
+	cp $(BUILD)/circuit/bulref_core.spice circuit/bulref_core.spice
+	cp $(BUILD)/circuit/bulref_mux.spice circuit/bulref_mux.spice
+
+FORCE:
 
 # trim register for d_cosim
 NGSPICE ?= ngspice
@@ -48,8 +54,13 @@ $(COSIM_LIB): $(COSIM_SOURCES)
 	@echo "cosim: built $@"
 
 # test tools
+# Debian's Python is externally managed, so pytest comes from the distribution
+# (python3-pytest) and runs under whichever Python has it.
+PYTEST_PYTHON ?= $(shell for p in $(PYTHON) /usr/bin/python3; do $$p -c "import pytest" 2>/dev/null && { echo $$p; break; }; done)
+
 setup:
-	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest
+	@test -n "$(PYTEST_PYTHON)" || { echo "setup: pytest is missing; install it with apt-get install python3-pytest"; exit 1; }
+	@echo "setup: pytest under $(PYTEST_PYTHON)"
 
 # production trim at 27 C on the typical corner
 trim: all
@@ -60,14 +71,14 @@ target: all
 	$(PYTHON) trim/find_target.py
 
 pytest: setup all
-	$(PYTHON) -m pytest -v tests
+	$(PYTEST_PYTHON) -m pytest -v tests
 
 # sign-off of every configuration
 signoff: all
 	$(SIGNOFF) run signoff/bulref.toml
 	$(SIGNOFF) run signoff/bulref_core.toml
 
-test: check-generated pytest signoff
+test: pytest signoff
 	@echo "test: open items in signoff/pending"
 	@cat signoff/pending
 

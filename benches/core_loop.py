@@ -17,17 +17,23 @@ Iprobe 0 vg dc 0 ac {probe_i}
 
 
 def broken_netlist(text):
-    """Move both native gates onto vg_probe and put the probe between vg and vg_probe."""
+    """Move every native gate onto vg_probe and put the probe between vg and vg_probe."""
     start = text.find(".subckt bulref_core")
     end = text.find(".ends", start)
     if start < 0 or end < 0:
         raise spice.SpiceError("no bulref_core subcircuit in the netlist")
     body = text[start:end]
-    gates = re.compile(r"^(X?MN[12] \S+ )vg( )", re.MULTILINE | re.IGNORECASE)
+    gates = re.compile(r"^(X\S+ \S+ )vg( \S+ \S+ sky130_fd_pr__nfet_05v0_nvt\b)", re.MULTILINE | re.IGNORECASE)
     body, count = gates.subn(r"\1vg_probe\2", body)
-    if count != 2:
-        raise spice.SpiceError(f"found {count} native gates on vg, expected 2")
+    if count < 2:
+        raise spice.SpiceError(f"found {count} native gates on vg, expected two or more")
     return text[:start] + body + PROBE + text[end:]
+
+
+def loop_figures():
+    """The control lines of benches/loop_figures.inc, which read the vector loop."""
+    lines = spice.include("benches/loop_figures.inc").splitlines()
+    return "\n".join(line for line in lines if line.strip() not in (".control", ".endc"))
 
 
 def tian_control(node, probe):
@@ -43,23 +49,11 @@ let i1 = ac1.{probe}#branch
 let v2 = ac2.v({node})
 let i2 = ac2.{probe}#branch
 let loop = -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
-let loop_db = db(loop)
-let loop_phase = 180 / pi * cph(loop)
-meas ac ugf_hz when loop_db=0 fall=1
-meas ac phase_ugf find loop_phase at=ugf_hz
-meas ac dc_gain_db find loop_db at=100
-let pm_deg = 180 + phase_ugf
-echo "ugf_hz = $&ugf_hz"
-echo "dc_gain_db = $&dc_gain_db"
-echo "pm_deg = $&pm_deg"
+{loop_figures()}
 """
 
 
-CONTROL = """\
-op
-let core_ua = @r.xref.xcore.xrr0.rbody[i] * 1e6
-echo "core_ua = $&core_ua"
-""" + tian_control("xref.xcore.vg", "v.xref.xcore.vprobe")
+CONTROL = spice.settled_parts()[1] + "\n" + tian_control("xref.xcore.vg", "v.xref.xcore.vprobe")
 
 
 def main():
@@ -70,16 +64,12 @@ def main():
         deck = spice.settled_deck("Bulref core loop gain", CONTROL, netlist=netlist)
         deck = deck.replace(".param code=32", ".param code=32 probe_v=1 probe_i=0")
         figures = spice.run(directory, "loop", deck)
-        core_ua, ugf, gain, margin = spice.need(figures, "core_ua", "ugf_hz", "dc_gain_db", "pm_deg",
-                                                run_name="loop")
+        names = ["core_ua", "vmid", "ugf_hz", "dc_gain_db", "pm_deg", "gm_db", "peak_db", "crossings"]
+        values = dict(zip(names, spice.need(figures, *names, run_name="loop")))
     except spice.SpiceError as error:
         spice.fail(str(error))
-    if core_ua < 0.5:
-        spice.fail(f"core has not started ({core_ua:.3g} uA in R1)")
-    print(f"core_ua = {core_ua:.4f}")
-    print(f"ugf_hz = {ugf:.4g}")
-    print(f"dc_gain_db = {gain:.3f}")
-    print(f"pm_deg = {margin:.3f}")
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":

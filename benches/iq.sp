@@ -2,6 +2,7 @@ Bulref supply current
 .include benches/supply.inc
 .include benches/trim_register.inc
 .include circuit/bulref.spice
+.include benches/core_current.inc
 
 * supplies ramp together over 10 us, no load current
 VDDA vdda_source 0 pwl(0 0 10u {vdd})
@@ -29,19 +30,19 @@ Xreg vddd 0 rst_n clk test_mode scan_in scan_load fuse0 fuse1 fuse2 fuse3 fuse4 
 Xref vdda 0 vref vref c0 c1 c2 c3 c4 c5 cn0 cn1 cn2 cn3 cn4 cn5 bulref
 
 .control
-save v(vref) i(VDDA) i(VDDD) @r.xref.xcore.xrr0.rbody[i]
+save v(vref) i(VDDA) i(VDDD) v(xref.tap63) v(xref.tap0) v(runit)
 tran 50n 100u uic
 meas tran idda avg i(VDDA) from=90u to=100u
 meas tran iddd avg i(VDDD) from=90u to=100u
-meas tran core_current avg @r.xref.xcore.xrr0.rbody[i] from=90u to=100u
+let core_current = (v(xref.tap63) - v(xref.tap0)) / (63 * v(runit))
+meas tran core_ua avg core_current from=90u to=100u
 meas tran vref_end avg v(vref) from=90u to=100u
 let idd_ua = -idda * 1e6
 let iddd_ua = -iddd * 1e6
-let core_ua = core_current * 1e6
 echo "core_ua = $&core_ua"
 echo "vref_end = $&vref_end"
-if core_ua < 0.5
-  echo "error: core has not started"
+if core_ua < 1.0 or core_ua > 4.0
+  echo "error: core current of $&core_ua uA, outside 1.0 to 4.0 uA"
   quit 1
 end
 echo "idd_ua = $&idd_ua"

@@ -17,8 +17,9 @@ CODE = 32
 # Select Sparse in the netlist. KLU breaks .noise, and the solver is fixed when the circuit is set up.
 NETLIST_LINES = "Cload vref 0 50p\n.options sparse"
 TABLE_ROWS = 20
-MAX_ADJUSTED = 64
+# a fully-on switch by its operating point: almost no voltage across it and a large overdrive
 SWITCH_VDS = 0.05
+SWITCH_OVERDRIVE = 0.5
 SUM_TOLERANCE = 1e-3
 RAW_FILE = "noise_terms.raw"
 NETLIST_FILE = "noise_flat.txt"
@@ -76,6 +77,14 @@ def carried_term(gds, transfer_ohms, kelvin):
         raise NoiseError(f"transfer {transfer_ohms:g} Ohm is negative")
     ron = 1 / gds
     return thermal_density(ron, kelvin) * transfer_ohms / ron
+
+
+def fully_on_switch(vds, overdrive):
+    """True for a channel biased as a closed switch: under SWITCH_VDS across it and over
+    SWITCH_OVERDRIVE of gate drive."""
+    vds = finite_number(vds, "vds")
+    overdrive = finite_number(overdrive, "overdrive")
+    return abs(vds) < SWITCH_VDS and overdrive > SWITCH_OVERDRIVE
 
 
 def root_sum_square(terms):
@@ -184,6 +193,19 @@ def net_names(listing, instances):
     return nodes
 
 
+def native_instances(netlist):
+    """Names, lower case, of the core's native devices, dummies included."""
+    start = netlist.find(".subckt bulref_core")
+    end = netlist.find(".ends", start)
+    if start < 0 or end < 0:
+        raise NoiseError("no bulref_core subcircuit in the netlist")
+    names = re.findall(r"^(X\S+)\s.*\bsky130_fd_pr__nfet_05v0_nvt\b", netlist[start:end],
+                       re.MULTILINE | re.IGNORECASE)
+    if len(names) < 2:
+        raise NoiseError(f"found {len(names)} native devices in bulref_core, expected two or more")
+    return [name.lower() for name in names]
+
+
 def noise_control():
     return "\n".join([
         spice.op_reads([CODE]),
@@ -194,9 +216,12 @@ def noise_control():
         f"listing expand > {NETLIST_FILE}",
         "alter @vdda[acmag] = 1",
         f"noise v(vref) vdda lin 1 {FREQUENCY:g} {FREQUENCY:g} 1",
-        # Read the core current from MN2's stored id, because a resistor current read
-        # after .noise is computed from the ac solution.
-        "let core_noise = @m.xref.xcore.xmn2.msky130_fd_pr__nfet_05v0_nvt[id]",
+        # Read the core current from the natives' stored id, because a resistor current read
+        # after .noise is computed from the ac solution. Both branches pass the natives, so
+        # their sum is twice the core current.
+        "let native_id = " + " + ".join(f"abs(@m.xref.xcore.{name}.msky130_fd_pr__nfet_05v0_nvt[id])"
+                                         for name in native_instances(spice.netlist_text())),
+        "let core_noise = native_id / 2",
         "echo \"core_noise = $&core_noise\"",
         "setplot noise1",
         "set filetype=ascii",
@@ -208,8 +233,10 @@ def transfer_control(flagged):
     for index, instance in enumerate(flagged):
         lines += [f"let gds_{index} = @{instance}[gds]",
                   f"let vds_{index} = @{instance}[vds]",
+                  f"let overdrive_{index} = abs(@{instance}[vgs]) - abs(@{instance}[vth])",
                   f"echo \"gds_{index} = $&gds_{index}\"",
-                  f"echo \"vds_{index} = $&vds_{index}\""]
+                  f"echo \"vds_{index} = $&vds_{index}\"",
+                  f"echo \"overdrive_{index} = $&overdrive_{index}\""]
     for index in range(len(flagged)):
         lines += [f"alter @iadjust{index}[acmag] = 1",
                   f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
@@ -234,8 +261,9 @@ def noise_run(directory):
     check_solver(directory, "noise")
     spice.check_started(figures, 1, "noise")
     (core_noise,) = spice.need(figures, "core_noise", run_name="noise")
-    if not core_noise >= 0.5e-6:
-        raise NoiseError(f"noise: core has not started in the noise analysis ({core_noise:.3g} A in MN2)")
+    if not 1.0e-6 <= core_noise <= 4.0e-6:
+        raise NoiseError(f"noise: core current of {core_noise:.3g} A in the noise analysis, "
+                         "outside 1.0 to 4.0 uA")
     vectors = read_raw(directory / RAW_FILE)
     frequency = vectors.get("frequency")
     if frequency is None or abs(frequency - FREQUENCY) > 1e-6 * FREQUENCY:
@@ -249,7 +277,7 @@ def noise_run(directory):
 
 
 def transfer_run(directory, flagged, nodes):
-    """Return gds, vds and |v(vref)| per ampere across each flagged channel."""
+    """Return gds, vds, overdrive and |v(vref)| per ampere across each flagged channel."""
     sources = [NETLIST_LINES, "", "* ac probes across the replaced channels"]
     for index, instance in enumerate(flagged):
         drain, source = nodes[instance]
@@ -263,9 +291,8 @@ def transfer_run(directory, flagged, nodes):
     spice.check_started(figures, 1, "transfer")
     results = []
     for index in range(len(flagged)):
-        gds, vds, transfer = spice.need(figures, f"gds_{index}", f"vds_{index}", f"transfer_{index}",
-                                        run_name="transfer")
-        results.append((gds, vds, transfer))
+        results.append(tuple(spice.need(figures, f"gds_{index}", f"vds_{index}", f"overdrive_{index}",
+                                        f"transfer_{index}", run_name="transfer")))
     return results
 
 
@@ -286,7 +313,7 @@ def main():
         progress("run 1: operating point, then .noise with per-device terms")
         figures, vectors, listing = noise_run(directory)
         kelvin, vref, vmid, core = spice.need(figures, "kelvin", "vref_0", "vmid_0", "core_0", run_name="noise")
-        progress(f"core {core * 1e6:.3f} uA, tap 32 at {vmid:.4f} V, VREF {vref:.4f} V, {kelvin:.2f} K")
+        progress(f"core {core:.3f} uA, tap 32 at {vmid:.4f} V, VREF {vref:.4f} V, {kelvin:.2f} K")
         raw = vectors["onoise_spectrum"]
         devices = device_terms(vectors)
         if not devices:
@@ -301,8 +328,6 @@ def main():
                         raise NoiseError(f"{name} is negative or nan and is not a MOS channel")
                     flagged[device] = instance
         progress(f"{len(devices)} devices, {len(flagged)} with a negative or nan term")
-        if len(flagged) > MAX_ADJUSTED:
-            raise NoiseError(f"{len(flagged)} negative terms, more than the {MAX_ADJUSTED} this bench adjusts")
 
         replaced = {}
         if flagged:
@@ -310,14 +335,16 @@ def main():
             instances = list(flagged.values())
             nodes = net_names(listing, instances)
             results = transfer_run(directory, instances, nodes)
-            for (device, instance), (gds, vds, transfer) in zip(flagged.items(), results):
+            for (device, instance), (gds, vds, overdrive, transfer) in zip(flagged.items(), results):
+                # only a fully-on switch gets 4kT*Ron; any other negative term is a fault of the run
+                if not fully_on_switch(vds, overdrive):
+                    raise NoiseError(f"{device} has a negative or nan term and is no fully-on switch "
+                                     f"(VDS {vds * 1e3:.1f} mV, overdrive {overdrive:.3f} V)")
                 term = carried_term(gds, transfer, kelvin)
                 gain = transfer * gds
                 replaced[device] = (term, f"4kT*Ron, Ron {1 / gds:.4g} Ohm, gain {gain:.4f}")
-                progress(f"{device}: Ron {1 / gds:.4g} Ohm, VDS {vds * 1e3:.3f} mV, gain to VREF {gain:.4f}, "
-                         f"{term * 1e9:.3f} nV/rtHz")
-                if abs(vds) > SWITCH_VDS:
-                    progress(f"warning: {device} has {vds * 1e3:.1f} mV across it, so 4kT*Ron is not its channel noise")
+                progress(f"{device}: Ron {1 / gds:.4g} Ohm, VDS {vds * 1e3:.3f} mV, overdrive {overdrive:.3f} V, "
+                         f"gain to VREF {gain:.4f}, {term * 1e9:.3f} nV/rtHz")
 
         # sum each device, with the replaced terms in place of ngspice's
         rows = []
@@ -371,7 +398,7 @@ def main():
     print(f"{'total, as ngspice gives it':<44} {raw * 1e9:10.3f}", file=sys.stderr)
     progress("largest: " + ", ".join(f"{device} {term * 1e9:.1f}" for device, term, _ in rows[:3]))
 
-    print(f"core_ua = {core * 1e6:.4f}")
+    print(f"core_ua = {core:.4f}")
     print(f"vmid = {vmid:.6f}")
     print(f"vn_nv = {adjusted * 1e9:.3f}")
     print(f"vn_raw_nv = {raw * 1e9:.3f}")

@@ -120,8 +120,19 @@ def fail(message):
     sys.exit(1)
 
 
+def settled_parts():
+    """The core current reference (benches/core_current.inc) and the control lines, op and its
+    windows, of benches/settled_op.inc."""
+    _, _, rest = include("benches/settled_op.inc").partition(".control")
+    control, _, _ = rest.partition(".endc")
+    if not control.strip().startswith("op"):
+        raise SpiceError("benches/settled_op.inc has no control block that starts with op")
+    return include("benches/core_current.inc").strip(), control.strip()
+
+
 def settled_deck(title, control, load="Cload vref 0 50p", netlist=None):
     """Whole circuit with the code held at the level-shifter inputs by the global parameter code."""
+    reference, _ = settled_parts()
     return f"""{title}
 {header(netlist)}
 {include("benches/hold_code.inc")}
@@ -136,6 +147,8 @@ VDDA vdda 0 {{vdd}}
 Xref vdda 0 vref vref c0 c1 c2 c3 c4 c5 cn0 cn1 cn2 cn3 cn4 cn5 bulref
 Xcode 0 c0 c1 c2 c3 c4 c5 cn0 cn1 cn2 cn3 cn4 cn5 hold_code code={{code}} level={{vdd_dig}}
 
+{reference}
+
 .control
 {control}
 .endc
@@ -144,19 +157,20 @@ Xcode 0 c0 c1 c2 c3 c4 c5 cn0 cn1 cn2 cn3 cn4 cn5 hold_code code={{code}} level=
 
 
 def op_reads(codes):
-    """Control lines that print VREF and the R1 current at each code, as vref_K and core_K."""
+    """Control lines that take the checked operating point at each code and print VREF and the
+    core current there, as vref_K and core_K (uA)."""
+    _, checked_op = settled_parts()
     lines = []
     for index, code in enumerate(codes):
-        lines += [f"alterparam code={code}", "reset", "op",
+        lines += [f"alterparam code={code}", "reset", checked_op,
                   f"let vref_{index} = v(vref)",
-                  f"let core_{index} = @r.xref.xcore.xrr0.rbody[i]",
+                  f"let core_{index} = core_ua",
                   f"echo \"vref_{index} = $&vref_{index}\"",
                   f"echo \"core_{index} = $&core_{index}\""]
     return "\n".join(lines)
 
 
 def check_started(figures, count, run_name):
+    """Fail unless every read printed its core current; the windows are checked in ngspice."""
     for index in range(count):
-        (current,) = need(figures, f"core_{index}", run_name=run_name)
-        if current < 0.5e-6:
-            raise SpiceError(f"{run_name}: core has not started at read {index} ({current:.3g} A in R1)")
+        need(figures, f"core_{index}", run_name=run_name)

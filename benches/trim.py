@@ -97,6 +97,7 @@ def deck(code):
 {spice.include("benches/supply.inc")}
 {spice.include("benches/trim_register.inc")}
 {spice.include("circuit/bulref.spice")}
+{spice.include("benches/core_current.inc")}
 
 * supplies ramp together over 10 us, tester load on VREF
 VDDA vdda_source 0 pwl(0 0 10u {{vdd}})
@@ -124,10 +125,11 @@ Xreg vddd 0 rst_n clk test_mode scan_in scan_load fuse0 fuse1 fuse2 fuse3 fuse4 
 Xref vdda 0 vref vref c0 c1 c2 c3 c4 c5 cn0 cn1 cn2 cn3 cn4 cn5 bulref
 
 .control
-save v(vref) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(scan_out) @r.xref.xcore.xrr0.rbody[i]
+save v(vref) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(scan_out) v(xref.tap63) v(xref.tap0) v(runit)
 tran 50n {stop:g} uic
 meas tran vmid avg v(vref) from={MID_READ[0]:g} to={MID_READ[1]:g}
-meas tran core_current avg @r.xref.xcore.xrr0.rbody[i] from={MID_READ[0]:g} to={MID_READ[1]:g}
+let core_ua = (v(xref.tap63) - v(xref.tap0)) / (63 * v(runit))
+meas tran core_current avg core_ua from={MID_READ[0]:g} to={MID_READ[1]:g}
 echo "vmid = $&vmid"
 echo "core_current = $&core_current"
 {read_code}.endc
@@ -143,8 +145,8 @@ def read(directory, name, code=None):
     figures = spice.run(directory, name, deck(code))
     needed = ["vmid", "core_current"] + (["vcode"] if code is not None else [])
     values = dict(zip(needed, spice.need(figures, *needed, run_name=name)))
-    if values["core_current"] < 0.5e-6:
-        raise spice.SpiceError(f"{name}: core has not started ({values['core_current']:.3g} A in R1)")
+    if not 1.0 <= values["core_current"] <= 4.0:
+        raise spice.SpiceError(f"{name}: core current of {values['core_current']:.3g} uA, outside 1.0 to 4.0 uA")
     if code is not None:
         threshold = spice.corner_value("vdd_dig", 1.8) / 2
         pins = decode(spice.need(figures, *[f"pin{bit}" for bit in range(6)], run_name=name), threshold)

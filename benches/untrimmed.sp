@@ -12,17 +12,10 @@ Vtarget target 0 {vtarget}
 Xref vdda 0 vref vref c0 c1 c2 c3 c4 c5 cn0 cn1 cn2 cn3 cn4 cn5 bulref
 Xcode 0 c0 c1 c2 c3 c4 c5 cn0 cn1 cn2 cn3 cn4 cn5 hold_code code=32 level={vdd_dig}
 
+.include benches/core_current.inc
+.include benches/settled_op.inc
+
 .control
-op
-* stop if the core sits in its zero-current state
-let core_ua = @r.xref.xcore.xrr0.rbody[i] * 1e6
-let vmid = v(xref.tap32)
-echo "core_ua = $&core_ua"
-echo "vmid = $&vmid"
-if core_ua < 0.5
-  echo "error: core has not started"
-  quit 1
-end
 let error_mv = (v(vref) - v(target)) * 1000
 echo "error_mv = $&error_mv"
 .endc

@@ -165,3 +165,35 @@ def test_nodes_come_from_the_listing():
     assert nodes == {"m.xref.xmux.xn5_1.msky130_fd_pr__nfet_g5v0d10v5": ("xref.vtap", "xref.xmux.level5_1")}
     with pytest.raises(NoiseError):
         noise.net_names(listing, ["m.xref.xmux.xn5_0.msky130_fd_pr__nfet_g5v0d10v5"])
+
+
+# fully-on switches by operating point
+@pytest.mark.parametrize("vds,overdrive,closed", [
+    (0.001, 1.2, True), (-0.001, 1.2, True), (0.0, 0.51, True),
+    (0.06, 1.2, False), (-0.06, 1.2, False), (0.001, 0.4, False), (0.3, 0.2, False)])
+def test_fully_on_switch(vds, overdrive, closed):
+    assert noise.fully_on_switch(vds, overdrive) is closed
+
+
+@pytest.mark.parametrize("vds,overdrive", [("x", 1.0), (0.0, math.nan), (None, 1.0)])
+def test_fully_on_switch_needs_numbers(vds, overdrive):
+    with pytest.raises(noise.NoiseError):
+        noise.fully_on_switch(vds, overdrive)
+
+
+# native devices of the core, by model
+def test_native_instances_by_model():
+    netlist = (".subckt bulref_core VDDA VSSA\n"
+               "XMN1 d1n vg e1 VSSA sky130_fd_pr__nfet_05v0_nvt w=60 l=10\n"
+               "XMK1 d1 d1 d1n VSSA sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5\n"
+               "X17 d2 vg r1top VSSA sky130_fd_pr__nfet_05v0_nvt w=30 l=10\n"
+               ".ends bulref_core\n"
+               "XMN9 a b c d sky130_fd_pr__nfet_05v0_nvt w=1 l=1\n")
+    assert noise.native_instances(netlist) == ["xmn1", "x17"]
+
+
+def test_native_instances_missing_fails():
+    with pytest.raises(noise.NoiseError):
+        noise.native_instances(".subckt bulref_core A B\nXMN1 a b c d sky130_fd_pr__nfet_05v0_nvt\n.ends\n")
+    with pytest.raises(noise.NoiseError):
+        noise.native_instances("XMN1 a b c d sky130_fd_pr__nfet_05v0_nvt\n")

@@ -100,7 +100,8 @@ def test_fuse_word_round_trip():
 
 # bad readings
 BAD_READINGS = [None, "", "   ", "abc", "1.2V", "1.2_0", "nan", "inf", "-inf",
-                math.nan, math.inf, True, 0.899, "0.8", 1.501, "1.6"]
+                math.nan, math.inf, True, 0.899, "0.8", 1.501, "1.6",
+                "\uff11.\uff12", "1.\u0662", "\u0661.2"]
 
 
 @pytest.mark.parametrize("reading", BAD_READINGS)
@@ -113,6 +114,20 @@ def test_first_code_rejects_bad_reading(reading):
 def test_corrected_code_rejects_bad_reading(reading):
     with pytest.raises(TrimError):
         corrected_code(36, reading, TARGET, LSB)
+
+
+def test_full_width_digits_are_not_a_number():
+    with pytest.raises(TrimError, match="not a number"):
+        first_code("\uff11.\uff12", TARGET, LSB)
+    with pytest.raises(TrimError, match="not an integer"):
+        fuse_word("\uff13\uff12")
+
+
+def test_huge_reading_message_is_short():
+    with pytest.raises(TrimError) as caught:
+        first_code("1e308", TARGET, LSB)
+    assert "1e+308 V is outside" in str(caught.value)
+    assert len(str(caught.value)) < 80
 
 
 def test_non_finite_reading_message():

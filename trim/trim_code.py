@@ -15,7 +15,9 @@ READING_MAX = 1.5
 LSB_MIN = 0.001
 LSB_MAX = 0.010
 
-NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
+# ASCII digits only: \d and float() would take full-width and other Unicode digits
+NUMBER = re.compile(r"[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?")
+INTEGER = re.compile(r"[+-]?[0-9]+")
 
 
 class TrimError(ValueError):
@@ -46,7 +48,7 @@ def check_reading(value, name="reading"):
     voltage = parse_voltage(value, name)
     if not READING_MIN <= voltage <= READING_MAX:
         raise TrimError(
-            f"{name} {voltage:.6f} V is outside {READING_MIN} to {READING_MAX} V")
+            f"{name} {voltage:g} V is outside {READING_MIN} to {READING_MAX} V")
     return voltage
 
 
@@ -65,7 +67,7 @@ def check_code(value, name="code"):
     if isinstance(value, bool):
         raise TrimError(f"{name} {value!r} is not an integer")
     if isinstance(value, str):
-        if not re.fullmatch(r"[+-]?\d+", value.strip()):
+        if not INTEGER.fullmatch(value.strip()):
             raise TrimError(f"{name} {value!r} is not an integer")
         value = int(value)
     if not isinstance(value, int):

@@ -1,0 +1,27 @@
+* settled operating point and its windows
+* A failed operating point silently becomes a transient one, and a core left in its
+* zero-current state, an open filter or a buffer stuck at a rail still give figures.
+* The run therefore stops unless the core current, the mid tap and VREF against the
+* filter output lie in their windows, which the corners fill with margin.
+* Needs benches/core_current.inc in the netlist.
+.control
+op
+let core_ua = (v(xref.tap63) - v(xref.tap0)) / (63 * v(runit))
+let vmid = v(xref.tap32)
+let follow_mv = (v(vref) - v(xref.vfilt)) * 1000
+echo "core_ua = $&core_ua"
+echo "vmid = $&vmid"
+echo "follow_mv = $&follow_mv"
+if core_ua < 1.0 or core_ua > 4.0
+  echo "error: core current of $&core_ua uA, outside 1.0 to 4.0 uA"
+  quit 1
+end
+if vmid < 1.0 or vmid > 1.45
+  echo "error: mid tap at $&vmid V, outside 1.0 to 1.45 V"
+  quit 1
+end
+if abs(follow_mv) > 10
+  echo "error: VREF is $&follow_mv mV from the filter output, more than 10 mV"
+  quit 1
+end
+.endc
