@@ -135,12 +135,14 @@ def settled_deck(title, control, load="Cload vref 0 50p", netlist=None):
     reference, _ = settled_parts()
     return f"""{title}
 {header(netlist)}
+{include("benches/supply.inc")}
 {include("benches/hold_code.inc")}
 {include("circuit/bulref.spice")}
 .param code=32
 
 * supplies and load
-VDDA vdda 0 {{vdd}}
+VDDA vdda_source 0 {{vdd}}
+Xsupply_vdda vdda_source vdda 0 supply_network
 {load}
 
 * device under test, code held at the level-shifter inputs
