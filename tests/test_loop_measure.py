@@ -196,3 +196,23 @@ def test_first_crossing_only_is_no_failure(tmp_path):
     result = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=tmp_path, capture_output=True, text=True,
                             timeout=120)
     assert result.returncode == 0, result.stdout[-2000:]
+
+
+# native gates moved onto the probe
+def test_broken_netlist_moves_every_native_gate():
+    netlist = (".subckt bulref_core VDDA VSSA\n"
+               "XMN1 d1n vg e1 VSSA sky130_fd_pr__nfet_05v0_nvt w=60 l=10\n"
+               "X5 d2 vg r1top VSSA sky130_fd_pr__nfet_05v0_nvt w=30 l=10\n"
+               "X6 d2 vg r1top VSSA sky130_fd_pr__nfet_05v0_nvt w=30 l=10\n"
+               "XMF VDDA d1 vg VSSA sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2\n"
+               ".ends bulref_core\n")
+    broken = core_loop.broken_netlist(netlist)
+    assert broken.count(" vg_probe e1 ") == 1
+    assert broken.count(" vg_probe r1top ") == 2
+    assert "XMF VDDA d1 vg VSSA" in broken
+    assert "Vprobe vg vg_probe" in broken
+
+
+def test_broken_netlist_without_natives_fails():
+    with pytest.raises(spice.SpiceError):
+        core_loop.broken_netlist(".subckt bulref_core A B\nXMF VDDA d1 vg VSSA sky130_fd_pr__nfet_g5v0d10v5\n.ends\n")
