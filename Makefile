@@ -4,9 +4,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BUILD := build
 
-.PHONY: all circuit cosim setup test pytest check-generated signoff trim target clean
+.PHONY: all circuit cosim layout layout-png setup test pytest check-generated signoff trim target clean
 
-all: circuit cosim
+all: circuit cosim layout
 
 # netlists written by scripts
 GENERATED := circuit/bulref_core.spice circuit/bulref_mux.spice
@@ -18,6 +18,21 @@ circuit/bulref_core.spice: circuit/gen_core.py
 
 circuit/bulref_mux.spice: circuit/gen_mux.py
 	$(PYTHON) circuit/gen_mux.py > $@
+
+# core layout, drawn with KLayout's Python module
+PYTHON_EXE ?= $(PYTHON)
+LAYOUT_GDS := $(BUILD)/gds/bulref_core.gds
+
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS): layout/bulref_core.py circuit/gen_core.py
+	$(PYTHON_EXE) layout/bulref_core.py
+
+# picture of the core from KLayout's own renderer
+layout-png: doc/layout_core.png
+
+doc/layout_core.png: $(LAYOUT_GDS) layout/render.py
+	$(PYTHON_EXE) layout/render.py $(LAYOUT_GDS) $@
 
 # compare committed netlists with their generators
 check-generated:
