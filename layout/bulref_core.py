@@ -541,16 +541,21 @@ def main():
     roles[2][2] = "e1"
     size = 5 * PNP_PITCH + 2 * RING + 0.6
     (px1, py1, px2, py2), centres = pnp_array(top, x0, cy1 - 4.0 - size, roles)
+    q1 = centres[(2, 2)]
+    around = [(1, 1), (2, 1), (3, 1), (3, 2), (3, 3), (2, 3), (1, 3), (1, 2)]
+    for (ia, ja), (ib, jb) in zip(around, around[1:] + around[:1]):
+        if roles[ja][ia] == roles[jb][ib] == "e2":
+            wire(top, "m2", [centres[(ia, ja)], centres[(ib, jb)]], 0.6)
     for (i, j), centre in centres.items():
         if roles[j][i] == "e2":
             emitter_via(top, centre, "m2")
-    for a, b in (((1, 1), (3, 1)), ((1, 3), (3, 3)), ((1, 1), (1, 3)), ((3, 1), (3, 3))):
-        wire(top, "m2", [centres[a], centres[b]], 0.6)
-    emitter_via(top, centres[(2, 2)], "m3")
+        elif roles[j][i] == "e1":
+            emitter_via(top, centre, "m3")
+            wire(top, "m3", [centre, q1], 0.6)
     e1_x = px1 - 2.0
-    wire(top, "m3", [centres[(2, 2)], (e1_x, centres[(2, 2)][1])], 0.6)
-    stack(top, e1_x - 0.3, centres[(2, 2)][1] - 0.3, e1_x + 0.3, centres[(2, 2)][1] + 0.3, "m2", "m3")
-    stubs.append(("e1", centres[(2, 2)][1], e1_x))
+    wire(top, "m3", [q1, (e1_x, q1[1])], 0.6)
+    stack(top, e1_x - 0.3, q1[1] - 0.3, e1_x + 0.3, q1[1] + 0.3, "m2", "m3")
+    stubs.append(("e1", q1[1], e1_x))
     stubs.append(("e2", centres[(1, 3)][1], centres[(1, 3)][0]))
     via(top, px1 + RING / 2, centres[(1, 0)][1], "m1", "m2")
     stubs.append(("VSSA", centres[(1, 0)][1], px1 + RING / 2))
