@@ -25,8 +25,8 @@ DEVICES = {
     "MSS": (8, 20, 1),
     "MSK": (1, 4, 1),
     "MSW": (0.42, 20, 4),   # four in series on one diffusion
+    "CB": (30, 30, 1),      # cap_mim_m3_1
 }
-CB_SIZE = 30.0
 
 # resistor arrays
 # every row but the last must hold an odd count of each chain, so each row ends on its lower heads
@@ -189,7 +189,7 @@ def island(cell, x, y, kind, w, l, nets, gates):
 def mos_row(cell, x, y, kind, islands, ring_net):
     """Draw islands side by side with their source and drain tracks below and gate tracks above.
 
-    Each island is (w, l, nets, gates). Returns the row's outline and its stubs (net, y, x_end).
+    Each island is (w, l, nets, gates). Returns the row's outline and its stubs (net, y, x_first, x_last).
     """
     sd_nets, gate_nets = [ring_net], []
     for _, _, nets, gates in islands:
@@ -205,6 +205,11 @@ def mos_row(cell, x, y, kind, islands, ring_net):
     y2 = high_band + TRACK * len(gate_nets) + 0.5 + RING
 
     reach = {}
+
+    def touch(key, px):
+        low, high = reach.get(key, (px, px))
+        reach[key] = (min(low, px), max(high, px))
+
     cursor = inner
     for w, l, nets, gates in islands:
         columns, runs, cursor = island(cell, cursor, diff_y, kind, w, l, nets, gates)
@@ -213,24 +218,24 @@ def mos_row(cell, x, y, kind, islands, ring_net):
             ty = sd_track[net]
             box(cell, "m1", cx - 0.145, ty, cx + 0.145, diff_y + w - 0.02)
             via(cell, cx, ty, "m1", "m2")
-            reach[("sd", net)] = max(reach.get(("sd", net), 0), cx)
+            touch(("sd", net), cx)
         for gx1, _, bar_top, net in runs:
             ty = gate_track[net]
             box(cell, "m1", gx1, bar_top - 0.1, gx1 + 0.3, ty)
             via(cell, gx1 + 0.15, ty, "m1", "m2")
-            reach[("g", net)] = max(reach.get(("g", net), 0), gx1 + 0.15)
+            touch(("g", net), gx1 + 0.15)
     x2 = cursor - ISLAND_GAP + 1.0 + RING
 
     ring(cell, x, y, x2, y2, "n" if kind == "p" else "p")
     via(cell, x + RING / 2, sd_track[ring_net], "m1", "m2")
-    reach[("sd", ring_net)] = max(reach.get(("sd", ring_net), 0), x + RING / 2)
+    touch(("sd", ring_net), x + RING / 2)
     if kind == "p":
         box(cell, "nwell", x - 0.4, y - 0.4, x2 + 0.4, y2 + 0.4)
         box(cell, "hvi", x - 0.9, y - 0.9, x2 + 0.9, y2 + 0.9)
     else:
         box(cell, "hvi", x - 0.5, y - 0.5, x2 + 0.5, y2 + 0.5)
-    stubs = [(n, sd_track[n], reach[("sd", n)]) for n in sd_nets]
-    stubs += [(n, gate_track[n], reach[("g", n)]) for n in gate_nets]
+    stubs = [(n, sd_track[n]) + reach[("sd", n)] for n in sd_nets]
+    stubs += [(n, gate_track[n]) + reach[("g", n)] for n in gate_nets]
     return (x, y, x2, y2), stubs
 
 
@@ -418,39 +423,48 @@ def emitter_via(cell, centre, high):
 
 # mim capacitor
 
-def mim(cell, x, y, size):
-    """Draw cap_mim_m3_1 with its bottom plate on m3 and its top plate on m4; return both stubs' points."""
-    cx1, cy1 = x + 4.0, y + 1.5
-    cx2, cy2 = cx1 + size, cy1 + size
+def mim(cell, x, y, w, l):
+    """Draw cap_mim_m3_1 with its m3 bottom plate from (x, y); return the outline and the y of both leads."""
+    cx1, cy1 = x + 1.0, y + 1.0
+    cx2, cy2 = cx1 + w, cy1 + l
     box(cell, "capm", cx1, cy1, cx2, cy2)
-    box(cell, "m3", cx1 - 1.0, cy1 - 1.0, cx2 + 1.0, cy2 + 1.0)
+    box(cell, "m3", x, y, cx2 + 1.0, cy2 + 1.0)
     box(cell, "m4", cx1 + 0.3, cy1 + 0.3, cx2 - 0.3, cy2 - 0.3)
     cuts(cell, "via3", cx1 + 0.6, cy1 + 0.6, cx2 - 0.6, cy2 - 0.6, 0.2, 1.0)
-    # top plate out on m4 to its own m3 pad, bottom plate down from its edge
-    top_y = cy1 + size * 0.75
-    box(cell, "m4", x + 0.5, top_y - 0.5, cx1 + 1.0, top_y + 0.5)
-    stack(cell, x + 0.5, top_y - 0.5, x + 1.5, top_y + 0.5, "m2", "m4")
-    bottom_y = cy1 + size * 0.25
-    box(cell, "m3", x + 1.7, bottom_y - 0.5, cx1, bottom_y + 0.5)
-    stack(cell, x + 1.7, bottom_y - 0.5, x + 2.7, bottom_y + 0.5, "m2", "m3")
-    return (x, y, cx2 + 1.0, cy2 + 1.5), [("d1", top_y, x + 1.0), ("vg", bottom_y, x + 2.2)]
+    return (x, y, cx2 + 1.0, cy2 + 1.0), cy1 + l * 0.8, cy1 + l * 0.13
 
 
 # routing channel
 
-def channel(cell, x, stubs, order):
-    """Run one m3 track per net down the channel and join every stub to it on m2."""
+def channel(cell, x, stubs, ports):
+    """Run one m3 track per net down the channel and join every stub to it on m2.
+
+    A stub is (net, y, x_first, x_last); a net met in one stub only and not a port stays local.
+    """
+    count = {}
+    for net, _, _, _ in stubs:
+        count[net] = count.get(net, 0) + 1
+    order = [n for n in ports if n in count] + sorted(n for n in count if n not in ports and count[n] > 1)
     track_x = {net: x + 0.6 + 1.0 * k for k, net in enumerate(order)}
     spans = {}
-    for net, y, x_end in stubs:
+    for net, y, x_first, x_last in stubs:
+        if net not in track_x:
+            wire(cell, "m2", [(x_first, y), (x_last, y)], 0.3)
+            continue
         tx = track_x[net]
-        wire(cell, "m2", [(tx, y), (x_end, y)], 0.3)
+        wire(cell, "m2", [(tx, y), (x_last, y)], 0.3)
         stack(cell, tx - 0.25, y - 0.25, tx + 0.25, y + 0.25, "m2", "m3")
         low, high = spans.get(net, (y, y))
         spans[net] = (min(low, y), max(high, y))
     for net, (low, high) in spans.items():
         wire(cell, "m3", [(track_x[net], low), (track_x[net], high)], 0.5)
     return track_x, spans
+
+
+def channel_width(stubs, ports):
+    nets = {net for net, _, _, _ in stubs}
+    local = {net for net in nets if net not in ports and sum(1 for s in stubs if s[0] == net) == 1}
+    return 0.6 + 1.0 * len(nets - local)
 
 
 # placement
@@ -503,16 +517,16 @@ def end_stub(cell, head, gap_track, where, side, upper, net, top_metal="m2"):
     ty = gap_track(r, side, upper)
     stack(cell, hx - 0.25, hy - 0.25, hx + 0.25, hy + 0.25, "m1", top_metal)
     wire(cell, "m2", [(hx, hy), (hx, ty)], 0.3)
-    return (net, ty, hx)
+    return (net, ty, hx, hx)
 
 
 def main():
     stubs = []
-    x0 = 32.0
+    ports = ["VSSA", "VDDA", "ibias", "tap63"]
 
     # tap string and R1, taps along the upper edge
     (sx1, sy1, sx2, sy2), head, gap_track, ends = resistor_array(
-        top, x0, 0.0, string_rows(), STRING_COLUMNS,
+        top, 0.0, 0.0, string_rows(), STRING_COLUMNS,
         {"string": ("m2", gen_core.TAPS - 1 + gen_core.BASE_UNITS), "r1": ("m3", gen_core.R1_UNITS)}, "VSSA")
     string_start, string_side, string_end, string_end_side = ends["string"]
     r1_start, r1_side, r1_end, r1_end_side = ends["r1"]
@@ -522,25 +536,25 @@ def main():
     stubs.append(end_stub(top, head, gap_track, r1_end, r1_end_side, True, "e2", "m3"))
     ring_y = gap_track(1, "bottom", True)
     via(top, sx1 + RING / 2, ring_y, "m1", "m2")
-    stubs.append(("VSSA", ring_y, sx1 + RING / 2))
+    stubs.append(("VSSA", ring_y, sx1 + RING / 2, sx1 + RING / 2))
     tap_stacks(head, string_rows(), sy2)
 
     # cascode bias resistor over its own n-well
     (cx1, cy1, cx2, cy2), head, gap_track, ends = resistor_array(
-        top, x0, sy1 - 3.0, cascode_rows(), CASCODE_COLUMNS,
+        top, 0.0, sy1 - 3.0, cascode_rows(), CASCODE_COLUMNS,
         {"cascode": ("m2", gen_core.CASCODE_UNITS)}, "VDDA")
     start, side, end, end_side = ends["cascode"]
     stubs.append(end_stub(top, head, gap_track, start, side, True, "pa"))
     stubs.append(end_stub(top, head, gap_track, end, end_side, False, "pb"))
     ring_y = gap_track(len(cascode_rows()) - 1, "bottom", True)
     via(top, cx1 + RING / 2, ring_y, "m1", "m2")
-    stubs.append(("VDDA", ring_y, cx1 + RING / 2))
+    stubs.append(("VDDA", ring_y, cx1 + RING / 2, cx1 + RING / 2))
 
     # pnp array, Q1 in the centre and the eight Q2 around it, dummies outside
     roles = [[None] * 5] + [[None, "e2", "e2", "e2", None] for _ in range(3)] + [[None] * 5]
     roles[2][2] = "e1"
     size = 5 * PNP_PITCH + 2 * RING + 0.6
-    (px1, py1, px2, py2), centres = pnp_array(top, x0, cy1 - 4.0 - size, roles)
+    (px1, py1, px2, py2), centres = pnp_array(top, 0.0, cy1 - 3.0 - size, roles)
     q1 = centres[(2, 2)]
     around = [(1, 1), (2, 1), (3, 1), (3, 2), (3, 3), (2, 3), (1, 3), (1, 2)]
     for (ia, ja), (ib, jb) in zip(around, around[1:] + around[:1]):
@@ -552,33 +566,33 @@ def main():
         elif roles[j][i] == "e1":
             emitter_via(top, centre, "m3")
             wire(top, "m3", [centre, q1], 0.6)
-    e1_x = px1 - 2.0
-    wire(top, "m3", [q1, (e1_x, q1[1])], 0.6)
-    stack(top, e1_x - 0.3, q1[1] - 0.3, e1_x + 0.3, q1[1] + 0.3, "m2", "m3")
-    stubs.append(("e1", q1[1], e1_x))
-    stubs.append(("e2", centres[(1, 3)][1], centres[(1, 3)][0]))
+    drop(top, q1, px1 - 2.0, "m3", "e1", stubs)
+    e2_stub = centres[(1, 3)]
+    stubs.append(("e2", e2_stub[1], e2_stub[0], e2_stub[0]))
     via(top, px1 + RING / 2, centres[(1, 0)][1], "m1", "m2")
-    stubs.append(("VSSA", centres[(1, 0)][1], px1 + RING / 2))
+    stubs.append(("VSSA", centres[(1, 0)][1], px1 + RING / 2, px1 + RING / 2))
 
     # Q3 beside it with the same dummies and ring
-    (qx1, qy1, qx2, qy2), q3_centres = pnp_array(top, px2 + 3.0, py1, [[None] * 3, [None, "e3", None], [None] * 3])
-    q3 = q3_centres[(1, 1)]
-    emitter_via(top, q3, "m4")
-    e3_x = px1 - 4.0
-    wire(top, "m4", [q3, (e3_x, q3[1])], 0.6)
-    stack(top, e3_x - 0.3, q3[1] - 0.3, e3_x + 0.3, q3[1] + 0.3, "m2", "m4")
-    stubs.append(("e3", q3[1], e3_x))
+    (qx1, qy1, qx2, qy2), q3_centres = pnp_array(top, px2 + 3.0, py1,
+                                                  [[None] * 3, [None, "e3", None], [None] * 3])
+    emitter_via(top, q3_centres[(1, 1)], "m4")
+    drop(top, q3_centres[(1, 1)], px1 - 4.0, "m4", "e3", stubs)
     via(top, qx1 + RING / 2, py1 + RING + 1.0, "m1", "m2")
-    stubs.append(("VSSA", py1 + RING + 1.0, qx1 + RING / 2))
+    stubs.append(("VSSA", py1 + RING + 1.0, qx1 + RING / 2, qx1 + RING / 2))
 
-    # mos rows, top down
-    y = py1 - 3.0
-    mp = {"MP%d" % k: "pa%d" % k for k in range(1, 6)}
-    w_mp, l_mp, f_mp = DEVICES["MP"]
-    rows = [
-        ("p", "VDDA", [(w_mp / f_mp, l_mp) + mirror_island(["MP1", "MP2", "MP5", "MP3", "MP4"], mp)]),
-        ("p", "VDDA", [(w_mp / f_mp, l_mp) + mirror_island(["MP4", "MP3", None, "MP2", "MP1"], mp)]),
-    ]
+    # follower bridge capacitor beside Q3, top plate d1 on m4
+    (mx1, my1, mx2, my2), top_lead, bottom_lead = mim(top, qx2 + 3.0, py1 + 1.0, *DEVICES["CB"][:2])
+    drop(top, (mx1 + 3.0, top_lead), px1 - 6.0, "m4", "d1", stubs)
+    drop(top, (mx1 + 0.5, bottom_lead), px1 - 8.0, "m3", "vg", stubs)
+
+    # pmos mirror, 2 by 2 pairs of MP1 to MP4 around MP5
+    drain = {"MP%d" % k: "pa%d" % k for k in range(1, 6)}
+    w, l, f = DEVICES["MP"]
+    assert f == 4 and DEVICES["MP5"][2] == 2 and DEVICES["MP5"][0] / 2 == w / f
+    rows = [("p", "VDDA", [(w / f, l) + mirror_island(order, drain)])
+            for order in (["MP1", "MP2", "MP3"], ["MP4", "MP5", "MP4"], ["MP3", "MP2", "MP1"])]
+
+    # pmos cascodes and start-up pull-up
     w, l, f = DEVICES["MC"]
     cascodes = [(w / f, l, ["pa%d" % k, d, "pa%d" % k], ["pb", "pb"])
                 for k, d in ((1, "d1"), (2, "pa"), (3, "tap63"), (4, "ibias"))]
@@ -587,12 +601,17 @@ def main():
     w, l, f = DEVICES["MSW"]
     cascodes.append((w, l, ["VDDA", "sw1", "sw2", "sw3", "sx"], ["VSSA"] * f))
     rows.append(("p", "VDDA", cascodes))
+
+    # native pair, ABBA over BAAB
     w, l, f = DEVICES["MN"]
+    assert f == 8
     native = {"A": (w / f, l, ["e1", "d1n", "e1"], ["vg", "vg"]),
               "B": (w / f, l, ["r1top", "d2", "r1top"], ["vg", "vg"]),
               "-": (w / f, l, ["VSSA", "VSSA"], ["VSSA"])}
     rows.append(("nvt", "VSSA", [native[k] for k in "-ABBA-"]))
     rows.append(("nvt", "VSSA", [native[k] for k in "-BAAB-"]))
+
+    # nmos cascodes, follower, bias and start-up
     nmos = []
     for name, nets, gate in (("MK", ["d1n", "d1", "d1n"], "d1"), ("MK", ["d2", "pb", "d2"], "d1"),
                              ("MF", ["vg", "VDDA", "vg"], "d1"), ("MFS", ["vg", "VSSA"], "vbn"),
@@ -601,26 +620,31 @@ def main():
         w, l, f = DEVICES[name]
         nmos.append((w / f, l, nets, [gate] * f))
     rows.append(("n", "VSSA", nmos))
+
+    y = py1 - 3.0
     for kind, ring_net, islands in rows:
-        height = row_height(kind, islands, ring_net)
-        (rx1, ry1, rx2, ry2), row_stubs = mos_row(top, x0, y - height, kind, islands, ring_net)
+        (rx1, ry1, rx2, ry2), row_stubs = mos_row(top, 0.0, y - row_height(kind, islands, ring_net),
+                                                  kind, islands, ring_net)
         stubs += row_stubs
         y = ry1 - 3.0
 
-    # follower bridge capacitor, top plate d1
-    (mx1, my1, mx2, my2), mim_stubs = mim(top, x0, y - CB_SIZE - 3.0, CB_SIZE)
-    stubs += mim_stubs
-
-    # channel and ports
-    order = ["VSSA", "VDDA"] + sorted({n for n, _, _ in stubs} - {"VSSA", "VDDA"})
-    track_x, spans = channel(top, 1.0, stubs, order)
+    # channel on the left, ports labelled on it
+    track_x, spans = channel(top, px1 - 9.0 - channel_width(stubs, ports), stubs, ports)
     for net in ("VDDA", "VSSA", "ibias"):
         label(top, "m3", net, track_x[net], spans[net][1])
 
     out = os.path.join(HERE, "..", "build", "gds", "bulref_core.gds")
     os.makedirs(os.path.dirname(out), exist_ok=True)
     layout.write(out)
-    print("layout: wrote %s, %.1f x %.1f um" % (os.path.relpath(out), top.dbbox().width(), top.dbbox().height()))
+    box_um = top.dbbox()
+    print("layout: wrote %s, %.1f x %.1f um" % (os.path.relpath(out), box_um.width(), box_um.height()))
+
+
+def drop(cell, start, x, metal, net, stubs):
+    """Run a lead on metal from start to x, step down to m2 there and add its stub."""
+    wire(cell, metal, [start, (x, start[1])], 0.6)
+    stack(cell, x - 0.3, start[1] - 0.3, x + 0.3, start[1] + 0.3, "m2", metal)
+    stubs.append((net, start[1], x, x))
 
 
 def row_height(kind, islands, ring_net):
