@@ -61,10 +61,11 @@ BAR = 0.45          # gate contact bar height
 TRACK = 0.7         # band track pitch
 RING = 0.6          # tap ring width
 ISLAND_GAP = 1.2
+CHANNEL_PITCH = 0.8
 
 # resistor geometry, from res_poly_child.py without its own guard ring
 HEAD = 2.1
-STRIPE_PITCH = 2.0
+STRIPE_PITCH = 1.8
 ROW_GAP = 2.6
 
 layout = db.Layout()
@@ -186,8 +187,8 @@ def island(cell, x, y, kind, w, l, nets, gates):
     return columns, [(gx1, gx2, bar + BAR, net) for gx1, gx2, net in runs], x2
 
 
-def mos_row(cell, x, y, kind, islands, ring_net):
-    """Draw islands side by side with their source and drain tracks below and gate tracks above.
+def mos_row(cell, x, top_y, kind, islands, ring_net):
+    """Draw islands side by side below top_y, with source and drain tracks below them and gate tracks above.
 
     Each island is (w, l, nets, gates). Returns the row's outline and its stubs (net, y, x_first, x_last).
     """
@@ -195,14 +196,15 @@ def mos_row(cell, x, y, kind, islands, ring_net):
     for _, _, nets, gates in islands:
         sd_nets += [n for n in dict.fromkeys(nets) if n not in sd_nets]
         gate_nets += [n for n in dict.fromkeys(gates) if n not in gate_nets]
-    inner = x + RING + 1.0
-    low_band = y + RING + 0.8
+    tallest = max(w for w, _, _, _ in islands)
+    height = (2 * RING + 0.6 + TRACK * len(sd_nets) + 0.6 + tallest + GATE_GAP + BAR + 0.6
+              + TRACK * len(gate_nets) + 0.4)
+    y, y2 = top_y - height, top_y
+    low_band = y + RING + 0.6
     sd_track = {n: low_band + TRACK * k for k, n in enumerate(reversed(sd_nets))}
     diff_y = low_band + TRACK * len(sd_nets) + 0.6
-    tallest = max(w for w, _, _, _ in islands)
-    high_band = diff_y + tallest + GATE_GAP + BAR + 0.9
+    high_band = diff_y + tallest + GATE_GAP + BAR + 0.6
     gate_track = {n: high_band + TRACK * k for k, n in enumerate(gate_nets)}
-    y2 = high_band + TRACK * len(gate_nets) + 0.5 + RING
 
     reach = {}
 
@@ -210,7 +212,7 @@ def mos_row(cell, x, y, kind, islands, ring_net):
         low, high = reach.get(key, (px, px))
         reach[key] = (min(low, px), max(high, px))
 
-    cursor = inner
+    cursor = x + RING + 1.0
     for w, l, nets, gates in islands:
         columns, runs, cursor = island(cell, cursor, diff_y, kind, w, l, nets, gates)
         cursor += ISLAND_GAP
@@ -231,9 +233,6 @@ def mos_row(cell, x, y, kind, islands, ring_net):
     touch(("sd", ring_net), x + RING / 2)
     if kind == "p":
         box(cell, "nwell", x - 0.4, y - 0.4, x2 + 0.4, y2 + 0.4)
-        box(cell, "hvi", x - 0.9, y - 0.9, x2 + 0.9, y2 + 0.9)
-    else:
-        box(cell, "hvi", x - 0.5, y - 0.5, x2 + 0.5, y2 + 0.5)
     stubs = [(n, sd_track[n]) + reach[("sd", n)] for n in sd_nets]
     stubs += [(n, gate_track[n]) + reach[("g", n)] for n in gate_nets]
     return (x, y, x2, y2), stubs
@@ -445,7 +444,7 @@ def channel(cell, x, stubs, ports):
     for net, _, _, _ in stubs:
         count[net] = count.get(net, 0) + 1
     order = [n for n in ports if n in count] + sorted(n for n in count if n not in ports and count[n] > 1)
-    track_x = {net: x + 0.6 + 1.0 * k for k, net in enumerate(order)}
+    track_x = {net: x + 0.6 + CHANNEL_PITCH * k for k, net in enumerate(order)}
     spans = {}
     for net, y, x_first, x_last in stubs:
         if net not in track_x:
@@ -457,14 +456,14 @@ def channel(cell, x, stubs, ports):
         low, high = spans.get(net, (y, y))
         spans[net] = (min(low, y), max(high, y))
     for net, (low, high) in spans.items():
-        wire(cell, "m3", [(track_x[net], low), (track_x[net], high)], 0.5)
+        wire(cell, "m3", [(track_x[net], low), (track_x[net], high)], 0.4)
     return track_x, spans
 
 
 def channel_width(stubs, ports):
     nets = {net for net, _, _, _ in stubs}
     local = {net for net in nets if net not in ports and sum(1 for s in stubs if s[0] == net) == 1}
-    return 0.6 + 1.0 * len(nets - local)
+    return 0.6 + CHANNEL_PITCH * len(nets - local)
 
 
 # placement
@@ -621,12 +620,18 @@ def main():
         nmos.append((w / f, l, nets, [gate] * f))
     rows.append(("n", "VSSA", nmos))
 
+    # rows top down under one thick-oxide marker, n-wells of neighbouring pmos rows merged
     y = py1 - 3.0
+    above, right = None, 0.0
     for kind, ring_net, islands in rows:
-        (rx1, ry1, rx2, ry2), row_stubs = mos_row(top, 0.0, y - row_height(kind, islands, ring_net),
-                                                  kind, islands, ring_net)
+        (rx1, ry1, rx2, ry2), row_stubs = mos_row(top, 0.0, y, kind, islands, ring_net)
         stubs += row_stubs
-        y = ry1 - 3.0
+        if kind == "p" and above:
+            box(top, "nwell", rx1 - 0.4, ry2, min(rx2, above[2]) + 0.4, above[1])
+        above = (rx1, ry1, rx2, ry2) if kind == "p" else None
+        right = max(right, rx2)
+        y = ry1 - 2.0
+    box(top, "hvi", -0.9, ry1 - 0.9, right + 0.9, py1 - 2.1)
 
     # channel on the left, ports labelled on it
     track_x, spans = channel(top, px1 - 9.0 - channel_width(stubs, ports), stubs, ports)
@@ -645,16 +650,6 @@ def drop(cell, start, x, metal, net, stubs):
     wire(cell, metal, [start, (x, start[1])], 0.6)
     stack(cell, x - 0.3, start[1] - 0.3, x + 0.3, start[1] + 0.3, "m2", metal)
     stubs.append((net, start[1], x, x))
-
-
-def row_height(kind, islands, ring_net):
-    sd_nets, gate_nets = {ring_net}, set()
-    for _, _, nets, gates in islands:
-        sd_nets |= set(nets)
-        gate_nets |= set(gates)
-    tallest = max(w for w, _, _, _ in islands)
-    return (RING + 0.8 + TRACK * len(sd_nets) + 0.6 + tallest + GATE_GAP + BAR + 0.9
-            + TRACK * len(gate_nets) + 0.5 + RING)
 
 
 def tap_stacks(head, rows, top_edge):
