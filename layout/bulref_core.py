@@ -34,8 +34,7 @@ STRING_COLUMNS = 70
 R1_PER_ROW = (6, 5, 5, 6)
 CASCODE_COLUMNS = 63
 
-PDK = os.environ.get("PDK_ROOT", "/usr/share/pdk")
-PNP_GDS = os.path.join(PDK, "sky130A/libs.tech/klayout/pymacros/cells/fixed_devices/bjt/pnp",
+PNP_GDS = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/pymacros/cells/fixed_devices/bjt/pnp",
                        "sky130_fd_pr__pnp_05v5_W3p40L3p40.gds")
 PNP_PITCH = 6.7
 
@@ -44,11 +43,11 @@ LAYERS = {
     "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44), "m2": (69, 20),
     "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "nsdm": (93, 44),
     "psdm": (94, 20), "npc": (95, 20), "hvi": (75, 20), "lvtn": (125, 44), "polyres": (66, 13),
-    "rpm": (86, 20), "capm": (89, 44), "boundary": (235, 4),
+    "rpm": (86, 20), "capm": (89, 44),
 }
 LABELS = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
 
-# metal stack: cut, size, space, enclosure below and above
+# metal stack: cut, size, space and enclosure on both metals
 METALS = ["li", "m1", "m2", "m3", "m4"]
 CUTS = [("mcon", 0.17, 0.19, 0.06), ("via1", 0.15, 0.17, 0.085), ("via2", 0.2, 0.2, 0.085),
         ("via3", 0.2, 0.2, 0.09)]
@@ -67,6 +66,7 @@ CHANNEL_PITCH = 0.8
 HEAD = 2.1
 STRIPE_PITCH = 1.8
 ROW_GAP = 2.6
+FLIP = {"top": "bottom", "bottom": "top"}
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -109,8 +109,7 @@ def stack(cell, x1, y1, x2, y2, low, high):
         bx1, by1, bx2, by2 = cx - w / 2, cy - h / 2, cx + w / 2, cy + h / 2
         cuts(cell, cut, bx1 + enclosure, by1 + enclosure, bx2 - enclosure, by2 - enclosure, size, space)
         for metal in METALS[level:level + 2]:
-            pad = max(MIN_PAD[metal], 0)
-            px, py = max(w, pad), max(h, pad)
+            px, py = max(w, MIN_PAD[metal]), max(h, MIN_PAD[metal])
             box(cell, metal, cx - px / 2, cy - py / 2, cx + px / 2, cy + py / 2)
 
 
@@ -261,7 +260,7 @@ def stripe(cell, x, y, implants):
                 box(cell, "mcon", mx, my, mx + 0.17, my + sign * 0.17)
 
 
-def chain_sides(positions, free_start=True):
+def chain_sides(positions):
     """Give each unit of a chain its input side so that each row segment leaves on its lower heads."""
     segments = []
     for k, (row, _) in enumerate(positions):
@@ -277,22 +276,27 @@ def chain_sides(positions, free_start=True):
                 sides[k] = "top" if (last - j) % 2 == 0 else "bottom"
             else:
                 sides[k] = "top" if j % 2 == 0 else "bottom"
-        if number > 0 or not free_start:
+        if number > 0:
             assert sides[units[0]] == "top", "a row segment must start on its upper heads"
     return sides
 
 
 def resistor_array(cell, x, y, rows, columns, chains, body):
-    """Draw rows of stripes with dummies at both ends, wire each chain and return stubs and ports.
+    """Draw rows of stripes below y with a dummy at both ends of each row, and wire each chain.
 
     rows[r][c] is (chain, index) or None for a dummy; chains maps a name to its style and length.
-    y is the top of the array. Returns the outline, stubs and the head positions of chain ends.
+    Returns the outline, the head and gap_track functions, and each chain's units and input sides.
     """
     w, l = gen_core.UNIT_W, gen_core.UNIT_L
     pitch_y = l + 2 * HEAD + ROW_GAP
     left = x + RING + 1.5
-    col_x = lambda c: left + (c + 1) * STRIPE_PITCH
-    body_y = lambda r: y - RING - ROW_GAP - HEAD - l - r * pitch_y
+
+    def col_x(c):
+        return left + (c + 1) * STRIPE_PITCH
+
+    def body_y(r):
+        return y - RING - ROW_GAP - HEAD - l - r * pitch_y
+
     implants = {name: db.Region() for name in ("psdm", "npc", "rpm")}
 
     positions = {name: [None] * count for name, (_, count) in chains.items()}
@@ -324,14 +328,13 @@ def resistor_array(cell, x, y, rows, columns, chains, body):
         box(cell, "m1", col_x(min(c1, c2)) + 0.05, y1, col_x(max(c1, c2)) + w - 0.05, y2)
 
     # chains
-    ends = {}
+    placed = {}
     for name, (style, count) in chains.items():
         where = positions[name]
         sides = chain_sides(where)
-        flip = {"top": "bottom", "bottom": "top"}
         for k in range(count - 1):
             (ra, ca), (rb, cb) = where[k], where[k + 1]
-            side = flip[sides[k]]
+            side = FLIP[sides[k]]
             if ra == rb and abs(ca - cb) == 1:
                 strap_m1(ra, ca, cb, side)
             elif ra != rb and style != "m3":
@@ -352,7 +355,7 @@ def resistor_array(cell, x, y, rows, columns, chains, body):
                 via(cell, pa[0], pa[1], "m1", "m3")
                 via(cell, pb[0], pb[1], "m1", "m3")
                 wire(cell, "m3", [pa, (pa[0], ty), (pb[0], ty), pb], 0.4)
-        ends[name] = (where[0], sides[0], where[-1], flip[sides[count - 1]])
+        placed[name] = (where, sides)
 
     # dummies tied together and to the ring
     for r, c in dummies:
@@ -370,7 +373,7 @@ def resistor_array(cell, x, y, rows, columns, chains, body):
     ring(cell, x, y2, x2, y, "p" if body == "VSSA" else "n")
     if body != "VSSA":
         box(cell, "nwell", x - 0.4, y2 - 0.4, x2 + 0.4, y + 0.4)
-    return (x, y2, x2, y), head, gap_track, ends
+    return (x, y2, x2, y), head, gap_track, placed
 
 
 # pnp arrays
@@ -524,27 +527,35 @@ def main():
     ports = ["VSSA", "VDDA", "ibias", "tap63"]
 
     # tap string and R1, taps along the upper edge
-    (sx1, sy1, sx2, sy2), head, gap_track, ends = resistor_array(
+    (sx1, sy1, sx2, sy2), head, gap_track, placed = resistor_array(
         top, 0.0, 0.0, string_rows(), STRING_COLUMNS,
         {"string": ("m2", gen_core.TAPS - 1 + gen_core.BASE_UNITS), "r1": ("m3", gen_core.R1_UNITS)}, "VSSA")
-    string_start, string_side, string_end, string_end_side = ends["string"]
-    r1_start, r1_side, r1_end, r1_end_side = ends["r1"]
-    stubs.append(end_stub(top, head, gap_track, string_start, string_side, True, "tap63", "m4"))
-    stubs.append(end_stub(top, head, gap_track, r1_start, r1_side, False, "r1top", "m3"))
-    stubs.append(end_stub(top, head, gap_track, string_end, string_end_side, False, "e3"))
-    stubs.append(end_stub(top, head, gap_track, r1_end, r1_end_side, True, "e2", "m3"))
+    string, string_sides = placed["string"]
+    r1, r1_sides = placed["r1"]
+    stubs.append(end_stub(top, head, gap_track, string[0], string_sides[0], True, "tap63"))
+    stubs.append(end_stub(top, head, gap_track, r1[0], r1_sides[0], False, "r1top", "m3"))
+    stubs.append(end_stub(top, head, gap_track, string[-1], FLIP[string_sides[len(string) - 1]], False, "e3"))
+    stubs.append(end_stub(top, head, gap_track, r1[-1], FLIP[r1_sides[len(r1) - 1]], True, "e2", "m3"))
     ring_y = gap_track(1, "bottom", True)
     via(top, sx1 + RING / 2, ring_y, "m1", "m2")
     stubs.append(("VSSA", ring_y, sx1 + RING / 2, sx1 + RING / 2))
-    tap_stacks(head, string_rows(), sy2)
+
+    # taps stacked to m4 and run to the upper edge in order
+    for k in range(gen_core.TAPS):
+        r, c = string[k]
+        assert r == 0, "every tap must lie in the upper row"
+        hx, hy = head(r, c, string_sides[k], True)
+        stack(top, hx - 0.25, hy - 0.25, hx + 0.25, hy + 0.25, "m1", "m4")
+        wire(top, "m4", [(hx, hy), (hx, sy2 + 0.5)], 0.4)
+        label(top, "m4", "tap%d" % (gen_core.TAPS - 1 - k), hx, sy2 + 0.3)
 
     # cascode bias resistor over its own n-well
-    (cx1, cy1, cx2, cy2), head, gap_track, ends = resistor_array(
+    (cx1, cy1, cx2, cy2), head, gap_track, placed = resistor_array(
         top, 0.0, sy1 - 3.0, cascode_rows(), CASCODE_COLUMNS,
         {"cascode": ("m2", gen_core.CASCODE_UNITS)}, "VDDA")
-    start, side, end, end_side = ends["cascode"]
-    stubs.append(end_stub(top, head, gap_track, start, side, True, "pa"))
-    stubs.append(end_stub(top, head, gap_track, end, end_side, False, "pb"))
+    units, sides = placed["cascode"]
+    stubs.append(end_stub(top, head, gap_track, units[0], sides[0], True, "pa"))
+    stubs.append(end_stub(top, head, gap_track, units[-1], FLIP[sides[len(units) - 1]], False, "pb"))
     ring_y = gap_track(len(cascode_rows()) - 1, "bottom", True)
     via(top, cx1 + RING / 2, ring_y, "m1", "m2")
     stubs.append(("VDDA", ring_y, cx1 + RING / 2, cx1 + RING / 2))
@@ -584,7 +595,7 @@ def main():
     drop(top, (mx1 + 3.0, top_lead), px1 - 6.0, "m4", "d1", stubs)
     drop(top, (mx1 + 0.5, bottom_lead), px1 - 8.0, "m3", "vg", stubs)
 
-    # pmos mirror, 2 by 2 pairs of MP1 to MP4 around MP5
+    # pmos mirror, 3 by 3 pairs with MP5 in the centre
     drain = {"MP%d" % k: "pa%d" % k for k in range(1, 6)}
     w, l, f = DEVICES["MP"]
     assert f == 4 and DEVICES["MP5"][2] == 2 and DEVICES["MP5"][0] / 2 == w / f
@@ -650,24 +661,6 @@ def drop(cell, start, x, metal, net, stubs):
     wire(cell, metal, [start, (x, start[1])], 0.6)
     stack(cell, x - 0.3, start[1] - 0.3, x + 0.3, start[1] + 0.3, "m2", metal)
     stubs.append((net, start[1], x, x))
-
-
-def tap_stacks(head, rows, top_edge):
-    """Stack every tap node up to m4 and run it to the upper edge, where it is labelled."""
-    where = {}
-    for r, row in enumerate(rows):
-        for c, slot in enumerate(row):
-            if slot is not None and slot[0] == "string":
-                where[slot[1]] = (r, c)
-    positions = [where[k] for k in range(len(where))]
-    sides = chain_sides(positions)
-    for k in range(gen_core.TAPS):
-        r, c = positions[k]
-        assert r == 0, "every tap must lie in the upper row"
-        hx, hy = head(r, c, sides[k], True)
-        stack(top, hx - 0.25, hy - 0.25, hx + 0.25, hy + 0.25, "m1", "m4")
-        wire(top, "m4", [(hx, hy), (hx, top_edge + 0.5)], 0.4)
-        label(top, "m4", "tap%d" % (gen_core.TAPS - 1 - k), hx, top_edge + 0.3)
 
 
 if __name__ == "__main__":

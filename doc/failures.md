@@ -1,7 +1,9 @@
 # Design failures
 
-Each entry is a failure met while the first-cut circuits were designed, with its cause and the fix
-that the design now carries. Figures come from schematic simulations of the named bench.
+Each entry is a failure met while the first-cut circuits were designed or the core was drawn, with
+its cause and the fix that the design now carries. Figures come from schematic simulations of the
+named bench, except in the layout entries at the end, whose figures come from the layout script's
+GDS and the checks of `signoff`.
 
 ## Core cascodes in triode at slow_cold
 The first core kept the follower at W=2, L=4 and the mirror mains at W/L of 1. At 3.0 V, ss and
@@ -57,3 +59,17 @@ The Verilator model reacts to an asynchronous reset only on an edge, and rst_n h
 zero gives none, so the register started at 000000 instead of mid-code. The cosimulation wrapper
 starts its internal reset high and follows the pin from the first evaluation, which gives the
 edge. The register itself is unchanged.
+
+## Core layout with VDDA shorted to VSSA
+The first run of `layout/bulref_core.py` drew a core in which `signoff extract` found the ports
+VDDA and VSSA shorted. Each MOS row listed a net once for every finger that used it, so a mirror
+row was drawn 24.5 um tall where the placement had left 17.5 um, and the drain tracks of one
+mirror row lay on the gate tracks of the next (pa4 at -133.8 um, pa at -133.7 um). That joined pa,
+pa1 to pa5, VDDA and VSSA. Each net now has one track per row, and each row takes its height
+from that list.
+
+## MOS rows 2 um apart
+Moving the MOS rows from 3 um to 2 um apart gave 3 nwell.2a and 4 hvi.2a violations in KLayout
+and 7 nwell.8 violations (HV n-well spacing below 2.0 um) in Magic, because each row drew its own
+n-well and thick-oxide marker. One HVI marker now covers all the MOS rows, and the n-wells of
+neighbouring PMOS rows are merged, which saves 6 um of height.
