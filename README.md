@@ -39,10 +39,10 @@ whole-circuit benches run it under ngspice's d_cosim, built from source with Ver
 ## Results
 
 The table below is `spec/table.md` of `signoff run signoff/bulref.toml`, run on 2026-12-25 on
-commit ac32f6b (the circuits and benches of that commit). Every figure is of the schematic: no
-block is drawn yet, so no figure comes from an extracted layout. Rows marked "not measured" are
-parts not built yet; they, the stretch rows that are missed, and the core's own row stand in
-`signoff/pending` with their reasons.
+commit ac32f6b (the circuits and benches of that commit). Every figure is of the schematic: the
+core is drawn now (see Layout), but its extraction does not yet replace the schematic in the rows
+of `signoff/bulref.toml`. Rows marked "not measured" are parts not built yet; they and the
+stretch rows that are missed stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -76,17 +76,69 @@ parts not built yet; they, the stretch rows that are missed, and the core's own 
 | VREF against the fixed target at mid-code, before trim, 10 mismatch samples | at least -64, at most 64 | 16.91 | mV | slow_cold sample 1 | -10.385 | 16.91 | met on the schematic |
 | box-method temperature coefficient after the trim at 27 C, 10 mismatch samples | at most 80 | 39.547 | ppm/C | slow_cold temp=27 sample 1 | 18.541 | 39.547 | met on the schematic |
 
-That run ended `SIGNOFF OPEN` (everything that failed is on the pending list), and
-`signoff run signoff/bulref_core.toml` ended `SIGNOFF OPEN` because the core has no layout yet.
+That run ended `SIGNOFF OPEN` (everything that failed is on the pending list). The drawn core
+has its own configuration, `signoff/bulref_core.toml`, whose results are under Layout.
 Two stretch rows are missed on the schematic: the noise at 10 kHz (500 to 597 nV/rtHz against
 300) and the core's own supply rejection (46.4 to 48.6 dB against the 55 dB design target). The
 project's own rows and the reasons for each fix are in `doc/design_review.rst`; the design
 failures met so far are in `doc/failures.md`.
 
+## Layout
+
+The core is drawn by one script, `layout/bulref_core.py`, with KLayout's Python module. `make
+layout` writes `build/gds/bulref_core.gds`, and `make layout-png` renders the picture below
+(`doc/layout_core.png`, written by that target with KLayout's own renderer). Device sizes and
+finger counts are in the table at the top of the script, and the resistor counts come from
+`circuit/gen_core.py`, so a resized device is a one-line change that LVS checks.
+
+![bulref_core layout](doc/layout_core.png)
+
+From the top down, the core contains:
+
+- the tap string, the base units under tap 0 and the 22 units of R1 in one array of identical
+  res_high_po stripes (4 rows of 70, in serpentine order), with R1 spread evenly through every row,
+  a dummy stripe at both ends of each row and 14 more dummies that fill the last row;
+- the 125 units of the cascode bias resistor in their own array over an n-well tied to VDDA;
+- the PNP array of the kit's cell sky130_fd_pr__pnp_05v5_W3p40L3p40, 5 by 5 with Q1 in the centre,
+  the eight Q2 around it and a ring of 16 dummies, then Q3 inside its own ring of 8 dummies, and
+  the bridge capacitor XCB;
+- the PMOS mirror in 3 rows of 3 drain-sharing finger pairs (MP1 MP2 MP3, MP4 MP5 MP4, MP3 MP2
+  MP1), so that each device's centroid is the array's centre, with a dummy finger at both ends of
+  each row;
+- the PMOS cascodes and the start-up pull-up in one row;
+- the native pair in 2 rows (ABBA over BAAB, 4 pairs of each) with dummy fingers at both ends;
+- the NMOS cascodes, follower, bias devices and start-up.
+
+Every array and row has its own guard ring: p-tap rings at VSSA around the PNP arrays, the string
+and the NMOS rows, and n-tap rings at VDDA in the n-wells of the PMOS rows and the cascode bias
+resistor. The nets between the parts run on one metal3 track each in the channel on the left,
+which each part reaches on metal2.
+
+| Port | Layer | Place |
+|---|---|---|
+| VDDA, VSSA, ibias | metal3 | upper end of its channel track |
+| tap63 to tap0 | metal4 | upper edge, in order from left to right, where the mux sits |
+
+`signoff run signoff/bulref_core.toml`, run on 2026-12-25 on commit 1c8b9e8, ended `SIGNOFF
+PASS`. Its figures are of the extracted layout, with capacitance only.
+
+| Check | Result |
+|---|---|
+| DRC (KLayout deck and Magic's full rules) | no violation |
+| LVS | 425 devices and 67 ports match |
+| Size | 159.6 by 252.1 um, bulref_core.area_um2 = 40231 |
+| Extracted wiring capacitance | 2977 fF |
+| core_startup error at 100 us (at most 1 %) | 0.0021 % at tt, 0.0142 % at slow_cold, 0.0002 % at fast_hot |
+| Planted fault q2_emitter_on_q1 | caught by LVS (Q1 with 2 units, Q2 with 7) |
+
+The planted fault, `tests/faults/q2_emitter_on_q1.patch`, wires one Q2 emitter to the Q1 net.
+
 ## Commands
 
-    make trim     production trim at 27 C on the typical corner, from blank fuses
-    make test     the trim code's tests, then signoff run on each configuration in signoff/
+    make layout       the core's GDS, build/gds/bulref_core.gds
+    make layout-png   doc/layout_core.png from that GDS
+    make trim         production trim at 27 C on the typical corner, from blank fuses
+    make test         the trim code's tests, then signoff run on each configuration in signoff/
 
 Each command builds what it needs first (the Verilator library of the trim register for d_cosim,
 the generated netlists, and pytest if it is missing). `make target` takes the trim target again
