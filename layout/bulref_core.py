@@ -549,6 +549,8 @@ def main():
         wire(top, "m4", [(hx, hy), (hx, sy2 + 0.5)], 0.4)
         label(top, "m4", "tap%d" % (gen_core.TAPS - 1 - k), hx, sy2 + 0.3)
 
+    print("layout: string array, %d rows of %d stripes" % (len(string_rows()), STRING_COLUMNS + 2))
+
     # cascode bias resistor over its own n-well
     (cx1, cy1, cx2, cy2), head, gap_track, placed = resistor_array(
         top, 0.0, sy1 - 3.0, cascode_rows(), CASCODE_COLUMNS,
@@ -559,6 +561,8 @@ def main():
     ring_y = gap_track(len(cascode_rows()) - 1, "bottom", True)
     via(top, cx1 + RING / 2, ring_y, "m1", "m2")
     stubs.append(("VDDA", ring_y, cx1 + RING / 2, cx1 + RING / 2))
+
+    print("layout: cascode bias resistor, %d rows of %d stripes" % (len(cascode_rows()), CASCODE_COLUMNS + 2))
 
     # pnp array, Q1 in the centre and the eight Q2 around it, dummies outside
     roles = [[None] * 5] + [[None, "e2", "e2", "e2", None] for _ in range(3)] + [[None] * 5]
@@ -594,6 +598,8 @@ def main():
     (mx1, my1, mx2, my2), top_lead, bottom_lead = mim(top, qx2 + 3.0, py1 + 1.0, *DEVICES["CB"][:2])
     drop(top, (mx1 + 3.0, top_lead), px1 - 6.0, "m4", "d1", stubs)
     drop(top, (mx1 + 0.5, bottom_lead), px1 - 8.0, "m3", "vg", stubs)
+
+    print("layout: pnp arrays and bridge capacitor")
 
     # pmos mirror, 3 by 3 pairs with MP5 in the centre
     drain = {"MP%d" % k: "pa%d" % k for k in range(1, 6)}
@@ -643,11 +649,13 @@ def main():
         right = max(right, rx2)
         y = ry1 - 2.0
     box(top, "hvi", -0.9, ry1 - 0.9, right + 0.9, py1 - 2.1)
+    print("layout: %d mos rows" % len(rows))
 
     # channel on the left, ports labelled on it
     track_x, spans = channel(top, px1 - 9.0 - channel_width(stubs, ports), stubs, ports)
     for net in ("VDDA", "VSSA", "ibias"):
         label(top, "m3", net, track_x[net], spans[net][1])
+    print("layout: channel of %d tracks for %d stubs" % (len(track_x), len(stubs)))
 
     out = os.path.join(HERE, "..", "build", "gds", "bulref_core.gds")
     os.makedirs(os.path.dirname(out), exist_ok=True)
