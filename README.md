@@ -97,7 +97,8 @@ From the top down, the core contains:
 
 - the tap string, the base units under tap 0 and the 22 units of R1 in one array of identical
   res_high_po stripes (4 rows of 70, in serpentine order), with R1 spread evenly through every row,
-  a dummy stripe at both ends of each row and 14 more dummies that fill the last row;
+  a dummy stripe at both ends of each row and 14 more dummies that fill the last row (the centroid
+  of R1 lies within 1 um of the string's in both directions);
 - the 125 units of the cascode bias resistor in their own array over an n-well tied to VDDA;
 - the PNP array of the kit's cell sky130_fd_pr__pnp_05v5_W3p40L3p40, 5 by 5 with Q1 in the centre,
   the eight Q2 around it and a ring of 16 dummies, then Q3 inside its own ring of 8 dummies, and
@@ -119,7 +120,7 @@ which each part reaches on metal2.
 | VDDA, VSSA, ibias | metal3 | upper end of its channel track |
 | tap63 to tap0 | metal4 | upper edge, in order from left to right, where the mux sits |
 
-`signoff run signoff/bulref_core.toml`, run on 2026-12-25 on commit 1c8b9e8, ended `SIGNOFF
+`signoff run signoff/bulref_core.toml`, run on 2026-12-25 on commit 220e9ab, ended `SIGNOFF
 PASS`. Its figures are of the extracted layout, with capacitance only.
 
 | Check | Result |
