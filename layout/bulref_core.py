@@ -64,7 +64,7 @@ CHANNEL_PITCH = 0.8
 
 # resistor geometry, from res_poly_child.py without its own guard ring
 HEAD = 2.1
-STRIPE_PITCH = 1.8
+STRIPE_PITCH = 1.7
 ROW_GAP = 2.6
 FLIP = {"top": "bottom", "bottom": "top"}
 
