@@ -4,9 +4,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BUILD := build
 
-.PHONY: all circuit netlists cosim setup test pytest signoff trim target clean
+.PHONY: all circuit netlists cosim layout layout-png setup test pytest signoff trim target crossings clean
 
-all: circuit cosim
+all: circuit cosim layout
 
 # netlists written by scripts
 # The committed netlists in circuit/ are what the benches simulate. `make circuit` writes
@@ -30,6 +30,22 @@ netlists: $(BUILT_NETLISTS)
 	cp $(BUILD)/circuit/bulref_mux.spice circuit/bulref_mux.spice
 
 FORCE:
+
+# core layout, drawn with KLayout's Python module
+PYTHON_EXE ?= $(PYTHON)
+LAYOUT_GDS := $(BUILD)/gds/bulref_core.gds
+
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS): layout/bulref_core.py circuit/gen_core.py
+	$(PYTHON_EXE) layout/bulref_core.py
+
+# picture of the core from KLayout's own renderer
+layout-png: doc/layout_core.png
+
+doc/layout_core.png: $(LAYOUT_GDS) layout/render.py
+	$(PYTHON_EXE) layout/render.py $(LAYOUT_GDS) $@
+
 
 # trim register for d_cosim
 NGSPICE ?= ngspice
