@@ -98,5 +98,9 @@ test: pytest signoff
 	@echo "test: open items in signoff/pending"
 	@cat signoff/pending
 
+# each block's shortest bench at the crossings of the ranges, run once outside CI
+crossings: all
+	bash crossings/run.sh | tee $(BUILD)/crossings.txt
+
 clean:
 	rm -rf $(BUILD) spec
