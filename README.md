@@ -120,15 +120,15 @@ which each part reaches on metal2.
 | VDDA, VSSA, ibias | metal3 | upper end of its channel track |
 | tap63 to tap0 | metal4 | upper edge, in order from left to right, where the mux sits |
 
-`signoff run signoff/bulref_core.toml`, run on 2026-12-25 on commit 220e9ab, ended `SIGNOFF
+`signoff run signoff/bulref_core.toml`, run on 2026-12-25 on commit c6a23e1, ended `SIGNOFF
 PASS`. Its figures are of the extracted layout, with capacitance only.
 
 | Check | Result |
 |---|---|
 | DRC (KLayout deck and Magic's full rules) | no violation |
 | LVS | 425 devices and 67 ports match |
-| Size | 159.6 by 252.1 um, bulref_core.area_um2 = 40231 |
-| Extracted wiring capacitance | 2977 fF |
+| Size | 152.5 by 252.1 um, bulref_core.area_um2 = 38441 |
+| Extracted wiring capacitance | 2966 fF |
 | core_startup error at 100 us (at most 1 %) | 0.0021 % at tt, 0.0142 % at slow_cold, 0.0002 % at fast_hot |
 | Planted fault q2_emitter_on_q1 | caught by LVS (Q1 with 2 units, Q2 with 7) |
 
