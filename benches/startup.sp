@@ -2,16 +2,16 @@ Bulref power-up with fuse load
 .include benches/supply.inc
 .include benches/trim_register.inc
 .include circuit/bulref.spice
-.param cload=50p trim_code=32
+.param cload=50p trim_code=32 ramp=10u
 .param fuse_word={trim_code < 32 ? trim_code + 32 : trim_code - 32}
 .param f0={floor(fuse_word/1)-2*floor(fuse_word/2)} f1={floor(fuse_word/2)-2*floor(fuse_word/4)}
 .param f2={floor(fuse_word/4)-2*floor(fuse_word/8)} f3={floor(fuse_word/8)-2*floor(fuse_word/16)}
 .param f4={floor(fuse_word/16)-2*floor(fuse_word/32)} f5={floor(fuse_word/32)-2*floor(fuse_word/64)}
 
-* supplies ramp together over 10 us
-VDDA vdda_source 0 pwl(0 0 10u {vdd})
+* supplies ramp together
+VDDA vdda_source 0 pwl(0 0 {ramp} {vdd})
 Xsupply_vdda vdda_source vdda 0 supply_network
-VDDD vddd_source 0 pwl(0 0 10u {vdd_dig})
+VDDD vddd_source 0 pwl(0 0 {ramp} {vdd_dig})
 Xsupply_vddd vddd_source vddd 0 supply_network
 Cload vref 0 {cload}
 Vexpect expected_code 0 {trim_code}
@@ -35,10 +35,14 @@ Xreg vddd 0 rst_n clk test_mode scan_in scan_load fuse0 fuse1 fuse2 fuse3 fuse4 
 Xref vdda 0 vref vref c0 c1 c2 c3 c4 c5 cn0 cn1 cn2 cn3 cn4 cn5 bulref
 
 .control
-save v(vref) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(expected_code)
+save v(vref) v(xref.vtap) v(xref.tap32) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(expected_code)
 tran 50n 250u uic
-meas tran v100 find v(vref) at=100u
+meas tran vpeak max v(vref) from=0 to=250u
+meas tran vhigh max v(vref) from=100u to=250u
+meas tran vlow min v(vref) from=100u to=250u
 meas tran vsettled avg v(vref) from=240u to=250u
+meas tran tap_settled avg v(xref.vtap) from=240u to=250u
+meas tran mid_settled avg v(xref.tap32) from=240u to=250u
 meas tran c0 find v(c0) at=240u
 meas tran c1 find v(c1) at=240u
 meas tran c2 find v(c2) at=240u
@@ -57,9 +61,21 @@ if vsettled < 1.0 or vsettled > 1.45
   echo "error: VREF settled at $&vsettled V, outside 1.0 to 1.45 V: the core has not started"
   quit 1
 end
-let error_pct = 100 * abs(v100 - vsettled) / vsettled
-echo "vref_100us = $&v100"
+
+* error from 100 to 250 us
+let error_pct = 100 * max(vhigh - vsettled, vsettled - vlow) / vsettled
+
+* overshoot over the whole power-up
+* Until the fuse load the register holds mid-code, so a low code legitimately sits
+* above its settled value at first. The peak is held to the higher of the settled
+* value and the mid-code level, taken as tap 32 plus the settled buffer offset.
+let mid_level = mid_settled + vsettled - tap_settled
+let ceiling = max(vsettled, mid_level)
+let overshoot_pct = 100 * (vpeak - ceiling) / vsettled
+echo "vref_peak = $&vpeak"
 echo "vref_settled = $&vsettled"
+echo "vref_mid_code = $&mid_level"
+echo "overshoot_pct = $&overshoot_pct"
 echo "error_pct = $&error_pct"
 .endc
 .end
