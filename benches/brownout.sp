@@ -66,7 +66,8 @@ if vend < 1.0 or vend > 1.45
   quit 1
 end
 
-let overshoot_pct = 100 * (vpeak - vsettled) / vsettled
+* the end of the window is settled again, so a peak under vsettled is no overshoot
+let overshoot_pct = 100 * max(vpeak - vsettled, 0) / vsettled
 let error_pct = 100 * abs(v100 - vsettled) / vsettled
 echo "vref_settled = $&vsettled"
 echo "vref_low = $&vlow"

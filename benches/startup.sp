@@ -35,14 +35,12 @@ Xreg vddd 0 rst_n clk test_mode scan_in scan_load fuse0 fuse1 fuse2 fuse3 fuse4 
 Xref vdda 0 vref vref c0 c1 c2 c3 c4 c5 cn0 cn1 cn2 cn3 cn4 cn5 bulref
 
 .control
-save v(vref) v(xref.vtap) v(xref.tap32) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(expected_code)
+save v(vref) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(expected_code)
 tran 50n 250u uic
 meas tran vpeak max v(vref) from=0 to=250u
 meas tran vhigh max v(vref) from=100u to=250u
 meas tran vlow min v(vref) from=100u to=250u
 meas tran vsettled avg v(vref) from=240u to=250u
-meas tran tap_settled avg v(xref.vtap) from=240u to=250u
-meas tran mid_settled avg v(xref.tap32) from=240u to=250u
 meas tran c0 find v(c0) at=240u
 meas tran c1 find v(c1) at=240u
 meas tran c2 find v(c2) at=240u
@@ -66,15 +64,12 @@ end
 let error_pct = 100 * max(vhigh - vsettled, vsettled - vlow) / vsettled
 
 * overshoot over the whole power-up
-* Until the fuse load the register holds mid-code, so a low code legitimately sits
-* above its settled value at first. The peak is held to the higher of the settled
-* value and the mid-code level, taken as tap 32 plus the settled buffer offset.
-let mid_level = mid_settled + vsettled - tap_settled
-let ceiling = max(vsettled, mid_level)
-let overshoot_pct = 100 * (vpeak - ceiling) / vsettled
+* A low code rests at mid-code until the fuse load, so VREF reaching the mid-code
+* level before 22.5 us counts as overshoot too. The end of the run is settled, so a
+* peak under vsettled is no overshoot.
+let overshoot_pct = 100 * max(vpeak - vsettled, 0) / vsettled
 echo "vref_peak = $&vpeak"
 echo "vref_settled = $&vsettled"
-echo "vref_mid_code = $&mid_level"
 echo "overshoot_pct = $&overshoot_pct"
 echo "error_pct = $&error_pct"
 .endc

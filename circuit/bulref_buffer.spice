@@ -37,4 +37,16 @@ XM6 out stage1 supply VDDA sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 ad=58 as=58 
 XCC out drain_inp sky130_fd_pr__cap_mim_m3_1 w=29 l=29 $ 1.7 pF for 1.5 MHz unity gain
 XCD out stage1 sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF, keeps the supply rejection above 55 dB
 
+* Hold the output stage off
+* XMH lifts stage1 to VDDA while the tail is starved (input below the pair's range, so
+* XMHS conducts) or while VDDA rises faster than the chain XMHP0-3 lets XCH follow. In
+* both cases stage1 would otherwise rest low and the output would slew at the current limit.
+XMHS hold bias tail VSSA sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ two bias units, off once the tail rises 0.2 V
+XMHP0 hold1 VSSA VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ four in series, weaker than XMHS at every corner
+XMHP1 hold2 VSSA hold1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMHP2 hold3 VSSA hold2 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMHP3 hold VSSA hold3 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCH hold VSSA sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, about 2 us with the chain
+XMH stage1 hold VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, adds little to stage1
+
 .ends bulref_buffer
