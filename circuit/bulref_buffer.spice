@@ -38,11 +38,15 @@ XCC out drain_inp sky130_fd_pr__cap_mim_m3_1 w=29 l=29 $ 1.7 pF for 1.5 MHz unit
 XCD out stage1 sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF, keeps the supply rejection above 55 dB
 
 * Hold the output stage off
-* XMH lifts stage1 to VDDA while the tail is starved (input below the pair's range, so
-* XMHS conducts) or while VDDA rises faster than the chain XMHP0-3 lets XCH follow. In
-* both cases stage1 would otherwise rest low and the output would slew at the current limit.
+* XMH lifts stage1 to VDDA, so XM6 stays off, while the first stage cannot hold stage1
+* up itself: the tail is starved (input below the pair's range, XMHS conducts), the limit
+* leg that feeds XMP and XMS lags the bias (XMHB outweighs XMHC), or VDDA rises faster
+* than XCH follows through XMHP0-3. Stage1 would otherwise rest low and the output would
+* slew at the current limit far past its input.
 XMHS hold bias tail VSSA sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ two bias units, off once the tail rises 0.2 V
-XMHP0 hold1 VSSA VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ four in series, weaker than XMHS at every corner
+XMHC hold limit_gate VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one limit unit, wins once the limit leg carries half its current
+XMHB hold bias VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half a bias unit, 0.5 uA from the supply in operation
+XMHP0 hold1 VSSA VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ four in series, about 0.4 uA at most
 XMHP1 hold2 VSSA hold1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMHP2 hold3 VSSA hold2 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMHP3 hold VSSA hold3 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
