@@ -10,7 +10,8 @@ each bench at all three corners.
 |---|---|---:|---:|---|
 | trim | bulref | 221.4 | 221.1 | nominal and 10 mismatch samples, register under d_cosim |
 | tc | bulref | 160.4 | 160.1 | nominal and 10 mismatch samples |
-| startup | bulref | 43.8 | 43.5 | two load capacitors, codes 0 and 63, register under d_cosim |
+| startup | bulref | 139.4 | 138.8 | eight runs: two load capacitors and codes 0 and 63 at a 10 us ramp, and 1 and 10 us ramps at 50 pF, register under d_cosim |
+| brownout | bulref | 34.5 | 34.1 | codes 0 and 63, register under d_cosim |
 | late_vddd | bulref | 20.9 | 20.4 | two load capacitors |
 | core_dc | bulref | 13.4 | 13.1 | one corner |
 | untrimmed | bulref | 12.9 | 13.0 | nominal and 10 mismatch samples |
@@ -22,6 +23,6 @@ each bench at all three corners.
 | core_loop | bulref | 3.6 | 3.2 | one corner |
 | noise | bulref | 3.3 | 2.9 | one corner |
 | short | bulref | 2.1 | 1.6 | one corner |
-| all | | 515.0 | | |
+| all | | 645.1 | | |
 
 The wall time of the whole CI run is in the README.
