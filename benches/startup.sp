@@ -9,6 +9,7 @@ Bulref power-up with fuse load
 .param f4={floor(fuse_word/16)-2*floor(fuse_word/32)} f5={floor(fuse_word/32)-2*floor(fuse_word/64)}
 
 * supplies ramp together
+* The startup row gives no ramp, so it runs at this deck's default of 10 us.
 VDDA vdda_source 0 pwl(0 0 {ramp} {vdd})
 Xsupply_vdda vdda_source vdda 0 supply_network
 VDDD vddd_source 0 pwl(0 0 {ramp} {vdd_dig})
