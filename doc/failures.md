@@ -69,7 +69,7 @@ The buffer's output stage is held by stored charge, not by current, whenever its
 has lost control. At power-up the filter output stays below the input pair's common-mode range
 for 5 to 15 us (0.41 V at 5 us in a 1 us ramp at slow_cold), so the tail is starved. XMX, a copy
 of the fast bias, then pulls stage1 to 0 V, while XMP, which balances it, waits for the limit leg.
-That leg charges the 11 pF gate of the 480-unit XMS from 1 uA and takes 5 to 7 us. Once it is up,
+That leg charges the gate of the 480-unit XMS (about 11 pF) from 1 uA and takes 5 to 7 us. Once it is up,
 XMS and the fully-on XM6 drive VREF at the current limit (6 to 14 V/us into 50 pF), and the 2 uA
 first stage needs about 1 us to lift stage1 again. After the brown-out, stage1 rested near 1 V on
 its capacitance to ground while VDDA returned to 3 V, and the gate of XMS returned with VDDA, so
@@ -95,6 +95,7 @@ to 0 V, which is now 0.03 %.
 Harder brown-outs than the row's still overshoot, in scratch runs of the brown-out bench at code
 63 and 50 pF that are not in the repository. With 1 us edges, a dip to 2.0 V gives 24 % at
 slow_cold, a dip to 2.5 V 1.1 % at tt and 1.4 % at fast_hot, and 1 us at 1.0 V 15 % at tt and
-5.9 % at fast_hot. A return from 1.0 V over 10 us gives 16 % at slow_cold and 8.9 % at tt. In each
+5.9 % at fast_hot. A return from 1.0 V over 10 us gives 16 % at slow_cold and 8.9 % at tt, and edges of
+0.1 us give up to 26 %. In each
 of these the core keeps part of its current, or the edge is too slow or too short for the hold,
 and stage1 is still left low against the returning supply.
