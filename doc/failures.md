@@ -59,43 +59,41 @@ starts its internal reset high and follows the pin from the first evaluation, wh
 edge. The register itself is unchanged.
 
 ## VREF overshoot at power-up and after a brown-out
-The first `startup` bench read VREF only at 100 us, so it missed what happened before. With code
-32 and 50 pF, a 10 us ramp of both supplies took VREF to 1.395 V at slow_cold (14 % over its
-settled 1.225 V), 1.335 V at tt and 1.227 V at fast_hot, and a 1 us ramp to 1.394, 1.344 and
-1.326 V. When VDDA fell to 1.0 V for 10 us and returned in 1 us (code 63, 50 pF), VREF peaked at
-1.98 V at slow_cold (54 % over), 1.67 V at tt and 1.75 V at fast_hot.
+The first `startup` bench read VREF only at 100 us, so it missed what happened before. With code 32
+and 50 pF, a 10 us ramp of both supplies took VREF to 1.395 V at slow_cold (14 % over its settled
+1.225 V), 1.335 V at tt and 1.227 V at fast_hot, and a 1 us ramp to 1.394, 1.344 and 1.326 V. When
+VDDA fell to 1.0 V for 10 us and returned in 1 us (code 63, 50 pF), VREF peaked at 1.98 V at
+slow_cold (54 % over), 1.67 V at tt and 1.75 V at fast_hot.
 
-The buffer's output stage is held by stored charge, not by current, whenever its first stage
-has lost control. At power-up the filter output stays below the input pair's common-mode range
-for 5 to 15 us (0.41 V at 5 us in a 1 us ramp at slow_cold), so the tail is starved. XMX, a copy
-of the fast bias, then pulls stage1 to 0 V, while XMP, which balances it, waits for the limit leg.
-That leg charges the gate of the 480-unit XMS (about 11 pF) from 1 uA and takes 5 to 7 us. Once it is up,
-XMS and the fully-on XM6 drive VREF at the current limit (6 to 14 V/us into 50 pF), and the 2 uA
-first stage needs about 1 us to lift stage1 again. After the brown-out, stage1 rested near 1 V on
-its capacitance to ground while VDDA returned to 3 V, and the gate of XMS returned with VDDA, so
-the output stage was fully on while the core restarted. The core's start-up made it worse. XMSK
-pulled the mirror gate pa to ground with no bound on the current, so every start drove all
-branches far past 2 uA. Tap 32 reached 2.03 V at 1.4 us in the 1 us ramp at slow_cold, and after
-the brown-out the gate of the buffer's bias mirror rose 50 mV above its settled value, so XMX
-outran XMP again.
+The buffer's output stage is held by stored charge, not by current, whenever its first stage has
+lost control. At power-up the filter output stays below the input pair's common-mode range for 5 to
+15 us (0.41 V at 5 us in a 1 us ramp at slow_cold), so the tail is starved. XMX, a copy of the fast
+bias, then pulls stage1 to 0 V, while XMP, which balances it, waits for the limit leg. That leg
+charges the gate of the 480-unit XMS (about 11 pF) from 1 uA and takes 5 to 7 us. Once it is up, XMS
+and the fully-on XM6 drive VREF at the current limit (6 to 14 V/us into 50 pF), and the 2 uA first
+stage needs about 1 us to lift stage1 again. After the brown-out, stage1 rested near 1 V on its
+capacitance to ground while VDDA returned to 3 V, and the gate of XMS returned with VDDA, so the
+output stage was fully on while the core restarted. The core's start-up made it worse. XMSK pulled
+the mirror gate pa to ground with no bound on the current, so every start drove all branches far
+past 2 uA. Tap 32 reached 2.03 V at 1.4 us in the 1 us ramp at slow_cold, and after the brown-out
+the gate of the buffer's bias mirror rose 50 mV above its settled value, so XMX outran XMP again.
 
-XMSK now mirrors the 0.4 uA start-up pull-up from a new diode XMSD and draws about 0.8 uA from
-pa. In the buffer a small PMOS (XMH) lifts stage1 to VDDA while the tail is starved (XMHS), while
-the limit leg lags the bias (XMHB against XMHC), or while VDDA rises faster than a 0.5 pF capacitor
+XMSK now mirrors the 0.4 uA start-up pull-up from a new diode XMSD and draws about 0.8 uA from pa.
+In the buffer a small PMOS (XMH) lifts stage1 to VDDA while the tail is starved (XMHS), while the
+limit leg lags the bias (XMHB against XMHC), or while VDDA rises faster than a 0.5 pF capacitor
 follows it through a long chain (XMHP0 to XMHP3, XCH). The hold adds 0.6 uA to the supply current.
 `startup` (1 and 10 us ramps, codes 0 and 63, 5 and 50 pF) and `brownout` (codes 0 and 63, 50 pF)
 now give at most 0.03 % of overshoot at every corner.
 
-A 1 pF capacitor from stage1 to VDDA alone raised the brown-out peak at slow_cold to 2.60 V,
-because the core's start-up kick then pulled stage1 down through XMX. Added to the hold, it cut
-the harder brown-outs below but lowered the phase margin at fast_hot and 50 pF to 48.6 deg, so it
-was dropped. The hold without XMHC and XMHB met both rows but left 36 % at slow_cold after a dip
-to 0 V, which is now 0.03 %.
+A 1 pF capacitor from stage1 to VDDA alone raised the brown-out peak at slow_cold to 2.60 V, because
+the core's start-up kick then pulled stage1 down through XMX. Added to the hold, it cut the harder
+brown-outs below but lowered the phase margin at fast_hot and 50 pF to 48.6 deg, so it was dropped.
+The hold without XMHC and XMHB met both rows but left 36 % at slow_cold after a dip to 0 V, which is
+now 0.03 %.
 
-Harder brown-outs than the row's still overshoot, in scratch runs of the brown-out bench at code
-63 and 50 pF that are not in the repository. With 1 us edges, a dip to 2.0 V gives 24 % at
-slow_cold, a dip to 2.5 V 1.1 % at tt and 1.4 % at fast_hot, and 1 us at 1.0 V 15 % at tt and
-5.9 % at fast_hot. A return from 1.0 V over 10 us gives 16 % at slow_cold and 8.9 % at tt, and edges of
-0.1 us give up to 26 %. In each
-of these the core keeps part of its current, or the edge is too slow or too short for the hold,
-and stage1 is still left low against the returning supply.
+Harder brown-outs than the row's still overshoot, in scratch runs of the brown-out bench at code 63
+and 50 pF that are not in the repository. With 1 us edges, a dip to 2.0 V gives 24 % at slow_cold, a
+dip to 2.5 V 1.1 % at tt and 1.4 % at fast_hot, and 1 us at 1.0 V 15 % at tt and 5.9 % at fast_hot.
+A return from 1.0 V over 10 us gives 16 % at slow_cold and 8.9 % at tt, and edges of 0.1 us give up
+to 26 %. In each of these the core keeps part of its current, or the edge is too slow or too short
+for the hold, and stage1 is still left low against the returning supply.
