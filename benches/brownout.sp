@@ -2,14 +2,14 @@ Bulref brown-out of VDDA
 .include benches/supply.inc
 .include benches/trim_register.inc
 .include circuit/bulref.spice
-.param cload=50p trim_code=32
+.param cload=50p trim_code=32 dip=1.0
 .param fuse_word={trim_code < 32 ? trim_code + 32 : trim_code - 32}
 .param f0={floor(fuse_word/1)-2*floor(fuse_word/2)} f1={floor(fuse_word/2)-2*floor(fuse_word/4)}
 .param f2={floor(fuse_word/4)-2*floor(fuse_word/8)} f3={floor(fuse_word/8)-2*floor(fuse_word/16)}
 .param f4={floor(fuse_word/16)-2*floor(fuse_word/32)} f5={floor(fuse_word/32)-2*floor(fuse_word/64)}
 
-* supplies ramp over 10 us, VDDA drops to 1.0 V from 120 to 132 us
-VDDA vdda_source 0 pwl(0 0 10u {vdd} 120u {vdd} 121u 1.0 131u 1.0 132u {vdd})
+* supplies ramp over 10 us, VDDA drops to dip from 120 to 132 us
+VDDA vdda_source 0 pwl(0 0 10u {vdd} 120u {vdd} 121u {dip} 131u {dip} 132u {vdd})
 Xsupply_vdda vdda_source vdda 0 supply_network
 VDDD vddd_source 0 pwl(0 0 10u {vdd_dig})
 Xsupply_vddd vddd_source vddd 0 supply_network
