@@ -43,6 +43,15 @@ def test_fingers_and_continuation_lines_are_found():
     assert sorted(name for name, _ in members["native"]) == ["x7", "x8", "xmn2"]
 
 
+def test_drain_side_device_of_a_stack_is_found():
+    netlist = CORE.replace("XMP1 pa1 pa VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=28 l=14",
+                           "XMP1 pa1 pa mp1s1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=60 l=20\n"
+                           "XMP1S1 mp1s1 pa VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=60 l=20")
+    members = core_dc.group_members(core_dc.core_instances(netlist))
+    names = [name for name, _ in members["mirror"]]
+    assert "xmp1" in names and "xmp1s1" not in names
+
+
 def test_missing_device_fails():
     netlist = CORE.replace("XMK2 pb d1 d2", "XMK2 pb d1 d2x")
     with pytest.raises(spice.SpiceError, match="drain pb, gate d1 and source d2"):
