@@ -12,6 +12,7 @@ import trim_code
 from trim import SAME_SAMPLE_UV, progress, target
 
 SWEEP = (-40, 85, 5)
+TRIM_SLACK_V = 0.1e-3
 
 
 def reads(directory, name, codes):
@@ -53,6 +54,12 @@ def main():
     spread_uv = (max(mids) - min(mids)) * 1e6
     if spread_uv > SAME_SAMPLE_UV:
         spice.fail(f"mid-code reads differ by {spread_uv:.3f} uV, the runs did not keep one sample")
+    # refuse a trim that missed, since a TC taken off a wrong code means nothing
+    trim_error = v27 - vtarget
+    allowed = lsb / 2 + TRIM_SLACK_V
+    if abs(trim_error) > allowed:
+        spice.fail(f"trim left {trim_error * 1e3:.4f} mV at 27 C at code {code}, "
+                   f"more than half an LSB plus {TRIM_SLACK_V * 1e3:.1f} mV ({allowed * 1e3:.4f} mV)")
     tc_ppm = (vmax - vmin) / (v27 * (SWEEP[1] - SWEEP[0])) * 1e6
     progress(f"VREF from {vmin:.6f} to {vmax:.6f} V over {SWEEP[0]} to {SWEEP[1]} C, {tc_ppm:.2f} ppm/C")
     print(f"code = {code}")

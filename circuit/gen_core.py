@@ -7,9 +7,18 @@ import sys
 TAPS = 64
 R1_UNITS = 22
 BASE_UNITS = 181
-CASCODE_UNITS = 125
+CASCODE_UNITS = 112
 UNIT_W = 1.41
 UNIT_L = 4.0
+
+# matched mirror outputs, each a series stack of equal devices
+MAIN_W = 80
+MAIN_L = 20
+MAIN_STACK = 3
+SPARE_W = 24
+SPARE_L = 20
+NATIVE_W = 100
+NATIVE_L = 24
 
 HEADER = """\
 * bulref core
@@ -20,13 +29,7 @@ TEMPLATE = """\
 .subckt bulref_core VDDA VSSA ibias {taps}
 
 * pmos mirror, main devices
-* 392 um2 each for about 0.6 mV threshold sigma at 0.2 to 0.3 V overdrive
-XMP2 pa2 pa VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=28 l=14 ad=8.12 as=8.12 pd=56.58 ps=56.58
-XMP1 pa1 pa VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=28 l=14 ad=8.12 as=8.12 pd=56.58 ps=56.58
-XMP3 pa3 pa VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=28 l=14 ad=8.12 as=8.12 pd=56.58 ps=56.58
-XMP4 pa4 pa VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=28 l=14 ad=8.12 as=8.12 pd=56.58 ps=56.58
-* half unit for the nmos bias reference
-XMP5 pa5 pa VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=14 l=14 ad=4.06 as=4.06 pd=28.58 ps=28.58
+{mains}
 
 * pmos cascodes
 * W/L of 8 keeps Vdsat near 0.1 V, so two devices fit above MN1 at 3.0 V, ss, -40 C
@@ -43,15 +46,13 @@ XMC5 vbn pb pa5 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1.25 ad=1.45 as=1.45 pd=
 {cascode}
 
 * native pair
-* 60 x 10 um for 0.25 mV threshold sigma
-XMN1 d1n vg e1 VSSA sky130_fd_pr__nfet_05v0_nvt w=60 l=10 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XMN2 d2 vg r1top VSSA sky130_fd_pr__nfet_05v0_nvt w=60 l=10 ad=17.4 as=17.4 pd=120.58 ps=120.58
+{natives}
 
 * nmos cascodes
 * weak inversion, so the follower's larger gate drive is left across both natives
 * MK1 as a diode gives MN1 the same drain voltage as MN2
-XMK1 d1 d1 d1n VSSA sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMK2 pb d1 d2 VSSA sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMK1 d1 d1 d1n VSSA sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.7 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMK2 pb d1 d2 VSSA sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.7 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * level shift follower
 * moderate inversion at 0.5 uA, 0.1 to 0.3 V more gate drive than the cascodes
@@ -60,7 +61,7 @@ XMFS vg vbn VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4
 
 * follower bridge
 * 1.8 pF across the follower removes its pole from the core loop (about 80 deg margin)
-XCB d1 vg sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB d1 vg sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
 * nmos bias reference
 XMB vbn vbn VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -95,6 +96,43 @@ def chain(prefix, start, end, count, body="VSSA"):
     return [unit(f"{prefix}{k}", nodes[k], nodes[k + 1], body) for k in range(count)]
 
 
+def mos(name, drain, gate, source, body, model, w, l):
+    """Return one kit MOS with its junctions, 0.29 um of diffusion beside the gate."""
+    area = round(w * 0.29, 2)
+    perimeter = round(2 * w + 0.58, 2)
+    return (f"{name} {drain} {gate} {source} {body} sky130_fd_pr__{model} w={w:g} l={l:g} "
+            f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}")
+
+
+def stack(name, drain, gate, source, body, model, w, l, count):
+    """Return count equal devices in series, the one named name at the drain."""
+    nodes = [drain] + [f"{name.lower()[1:]}s{k}" for k in range(1, count)] + [source]
+    names = [name] + [f"{name}S{k}" for k in range(1, count)]
+    return [mos(names[k], nodes[k], gate, nodes[k + 1], body, model, w, l) for k in range(count)]
+
+
+def mains_block():
+    """Return the mirror's main devices: three matched stacks, the bias copy and the half unit."""
+    area = MAIN_W * MAIN_L * MAIN_STACK
+    lines = [f"* {MAIN_STACK} x {MAIN_W} x {MAIN_L} um in series, W/L of 2 as before for the same headroom",
+             f"* {area} um2 a branch, because their current ratios set a constant error at VREF"]
+    for index, drain in [(2, "pa2"), (1, "pa1"), (3, "pa3")]:
+        lines += stack(f"XMP{index}", drain, "pa", "VDDA", "VDDA", "pfet_g5v0d10v5", MAIN_W, MAIN_L, MAIN_STACK)
+    lines += ["* buffer bias copy, its ratio does not reach VREF",
+              mos("XMP4", "pa4", "pa", "VDDA", "VDDA", "pfet_g5v0d10v5", SPARE_W, SPARE_L),
+              "* half unit for the nmos bias reference",
+              mos("XMP5", "pa5", "pa", "VDDA", "VDDA", "pfet_g5v0d10v5", SPARE_W / 2, SPARE_L)]
+    return "\n".join(lines)
+
+
+def natives_block():
+    lines = [f"* {NATIVE_W} x {NATIVE_L} um for {6 / (NATIVE_W * NATIVE_L) ** 0.5:.2f} mV threshold sigma, "
+             "a constant error that the string's gain of about 10 carries to VREF"]
+    lines.append(mos("XMN1", "d1n", "vg", "e1", "VSSA", "nfet_05v0_nvt", NATIVE_W, NATIVE_L))
+    lines.append(mos("XMN2", "d2", "vg", "r1top", "VSSA", "nfet_05v0_nvt", NATIVE_W, NATIVE_L))
+    return "\n".join(lines)
+
+
 def main():
     taps = " ".join(f"tap{k}" for k in range(TAPS))
     pullup_nodes = ["VDDA", "sw1", "sw2", "sw3", "sx"]
@@ -106,7 +144,7 @@ def main():
     string = [unit(f"T{k}", f"tap{k}", f"tap{k - 1}") for k in range(TAPS - 1, 0, -1)]
     string += chain("B", "tap0", "e3", BASE_UNITS)
     text = TEMPLATE.format(
-        taps=taps, pullup=pullup, q2=q2,
+        taps=taps, pullup=pullup, q2=q2, mains=mains_block(), natives=natives_block(),
         cascode="\n".join(chain("C", "pa", "pb", CASCODE_UNITS, "VDDA")), cascode_units=CASCODE_UNITS,
         r1="\n".join(chain("R", "r1top", "e2", R1_UNITS)), r1_units=R1_UNITS,
         string="\n".join(string), base_units=BASE_UNITS)
