@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BUILD := build
 
-.PHONY: all circuit cosim setup test pytest check-generated signoff trim target clean
+.PHONY: all circuit cosim setup test pytest check-generated signoff trim target budget clean
 
 all: circuit cosim
 
@@ -58,6 +58,10 @@ trim: all
 # trim target from the typical corner's zero-TC point, committed in trim/target.inc
 target: all
 	$(PYTHON) trim/find_target.py
+
+# offset budget of the matched devices at the typical corner, for doc/offset_budget.md
+budget: all
+	$(PYTHON) benches/offset_budget.py
 
 pytest: setup all
 	$(PYTHON) -m pytest -v tests
