@@ -9,22 +9,26 @@
 * The stack lifts ibias to about 1.6 to 2.1 V, so the core's PTAT output must comply with that.
 XMBC ibias ibias bias VSSA sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ narrow, sets the cascode gate about 1.1 V above bias
 XMB bias bias VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 m=2 mult=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ two 1 uA units, weak inversion keeps every mirror Vdsat near 0.05 V
-XMT tail bias VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=2 mult=2
-XMX drain_inp bias VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=120 l=6 ad=34.8 as=34.8 pd=240.6 ps=240.6
-XMY return_gate bias VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=120 l=6 ad=34.8 as=34.8 pd=240.6 ps=240.6
-XMPD return_gate return_gate VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=10 l=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMT tail bias VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 m=2 mult=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2 uA tail, saturated with 0.2 V at 1.12 V input
+XMX drain_inp bias VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=120 l=6 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ 1 uA more in XMC2 lowers the compensation node impedance, 720 um2 because its error against XMY is an input offset
+XMY return_gate bias VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=120 l=6 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ matches XMX, feeds the return diode
+XMPD return_gate return_gate VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=10 l=16 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ diode of the return, long for low gm/Id, 160 um2
 XMD out bias VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 m=36 mult=36 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 36 uA pull-down
 XML limit_source bias VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 m=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1 uA limit leg
 XMLC limit_gate ibias limit_source VSSA sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit size, holds XML at the diode's drain voltage
 
 * Amplify the input
-XM1 drain_inn inn tail VSSA sky130_fd_pr__nfet_g5v0d10v5 w=80 l=4 ad=23.2 as=23.2 pd=160.6 ps=160.6
-XM2 drain_inp inp tail VSSA sky130_fd_pr__nfet_g5v0d10v5 w=80 l=4 ad=23.2 as=23.2 pd=160.6 ps=160.6
+XM1 drain_inn inn tail VSSA sky130_fd_pr__nfet_g5v0d10v5 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ wide for weak inversion and headroom with body effect, long for 0.46 mV threshold sigma
+XM2 drain_inp inp tail VSSA sky130_fd_pr__nfet_g5v0d10v5 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ matches XM1
 XMC1 mirror ibias drain_inn VSSA sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit size at 1 uA
 XMC2 stage1 ibias drain_inp VSSA sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ twice XMC1 for its 2 uA
-XM3 mirror mirror VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XM4 stage1 mirror VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMP stage1 return_gate VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=10 l=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM3 mirror mirror VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ long for output resistance and matching, no larger because its pole costs phase margin
+XM4 stage1 mirror VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches XM3
+
+* Return the 1 uA of XMX
+* XMP mirrors a diode of its own (XMPD), because the 8 um2 limit unit that it once copied gave 2.4 mV
+* at VREF and must keep its size for XMS.
+XMP stage1 return_gate VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=10 l=16 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches XMPD
 
 * Limit the output current
 XMLD limit_gate limit_gate VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ limit unit at 1 uA

@@ -51,6 +51,7 @@ XMC5 vbn pb pa5 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1.25 ad=1.45 as=1.45 pd=
 * nmos cascodes
 * weak inversion, so the follower's larger gate drive is left across both natives
 * MK1 as a diode gives MN1 the same drain voltage as MN2
+* L=0.7 lowers MN2's drain, so MK2 keeps 0.09 V over Vdsat under the stacked mains
 XMK1 d1 d1 d1n VSSA sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.7 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMK2 pb d1 d2 VSSA sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.7 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
@@ -60,7 +61,7 @@ XMF VDDA d1 vg VSSA sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58
 XMFS vg vbn VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * follower bridge
-* 1.8 pF across the follower removes its pole from the core loop (about 80 deg margin)
+* 4 pF across the follower removes its pole from the core loop (67 to 73 deg margin)
 XCB d1 vg sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
 * nmos bias reference
@@ -114,11 +115,12 @@ def stack(name, drain, gate, source, body, model, w, l, count):
 def mains_block():
     """Return the mirror's main devices: three matched stacks, the bias copy and the half unit."""
     area = MAIN_W * MAIN_L * MAIN_STACK
-    lines = [f"* {MAIN_STACK} x {MAIN_W} x {MAIN_L} um in series, W/L of 2 as before for the same headroom",
-             f"* {area} um2 a branch, because their current ratios set a constant error at VREF"]
+    lines = [f"* stacks of {MAIN_STACK} devices of {MAIN_W} x {MAIN_L} um, {area} um2 a branch",
+             "* their current ratios set a constant error at VREF, which the trim turns into slope",
+             "* the drain-side device of each stack carries half of its error"]
     for index, drain in [(2, "pa2"), (1, "pa1"), (3, "pa3")]:
         lines += stack(f"XMP{index}", drain, "pa", "VDDA", "VDDA", "pfet_g5v0d10v5", MAIN_W, MAIN_L, MAIN_STACK)
-    lines += ["* buffer bias copy, its ratio does not reach VREF",
+    lines += ["* buffer bias copy at the stacks' W/L, so ibias stays at the branch current",
               mos("XMP4", "pa4", "pa", "VDDA", "VDDA", "pfet_g5v0d10v5", SPARE_W, SPARE_L),
               "* half unit for the nmos bias reference",
               mos("XMP5", "pa5", "pa", "VDDA", "VDDA", "pfet_g5v0d10v5", SPARE_W / 2, SPARE_L)]

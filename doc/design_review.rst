@@ -51,8 +51,11 @@ any finding.
      - Mirror threshold mismatch is a constant error at VREF, not a PTAT one, so 100 um2 mirrors
        leave 73 to 86 ppm/C at the worst of 10 samples.
      - serious
-     - 392 um2 mirror devices, 60 x 10 um natives and the W3p40L3p40 PNP unit.
-     - ``tc`` with 10 samples at tt, slow_cold and fast_hot
+     - Mirror mains as stacks of three 80 x 20 um devices, 100 x 24 um natives, the buffer's
+       1 uA return on a leg of its own, and the W3p40L3p40 PNP unit. The offset budget of each
+       matched group is in ``doc/offset_budget.md`` (``make budget``).
+     - ``tc`` with 10 samples at tt, slow_cold and fast_hot, own rows ``tc_trimmed_margin``
+       (30 samples at tt, 60 ppm/C) and ``untrimmed_sigma`` (4 mV at every corner)
    * - R6
      - Blank one-time fuses read 000000, which loaded code 0 and pushed the first trim read out
        of range.

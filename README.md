@@ -86,6 +86,7 @@ failures met so far are in `doc/failures.md`.
 ## Commands
 
     make trim     production trim at 27 C on the typical corner, from blank fuses
+    make budget   offset budget of the matched devices at the typical corner (doc/offset_budget.md)
     make test     the trim code's tests, then signoff run on each configuration in signoff/
 
 Each command builds what it needs first (the Verilator library of the trim register for d_cosim,

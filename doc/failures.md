@@ -57,3 +57,53 @@ The Verilator model reacts to an asynchronous reset only on an edge, and rst_n h
 zero gives none, so the register started at 000000 instead of mid-code. The cosimulation wrapper
 starts its internal reset high and follows the pin from the first evaluation, which gives the
 edge. The register itself is unchanged.
+
+## Threshold mismatch turned into temperature coefficient by the trim
+A 30-sample mismatch run with other seeds gave one draw with an untrimmed error of -22 to -25 mV
+and 80.0, 81.2 and 82.9 ppm/C after trim at slow_cold, tt and fast_hot, against the 80 ppm/C
+row. Over its 90 values the untrimmed sigma was 7.8 to 8.4 mV and the TC followed the size of the
+untrimmed error (correlation 0.81). Seeds 1 to 30 gave 11.4 mV at tt (`untrimmed`). The trim
+adds PTAT voltage, so a constant error E is cancelled at 27 C only and leaves about
+E / (300 K x 1.225 V), 2.7 ppm/C for each millivolt. The budget of `make budget` put 9.2 mV of
+constant error at 27 C, mostly in the mirror mains (7.0 mV), the buffer's 1 uA return through the
+current-limit leg (4.3 mV) and the native pair (3.0 mV). The mains are now stacks of three
+80 x 20 um devices, the natives 100 x 24 um, and the return has a leg of its own (see
+`doc/offset_budget.md`). The budget is 3.1 mV and 10.9 ppm/C of slope, and 30 samples give
+3.10, 3.07 and 3.36 mV (tt, slow_cold, fast_hot) and 16.2 to 36.8 ppm/C at tt.
+
+## Buffer return from the input mirror lost its phase margin
+The first fix for the buffer's return made XMP a third unit of the input mirror XM3, so that the
+returned 1 uA tracked the tail and no leg was added. With the mirror at 10 x 8 um, the pair at
+160 x 2 um and the tail and XMX at 80 x 4 um, `stability` gave 31.4, 30.8 and 29.4 deg at 50 pF
+and no load (tt, slow_cold, fast_hot). The mirror path then carried twice the signal of the
+direct path into stage1, and the larger devices loaded the compensation node. With the pair and
+tail as before it still gave 48.2 deg at tt. XMP now mirrors its own diode XMPD, fed by XMY from
+the bias line, and the pair keeps W=80 at L=4, which gives 56.8 deg or more.
+
+## Two-device mirror stacks left 4.4 to 4.8 mV
+Stacks of two 80 x 20 um devices (3,200 um2 a branch, W/L of 2 as before) with the larger natives
+and the buffer's own return leg gave a budget of 3.66 mV and 11.8 ppm/C, and 30 samples gave
+4.56, 4.41 and 4.75 mV (tt, slow_cold, fast_hot), over the 4 mV design target. The drain-side
+device of each stack, in saturation at a gm/Id near 11, carried twice the error of the one above
+it. A third device in each stack lowers the stack's gm/Id as well as adding area. The mirror
+then gives 1.77 mV instead of 2.57 mV.
+
+## NMOS cascode MK2 squeezed by the stacked mains
+The stacks need more gate drive than the single mains, which lowered the mirror gate and with it
+the cascode bias pb. At 3.0 V, ss and -40 C, MK2 kept 0.056 V of VDS - Vdsat with two devices
+in each stack and 0.024 V with three (`core_dc`, own row 0.05 V). The cascode bias resistor was
+cut from 125 to 112 units and MK1 and MK2 were lengthened from 0.5 to 0.7 um, which lowers MN2's
+drain. The worst margins are now 0.092 V on the mirrors and 0.14 V on the natives. L=1 um gave
+only 0.11 V on the natives at fast_hot.
+
+## Buffer bias copy off the stacked mains
+XMP4, the buffer's bias copy, stayed at 28 x 14 um while the mains became stacks with a lower
+W/L. At the stacks' gate voltage it carried 1.5 times the branch current, and the buffer's
+supply current rose with it to 85.2 uA at tt (`iq`, 60 uA limit). XMP4 is now 24 x 20 um and
+XMP5 12 x 20 um, which give 2.07 and 1.04 uA against 2.06 uA in the branches, and `iq` reads
+54.0 uA.
+
+## Core loop margin with the larger native gates
+Native devices of 100 x 24 um carry four times the gate capacitance of 60 x 10 um, so the follower
+pole came back into the core loop. `core_loop` gave 51.6 deg at fast_hot with the 1.8 pF bridge.
+The bridge is now 45 x 45 um (about 4 pF), which gives 66.7 to 73.2 deg.
