@@ -12,10 +12,10 @@ UNIT_W = 1.41
 UNIT_L = 4.0
 
 # matched mirror outputs, each a series stack of equal devices
-MAIN_W = 80
+MAIN_W = 60
 MAIN_L = 20
 MAIN_STACK = 3
-SPARE_W = 24
+SPARE_W = 18
 SPARE_L = 20
 NATIVE_W = 100
 NATIVE_L = 24
@@ -51,7 +51,7 @@ XMC5 vbn pb pa5 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1.25 ad=1.45 as=1.45 pd=
 * nmos cascodes
 * weak inversion, so the follower's larger gate drive is left across both natives
 * MK1 as a diode gives MN1 the same drain voltage as MN2
-* L=0.7 lowers MN2's drain, so MK2 keeps 0.09 V over Vdsat under the stacked mains
+* L=0.7 lowers MN2's drain, so MK2 keeps its margin under the stacked mains
 XMK1 d1 d1 d1n VSSA sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.7 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMK2 pb d1 d2 VSSA sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.7 ad=2.9 as=2.9 pd=20.58 ps=20.58
 

@@ -64,14 +64,14 @@ circuits of commit 8e88386; the last columns are of the present circuits (`make 
 |---|---:|---:|---:|---:|---|
 | PNP units Q1, Q2, Q3 | 0.73 | 8.40 | 0.73 | 8.42 | IS grows faster than PTAT, BF constant |
 | R1 against the string | 1.48 | 0.13 | 1.48 | 0.13 | PTAT |
-| PMOS mirror and copies (XMP1 to XMP5) | 6.99 | 16.55 | 1.77 | 4.33 | constant |
+| PMOS mirror and copies (XMP1 to XMP5) | 6.99 | 16.55 | 1.78 | 4.48 | constant |
 | native pair XMN1, XMN2 | 2.97 | 8.32 | 1.49 | 4.16 | constant |
 | follower XMF, its source XMFS, XMB, NMOS cascodes XMK1, XMK2 | 0.03 | 0.04 | 0.02 | 0.20 | none |
-| PMOS cascodes XMC1 to XMC5 | 0.23 | 1.23 | 0.11 | 0.66 | constant |
+| PMOS cascodes XMC1 to XMC5 | 0.23 | 1.23 | 0.10 | 0.60 | constant |
 | buffer input pair XM1, XM2 and tail XMT | 1.30 | 3.55 | 0.65 | 1.77 | constant |
 | buffer mirror XM3, XM4 | 1.83 | 4.96 | 0.89 | 2.37 | constant |
 | buffer return | 4.29 | 12.31 | 0.68 | 1.62 | constant |
-| total | 9.16 | 24.57 | 3.12 | 10.90 | |
+| total | 9.16 | 24.57 | 3.13 | 10.96 | |
 
 The budget confirms the trim's mechanism. Every MOS threshold term is constant over
 temperature, and its slope after trim is 2.7 ppm/C for each millivolt at 27 C. The resistor
@@ -110,9 +110,9 @@ margin at 50 pF (`stability`, tt), so it was not kept.
 
 | bench and corner | before (sigma, range) | now (sigma, range) |
 |---|---|---|
-| `untrimmed`, tt, 30 samples | 11.4 mV, -20.4 to 21.9 mV | 3.10 mV, -6.1 to 8.5 mV |
-| `untrimmed`, slow_cold, 30 samples | | 3.07 mV, -6.9 to 5.7 mV |
-| `untrimmed`, fast_hot, 30 samples | | 3.36 mV, -10.1 to 6.4 mV |
+| `untrimmed`, tt, 30 samples | 11.4 mV, -20.4 to 21.9 mV | 3.13 mV, -6.3 to 8.5 mV |
+| `untrimmed`, slow_cold, 30 samples | | 3.11 mV, -7.1 to 5.8 mV |
+| `untrimmed`, fast_hot, 30 samples | | 3.38 mV, -10.3 to 6.4 mV |
 | `tc`, tt, 30 samples | | 16.2 to 36.8 ppm/C, sigma 4.8 ppm/C |
 
 The untrimmed figures are against the present target, so their range includes the nominal
@@ -124,7 +124,7 @@ about 13 %, and any change to the netlist redraws every device, so keep the budg
 
 | devices | what matters |
 |---|---|
-| XMP1, XMP2, XMP3 and their stacks XMPkS1, XMPkS2 | The drain-side device of each stack carries half of its stack's error (4.1 V/V for XMP2 against 2.0 and 1.5 V/V above it). Place all nine devices in one common-centroid array. |
+| XMP1, XMP2, XMP3 and their stacks XMPkS1, XMPkS2 | The drain-side device of each stack carries half of its stack's error (3.6 V/V for XMP2 against 1.7 and 1.3 V/V above it). Place all nine devices in one common-centroid array. |
 | XMN1, XMN2 | 8.6 V/V each, the largest sensitivity in the circuit. Interdigitate them with dummies. |
 | R1 and the string | PTAT, so gradients are trimmed out, but the head resistance dominates the unit's mismatch. Keep every unit's head identical. |
 | XM1, XM2, XM3, XM4, XMX, XMY, XMPD, XMP | constant at 1, 0.47, 1.1 and 0.36 V/V. Keep each pair common-centroid. |
