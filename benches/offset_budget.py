@@ -144,6 +144,16 @@ def series_step(name, node, ohms):
     return change
 
 
+def slope_after_trim(error, step, vref):
+    """Return the box slope in ppm/C that an error leaves once the trim cancels it at 27 C.
+
+    error and step hold volts at "cold", "27" and "hot"; step is one tap's PTAT step."""
+    if step["27"] == 0:
+        raise ValueError("tap step of zero at 27 C")
+    left = {t: error[t] - error["27"] * step[t] / step["27"] for t in TEMPERATURES}
+    return (left["hot"] - left["cold"]) / (SPAN_C * vref) * 1e6
+
+
 def run_case(directory, label, netlist):
     """Run one perturbed netlist and return VREF and the tap step at three temperatures."""
     folder = directory / label
@@ -238,8 +248,7 @@ def main():
     for group, name, label, scale, sizing in entries:
         delta = {t: (results[label][f"vref_{t}"] - nominal[f"vref_{t}"]) for t in TEMPERATURES}
         one_sigma = {t: delta[t] * scale for t in TEMPERATURES}
-        left = {t: one_sigma[t] - one_sigma["27"] * nominal[f"step_{t}"] / nominal["step_27"] for t in TEMPERATURES}
-        slope = (left["hot"] - left["cold"]) / (SPAN_C * vref) * 1e6
+        slope = slope_after_trim(one_sigma, {t: nominal[f"step_{t}"] for t in TEMPERATURES}, vref)
         step = STEP_V if label.startswith("bulref") else STEP_RELATIVE
         rows.append(dict(group=group, device=name, sizing=sizing,
                          sensitivity={t: delta[t] / step for t in TEMPERATURES},

@@ -67,9 +67,9 @@ adds PTAT voltage, so a constant error E is cancelled at 27 C only and leaves ab
 E / (300 K x 1.225 V), 2.7 ppm/C for each millivolt. The budget of `make budget` put 9.2 mV of
 constant error at 27 C, mostly in the mirror mains (7.0 mV), the buffer's 1 uA return through the
 current-limit leg (4.3 mV) and the native pair (3.0 mV). The mains are now stacks of three
-80 x 20 um devices, the natives 100 x 24 um, and the return has a leg of its own (see
-`doc/offset_budget.md`). The budget is 3.1 mV and 10.9 ppm/C of slope, and 30 samples give
-3.10, 3.07 and 3.36 mV (tt, slow_cold, fast_hot) and 16.2 to 36.8 ppm/C at tt.
+60 x 20 um devices, the natives 100 x 24 um, and the return has a leg of its own (see
+`doc/offset_budget.md`). The budget is 3.1 mV and 11.0 ppm/C of slope, and 30 samples give
+3.13, 3.11 and 3.38 mV (tt, slow_cold, fast_hot) and 16.1 to 37.0 ppm/C at tt.
 
 ## Buffer return from the input mirror lost its phase margin
 The first fix for the buffer's return made XMP a third unit of the input mirror XM3, so that the
@@ -93,17 +93,27 @@ The stacks need more gate drive than the single mains, which lowered the mirror 
 the cascode bias pb. At 3.0 V, ss and -40 C, MK2 kept 0.056 V of VDS - Vdsat with two devices
 in each stack and 0.024 V with three (`core_dc`, own row 0.05 V). The cascode bias resistor was
 cut from 125 to 112 units and MK1 and MK2 were lengthened from 0.5 to 0.7 um, which lowers MN2's
-drain. The worst margins are now 0.092 V on the mirrors and 0.14 V on the natives. L=1 um gave
-only 0.11 V on the natives at fast_hot.
+drain. With stacks of 80 um wide devices the worst margins were 0.092 V on the mirrors and
+0.14 V on the natives, and with the present 60 um devices they are 0.075 V (slow_cold) and
+0.14 V. L=1 um gave only 0.11 V on the natives at fast_hot.
 
 ## Buffer bias copy off the stacked mains
 XMP4, the buffer's bias copy, stayed at 28 x 14 um while the mains became stacks with a lower
 W/L. At the stacks' gate voltage it carried 1.5 times the branch current, and the buffer's
-supply current rose with it to 85.2 uA at tt (`iq`, 60 uA limit). XMP4 is now 24 x 20 um and
-XMP5 12 x 20 um, which give 2.07 and 1.04 uA against 2.06 uA in the branches, and `iq` reads
-54.0 uA.
+supply current rose with it to 85.2 uA at tt (`iq`, 60 uA limit). XMP4 and XMP5 now have the
+stacks' W/L at L=20 um (18 and 9 um wide), which gives 2.06 and 1.03 uA against 2.06 uA in the
+branches, and `iq` reads 53.6 uA.
 
 ## Core loop margin with the larger native gates
 Native devices of 100 x 24 um carry four times the gate capacitance of 60 x 10 um, so the follower
 pole came back into the core loop. `core_loop` gave 51.6 deg at fast_hot with the 1.8 pF bridge.
 The bridge is now 45 x 45 um (about 4 pF), which gives 66.7 to 73.2 deg.
+
+## Mirror stacks of 80 um wide devices took 14,400 um2
+Stacks of three 80 x 20 um devices met the targets (3.03, 3.01 and 3.29 mV over 30 samples,
+16.2 to 36.8 ppm/C at tt) but put 14,400 um2 of gate in the three matched branches, eight
+times the first mirror. The mirror's error goes as gm/Id over the root of the area, and gm/Id
+falls with W/L, so narrower devices lose little. Stacks of 60 x 20 um (W/L of 1) give 1.78 mV
+against 1.77 mV in the budget with a quarter less area, and the mirror margin at slow_cold
+drops from 0.092 to 0.075 V. They are the present mains. Narrower devices were not tried, because the
+step from 80 to 60 um took 0.017 V and only 0.025 V is left over the 0.05 V row.

@@ -58,7 +58,8 @@ every instance draws on its own.
 
 Sigma of VREF at 27 C, and sigma of the slope left after the trim, at the typical corner. The
 first two columns are of the circuits before this budget, from the same script run on the
-circuits of commit 8e88386; the last columns are of the present circuits (`make budget`).
+circuits of commit 8e88386. The last columns are of the present circuits (`make budget` on
+commit 00efa28).
 
 | group | before, mV | before, ppm/C | now, mV | now, ppm/C | behaviour |
 |---|---:|---:|---:|---:|---|
@@ -76,9 +77,61 @@ circuits of commit 8e88386; the last columns are of the present circuits (`make 
 The budget confirms the trim's mechanism. Every MOS threshold term is constant over
 temperature, and its slope after trim is 2.7 ppm/C for each millivolt at 27 C. The resistor
 ratio is PTAT and leaves almost no slope. Before this budget the mirror, the buffer's return and
-the native pair made up 92 % of the variance. The largest slope term left is now Q1's IS
+the native pair made up 91 % of the variance. The largest slope term left is now Q1's IS
 error (7.6 ppm/C at one sigma), which no sizing reaches because Q1 is one unit of the fixed PNP
 cell in the centre of the 3x3 array.
+
+## Budget by device
+
+Each row is one instance, from `make budget` on the circuits of commit 00efa28 (tt, schematic).
+The sensitivity is the change of VREF for a 1 mV gate step (V/V) or a 1 % step (mV/%), signed
+as the step was applied. The contribution is the sensitivity times the device's sigma at 27 C.
+The slope is signed too, and a group's slope sigma is the root sum of squares of its rows.
+
+| group | device | size and sigma | dVREF at -40 / 27 / 85 C | mV at 27 C | ppm/C after trim |
+|---|---|---|---|---|---|
+| PNP units Q1, Q2, Q3 | Q1 IS | 0.216 % a unit | 0.661 / -2.501 / -5.797 mV/% | 0.540 | -7.63 |
+| PNP units Q1, Q2, Q3 | Q1 BF | 2.492 % a unit | 0.202 / 0.171 / 0.150 mV/% | 0.425 | -2.02 |
+| PNP units Q1, Q2, Q3 | Q2 (8 units) IS | 0.216 % a unit | -0.084 / 0.313 / 0.729 mV/% | 0.191 | 2.72 |
+| PNP units Q1, Q2, Q3 | Q2 (8 units) BF | 2.492 % a unit | -0.027 / -0.023 / -0.020 mV/% | 0.159 | 0.77 |
+| PNP units Q1, Q2, Q3 | Q3 IS | 0.216 % a unit | 0.065 / -0.246 / -0.569 mV/% | 0.053 | -0.75 |
+| PNP units Q1, Q2, Q3 | Q3 BF | 2.492 % a unit | 0.020 / 0.017 / 0.015 mV/% | 0.042 | -0.20 |
+| R1 against the string | R1 | 22 units, 1.21 % a unit | -4.209 / -5.493 / -6.586 mV/% | 1.413 | -0.13 |
+| R1 against the string | string under tap 32 | 213 units, 1.21 % a unit | 4.048 / 5.278 / 6.321 mV/% | 0.436 | 0.03 |
+| PMOS mirror and copies | XMP2 | W=60 L=20, 0.346 mV | 3.493 / 3.587 / 3.665 V/V | 1.243 | -3.01 |
+| PMOS mirror and copies | XMP2S1 | W=60 L=20, 0.346 mV | 1.744 / 1.739 / 1.747 V/V | 0.603 | -1.64 |
+| PMOS mirror and copies | XMP2S2 | W=60 L=20, 0.346 mV | 1.314 / 1.297 / 1.293 V/V | 0.449 | -1.28 |
+| PMOS mirror and copies | XMP1 | W=60 L=20, 0.346 mV | -1.899 / -1.962 / -2.012 V/V | 0.680 | 1.61 |
+| PMOS mirror and copies | XMP1S1 | W=60 L=20, 0.346 mV | -0.949 / -0.951 / -0.959 V/V | 0.330 | 0.88 |
+| PMOS mirror and copies | XMP1S2 | W=60 L=20, 0.346 mV | -0.714 / -0.709 / -0.710 V/V | 0.246 | 0.68 |
+| PMOS mirror and copies | XMP3 | W=60 L=20, 0.346 mV | -1.593 / -1.626 / -1.654 V/V | 0.563 | 1.40 |
+| PMOS mirror and copies | XMP3S1 | W=60 L=20, 0.346 mV | -0.797 / -0.789 / -0.789 V/V | 0.273 | 0.76 |
+| PMOS mirror and copies | XMP3S2 | W=60 L=20, 0.346 mV | -0.600 / -0.588 / -0.584 V/V | 0.204 | 0.59 |
+| PMOS mirror and copies | XMP4 | W=18 L=20, 0.632 mV | -0.000 / -0.000 / -0.001 V/V | 0.000 | -0.00 |
+| PMOS mirror and copies | XMP5 | W=9 L=20, 0.894 mV | 0.000 / 0.000 / -0.000 V/V | 0.000 | -0.00 |
+| native pair | XMN1 | W=100 L=24, 0.122 mV | -8.639 / -8.601 / -8.558 V/V | 1.053 | 2.95 |
+| native pair | XMN2 | W=100 L=24, 0.122 mV | 8.632 / 8.596 / 8.553 V/V | 1.053 | -2.94 |
+| follower and NMOS cascodes | XMK1 | W=10 L=0.7, 3.099 mV | -0.003 / -0.005 / -0.012 V/V | 0.016 | -0.14 |
+| follower and NMOS cascodes | XMK2 | W=10 L=0.7, 3.099 mV | 0.003 / 0.005 / 0.013 V/V | 0.016 | 0.15 |
+| follower and NMOS cascodes | XMF | W=10 L=2, 1.834 mV | 0.000 / 0.000 / -0.000 V/V | 0.000 | -0.00 |
+| follower and NMOS cascodes | XMFS | W=2 L=20, 1.297 mV | -0.000 / -0.000 / 0.000 V/V | 0.000 | 0.00 |
+| follower and NMOS cascodes | XMB | W=4 L=20, 0.917 mV | 0.000 / 0.000 / -0.000 V/V | 0.000 | -0.00 |
+| PMOS cascodes | XMC2 | W=10 L=1.25, 3.394 mV | 0.032 / 0.025 / 0.021 V/V | 0.084 | -0.48 |
+| PMOS cascodes | XMC1 | W=10 L=1.25, 3.394 mV | -0.018 / -0.014 / -0.011 V/V | 0.047 | 0.28 |
+| PMOS cascodes | XMC3 | W=10 L=1.25, 3.394 mV | -0.014 / -0.011 / -0.009 V/V | 0.037 | 0.21 |
+| PMOS cascodes | XMC4 | W=10 L=1.25, 3.394 mV | -0.000 / -0.000 / -0.000 V/V | 0.000 | -0.00 |
+| PMOS cascodes | XMC5 | W=5 L=1.25, 4.800 mV | 0.000 / 0.000 / -0.000 V/V | 0.000 | -0.00 |
+| buffer input pair and tail | XMT | W=20 L=1 x 2, 1.297 mV | 0.006 / 0.007 / 0.008 V/V | 0.009 | -0.01 |
+| buffer input pair and tail | XM1 | W=80 L=4, 0.458 mV | -1.000 / -1.000 / -1.000 V/V | 0.458 | 1.25 |
+| buffer input pair and tail | XM2 | W=80 L=4, 0.458 mV | 1.000 / 1.000 / 1.000 V/V | 0.458 | -1.25 |
+| buffer mirror | XM3 | W=10 L=8, 1.342 mV | -0.465 / -0.468 / -0.471 V/V | 0.628 | 1.67 |
+| buffer mirror | XM4 | W=10 L=8, 1.342 mV | 0.467 / 0.469 / 0.473 V/V | 0.629 | -1.67 |
+| buffer return | XMX | W=120 L=6, 0.306 mV | 1.047 / 1.119 / 1.159 V/V | 0.342 | -0.71 |
+| buffer return | XMY | W=120 L=6, 0.306 mV | -1.052 / -1.123 / -1.164 V/V | 0.343 | 0.72 |
+| buffer return | XMPD | W=10 L=16, 0.949 mV | -0.355 / -0.358 / -0.360 V/V | 0.340 | 0.90 |
+| buffer return | XML | W=20 L=1, 1.834 mV | 0.000 / 0.000 / 0.000 V/V | 0.000 | -0.00 |
+| buffer return | XMP | W=10 L=16, 0.949 mV | 0.355 / 0.359 / 0.361 V/V | 0.340 | -0.89 |
+| buffer return | XMLD | W=4 L=2, 4.243 mV | 0.000 / 0.000 / 0.000 V/V | 0.001 | -0.00 |
 
 ## Where each error enters
 
@@ -113,12 +166,42 @@ margin at 50 pF (`stability`, tt), so it was not kept.
 | `untrimmed`, tt, 30 samples | 11.4 mV, -20.4 to 21.9 mV | 3.13 mV, -6.3 to 8.5 mV |
 | `untrimmed`, slow_cold, 30 samples | | 3.11 mV, -7.1 to 5.8 mV |
 | `untrimmed`, fast_hot, 30 samples | | 3.38 mV, -10.3 to 6.4 mV |
-| `tc`, tt, 30 samples | | 16.2 to 36.8 ppm/C, sigma 4.8 ppm/C |
+| `tc`, tt, 30 samples | | 16.1 to 37.0 ppm/C, sigma 5.2 ppm/C |
 
 The untrimmed figures are against the present target, so their range includes the nominal
 offset left by the rounding of the zero-TC code. With 30 samples the sigma itself scatters by
 about 13 %, and any change to the netlist redraws every device, so keep the budget's total near
 3 mV to hold the 4 mV row.
+
+## Sizes
+
+The devices below were resized for this budget. Every other device keeps its size.
+
+| block | device | W (um) | L (um) | count |
+|---|---|---:|---:|---|
+| core | XMP1, XMP2, XMP3 (with XMPkS1, XMPkS2) | 60 | 20 | 3 in series for each branch, 9 in all |
+| core | XMP4 | 18 | 20 | 1 |
+| core | XMP5 | 9 | 20 | 1 |
+| core | XMN1, XMN2 | 100 | 24 | 1 each |
+| core | XMK1, XMK2 | 10 | 0.7 | 1 each |
+| core | XCB (MIM) | 45 | 45 | 1 |
+| core | cascode bias resistor (res_high_po units) | 1.41 | 4 | 112 in series |
+| buffer | XM1, XM2 | 80 | 4 | 1 each |
+| buffer | XM3, XM4 | 10 | 8 | 1 each |
+| buffer | XMX, XMY | 120 | 6 | 1 each |
+| buffer | XMPD, XMP | 10 | 16 | 1 each |
+
+## Area
+
+The sizes add 14,200 um2 of device area to the core and 2,300 um2 to the buffer.
+
+| part | before (um2) | now (um2) |
+|---|---:|---:|
+| core PMOS mirror (XMP1 to XMP5) | 1,764 | 11,340 |
+| core native pair | 1,200 | 4,800 |
+| core follower bridge (MIM) | 900 | 2,025 |
+| core cascode bias resistor bodies | 705 | 632 |
+| buffer MOS gates | 5,081 | 7,413 |
 
 ## Guidance for the layout
 
