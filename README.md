@@ -141,6 +141,10 @@ The planted fault, `tests/faults/q2_emitter_on_q1.patch`, wires one Q2 emitter t
     make trim         production trim at 27 C on the typical corner, from blank fuses
     make test         the trim code's tests, then signoff run on each configuration in signoff/
 
+    make trim     production trim at 27 C on the typical corner, from blank fuses
+    make budget   offset budget of the matched devices at the typical corner (doc/offset_budget.md)
+    make test     the trim code's tests, then signoff run on each configuration in signoff/
+
 Each command builds what it needs first (the Verilator library of the trim register for d_cosim,
 the generated netlists, and pytest if it is missing). `make target` takes the trim target again
 from the typical corner's zero-TC point and rewrites `trim/target.inc`, which is committed.
