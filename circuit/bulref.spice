@@ -21,7 +21,7 @@ Xshift5 VDDA VSSA code_n5 code5 sel_n5 sel5 bulref_level_shifter
 Xshift_wires VSSA sel0 sel1 sel2 sel3 sel4 sel5 sel_n0 sel_n1 sel_n2 sel_n3 sel_n4 sel_n5 bulref_shift_wires
 
 * tap mux
-Xmux VDDA VSSA sel0 sel1 sel2 sel3 sel4 sel5 sel_n0 sel_n1 sel_n2 sel_n3 sel_n4 sel_n5
+Xmux VSSA sel0 sel1 sel2 sel3 sel4 sel5 sel_n0 sel_n1 sel_n2 sel_n3 sel_n4 sel_n5
 + tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
 + tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31
 + tap32 tap33 tap34 tap35 tap36 tap37 tap38 tap39 tap40 tap41 tap42 tap43 tap44 tap45 tap46 tap47

@@ -6,13 +6,14 @@ import sys
 LEVELS = 6
 TAPS = 2 ** LEVELS
 
-# Keep both halves of a gate at minimum length and 1 um width. At 3.0 V, ss
-# and -40 C the PMOS is almost off with the taps near 1.3 V, so the NMOS alone
-# passes the tap there. Six gates in series give 21 to 35 kOhm over the
+# NMOS switches alone, at minimum length and width. Every tap and tree node
+# couples through the switches' gates to the select lines at VDDA, and a PMOS
+# half added its n-well at VDDA as well, which cost 3 to 4 dB of supply
+# rejection at 10 kHz. At 3.0 V, ss and -40 C the PMOS was almost off with the
+# taps near 1.3 V anyway. Six gates in series give 46 to 100 kOhm over the
 # corners, small beside the filter resistor.
 LENGTH = 0.5
-NMOS_WIDTH = 1.0
-PMOS_WIDTH = 1.0
+WIDTH = 0.42
 
 
 def node(level, index):
@@ -23,11 +24,11 @@ def node(level, index):
     return f"level{level}_{index}"
 
 
-def mos(name, drain, gate, source, body, model, width):
-    area = width * 0.29
-    perimeter = 2 * (width + 0.29)
-    return (f"{name} {drain} {gate} {source} {body} {model} "
-            f"L={LENGTH:g} W={width:g} ad={area:.4g} as={area:.4g} "
+def mos(name, drain, gate, source):
+    area = WIDTH * 0.29
+    perimeter = 2 * (WIDTH + 0.29)
+    return (f"{name} {drain} {gate} {source} VSSA sky130_fd_pr__nfet_g5v0d10v5 "
+            f"L={LENGTH:g} W={WIDTH:g} ad={area:.4g} as={area:.4g} "
             f"pd={perimeter:.4g} ps={perimeter:.4g}")
 
 
@@ -42,11 +43,10 @@ def netlist():
         "",
         "* Bulref tap mux",
         "",
-        f".subckt bulref_mux VDDA VSSA {sel} {sel_n}",
+        f".subckt bulref_mux VSSA {sel} {sel_n}",
         *[f"+ {row}" for row in tap_rows],
         "+ vtap",
-        f"* gates of NMOS W={NMOS_WIDTH:g} and PMOS W={PMOS_WIDTH:g} at "
-        f"L={LENGTH:g}, the NMOS alone conducts at ss, 3.0 V, -40 C",
+        f"* NMOS switches W={WIDTH:g} L={LENGTH:g}, no PMOS half, so no n-well at VDDA on the taps",
     ]
 
     # write one level per select bit, tap side first
@@ -56,15 +56,8 @@ def netlist():
         for index in range(2 ** (LEVELS - level)):
             source = node(level, index)
             drain = node(level + 1, index // 2)
-            if index % 2:
-                on_high, on_low = f"sel{level}", f"sel_n{level}"
-            else:
-                on_high, on_low = f"sel_n{level}", f"sel{level}"
-            suffix = f"{level}_{index}"
-            lines.append(mos(f"XN{suffix}", drain, on_high, source, "VSSA",
-                             "sky130_fd_pr__nfet_g5v0d10v5", NMOS_WIDTH))
-            lines.append(mos(f"XP{suffix}", drain, on_low, source, "VDDA",
-                             "sky130_fd_pr__pfet_g5v0d10v5", PMOS_WIDTH))
+            on_high = f"sel{level}" if index % 2 else f"sel_n{level}"
+            lines.append(mos(f"XN{level}_{index}", drain, on_high, source))
 
     lines.append("")
     lines.append(".ends bulref_mux")
@@ -74,5 +67,5 @@ def netlist():
 if __name__ == "__main__":
     text = netlist()
     sys.stdout.write(text)
-    gates = sum(line.startswith("XN") for line in text.splitlines())
-    print(f"gen_mux.py: bulref_mux with {gates} transmission gates", file=sys.stderr)
+    switches = sum(line.startswith("XN") for line in text.splitlines())
+    print(f"gen_mux.py: bulref_mux with {switches} NMOS switches", file=sys.stderr)

@@ -438,6 +438,16 @@ def mim(cell, x, y, w, l):
 
 # routing channel
 
+# tracks from the outer edge inwards
+# The nets that follow VDDA (mirror gate, cascode gate, mirror drains) lie outermost over an n-well
+# at VDDA, and the quiet nets of high impedance lie beside VSSA next to the parts. A follower's
+# capacitance to the substrate or to a quiet net, and a quiet net's capacitance to VDDA, both
+# unbalance the mirror at 10 kHz and cost supply rejection.
+FOLLOWING = ["pa", "pb", "pa1", "pa2", "pa3", "pa4", "pa5"]
+CHANNEL_ORDER = FOLLOWING + ["VDDA", "sx", "vbn", "VSSA", "vg", "ibias", "d1", "d1n", "d2", "e1",
+                             "r1top", "e2", "e3", "tap63"]
+
+
 def channel(cell, x, stubs, ports):
     """Run one m3 track per net down the channel and join every stub to it on m2.
 
@@ -446,7 +456,9 @@ def channel(cell, x, stubs, ports):
     count = {}
     for net, _, _, _ in stubs:
         count[net] = count.get(net, 0) + 1
-    order = [n for n in ports if n in count] + sorted(n for n in count if n not in ports and count[n] > 1)
+    routed = {n for n in count if n in ports or count[n] > 1}
+    assert routed <= set(CHANNEL_ORDER), "no channel track for %s" % sorted(routed - set(CHANNEL_ORDER))
+    order = [n for n in CHANNEL_ORDER if n in routed]
     track_x = {net: x + 0.6 + CHANNEL_PITCH * k for k, net in enumerate(order)}
     spans = {}
     for net, y, x_first, x_last in stubs:
@@ -460,7 +472,24 @@ def channel(cell, x, stubs, ports):
         spans[net] = (min(low, y), max(high, y))
     for net, (low, high) in spans.items():
         wire(cell, "m3", [(track_x[net], low), (track_x[net], high)], 0.4)
+
+    # n-well under the following tracks, tied at every VDDA stub
+    lows = [spans[n][0] for n in FOLLOWING if n in spans]
+    highs = [spans[n][1] for n in FOLLOWING if n in spans]
+    box(cell, "nwell", x - 1.0, min(lows) - 1.5, track_x["VDDA"] + 0.6, max(highs) + 1.5)
+    for net, y, _, _ in stubs:
+        if net == "VDDA":
+            well_tie(cell, track_x[net], y)
     return track_x, spans
+
+
+def well_tie(cell, x, y):
+    """Draw an n-tap at (x, y) and stack it up to m2."""
+    box(cell, "tap", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+    box(cell, "nsdm", x - 0.425, y - 0.425, x + 0.425, y + 0.425)
+    box(cell, "li", x - 0.085, y - 0.2, x + 0.085, y + 0.2)
+    cuts(cell, "licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085, 0.17, 0.17)
+    stack(cell, x, y, x, y, "li", "m2")
 
 
 def channel_width(stubs, ports):
@@ -627,12 +656,13 @@ def main():
     rows.append(("nvt", "VSSA", [native[k] for k in "-ABBA-"]))
     rows.append(("nvt", "VSSA", [native[k] for k in "-BAAB-"]))
 
-    # nmos cascodes, follower, bias and start-up
+    # start-up kick, nmos cascodes, follower and bias
+    # MSK comes first, so the mirror gate's track in this row stays short over the substrate
     nmos = []
-    for name, nets, gate in (("MK", ["d1n", "d1", "d1n"], "d1"), ("MK", ["d2", "pb", "d2"], "d1"),
-                             ("MF", ["vg", "VDDA", "vg"], "d1"), ("MFS", ["vg", "VSSA"], "vbn"),
-                             ("MB", ["vbn", "VSSA"], "vbn"), ("MSS", ["sx", "VSSA"], "vbn"),
-                             ("MSK", ["pa", "VSSA"], "sx")):
+    for name, nets, gate in (("MSK", ["pa", "VSSA"], "sx"), ("MK", ["d1n", "d1", "d1n"], "d1"),
+                             ("MK", ["d2", "pb", "d2"], "d1"), ("MF", ["vg", "VDDA", "vg"], "d1"),
+                             ("MFS", ["vg", "VSSA"], "vbn"), ("MB", ["vbn", "VSSA"], "vbn"),
+                             ("MSS", ["sx", "VSSA"], "vbn")):
         w, l, f = DEVICES[name]
         nmos.append((w / f, l, nets, [gate] * f))
     rows.append(("n", "VSSA", nmos))

@@ -21,7 +21,7 @@ register on the 1.8 V domain and blown into fuses, sets VREF within 3 mV of a fi
       v                        |                         +----------v-----------+
   +---+------------------+     |                         | bulref_level_shifter |
   | bulref_mux           |<----------- sel[5:0], sel_n[5:0] (VDDA) | x6          |
-  | 6-level TG tree      |     |                         +----------------------+
+  | 6-level NMOS tree    |     |                         +----------------------+
   +---+------------------+     |
       | vtap                   |
   +---v------------------+  +--v-------------------+
