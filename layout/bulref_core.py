@@ -474,8 +474,8 @@ def channel(cell, x, stubs, ports):
         wire(cell, "m3", [(track_x[net], low), (track_x[net], high)], 0.4)
 
     # n-well under the following tracks, tied at every VDDA stub
-    lows = [spans[n][0] for n in FOLLOWING if n in spans]
-    highs = [spans[n][1] for n in FOLLOWING if n in spans]
+    lows = [spans[n][0] for n in FOLLOWING + ["VDDA"] if n in spans]
+    highs = [spans[n][1] for n in FOLLOWING + ["VDDA"] if n in spans]
     box(cell, "nwell", x - 1.0, min(lows) - 1.5, track_x["VDDA"] + 0.6, max(highs) + 1.5)
     for net, y, _, _ in stubs:
         if net == "VDDA":
