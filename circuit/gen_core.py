@@ -7,9 +7,10 @@ import sys
 TAPS = 64
 R1_UNITS = 22
 BASE_UNITS = 181
-CASCODE_UNITS = 125
+CASCODE_UNITS = 25
 UNIT_W = 1.41
 UNIT_L = 4.0
+CASCODE_L = 24.85
 
 HEADER = """\
 * bulref core
@@ -37,9 +38,10 @@ XMC3 tap63 pb pa3 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1.25 ad=2.9 as=2.9 pd
 XMC4 ibias pb pa4 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMC5 vbn pb pa5 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* cascode bias resistor, {cascode_units} units
+* cascode bias resistor, {cascode_units} units of {cascode_l} um, 150 kOhm at 27 C
 * its PTAT drop of 0.2 to 0.4 V holds the main devices just out of triode
 * drawn over an n-well at VDDA, so its body capacitance does not pull the gates away from VDDA
+* long units, because each head adds capacitance to the substrate on a node that follows VDDA
 {cascode}
 
 * native pair
@@ -85,14 +87,14 @@ XQ3 VSSA VSSA e3 sky130_fd_pr__pnp_05v5_W3p40L3p40
 """
 
 
-def unit(name, a, b, body="VSSA"):
-    return f"XR{name} {a} {b} {body} sky130_fd_pr__res_high_po w={UNIT_W} l={UNIT_L}"
+def unit(name, a, b, body="VSSA", length=UNIT_L):
+    return f"XR{name} {a} {b} {body} sky130_fd_pr__res_high_po w={UNIT_W} l={length}"
 
 
-def chain(prefix, start, end, count, body="VSSA"):
+def chain(prefix, start, end, count, body="VSSA", length=UNIT_L):
     """Return count series units from start to end."""
     nodes = [start] + [f"{prefix.lower()}{k}" for k in range(1, count)] + [end]
-    return [unit(f"{prefix}{k}", nodes[k], nodes[k + 1], body) for k in range(count)]
+    return [unit(f"{prefix}{k}", nodes[k], nodes[k + 1], body, length) for k in range(count)]
 
 
 def main():
@@ -107,7 +109,8 @@ def main():
     string += chain("B", "tap0", "e3", BASE_UNITS)
     text = TEMPLATE.format(
         taps=taps, pullup=pullup, q2=q2,
-        cascode="\n".join(chain("C", "pa", "pb", CASCODE_UNITS, "VDDA")), cascode_units=CASCODE_UNITS,
+        cascode="\n".join(chain("C", "pa", "pb", CASCODE_UNITS, "VDDA", CASCODE_L)),
+        cascode_units=CASCODE_UNITS, cascode_l=CASCODE_L,
         r1="\n".join(chain("R", "r1top", "e2", R1_UNITS)), r1_units=R1_UNITS,
         string="\n".join(string), base_units=BASE_UNITS)
     sys.stdout.write(HEADER + text)

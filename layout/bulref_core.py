@@ -32,7 +32,7 @@ DEVICES = {
 # every row but the last must hold an odd count of each chain, so each row ends on its lower heads
 STRING_COLUMNS = 70
 R1_PER_ROW = (6, 5, 5, 6)
-CASCODE_COLUMNS = 63
+CASCODE_COLUMNS = 25
 
 PNP_GDS = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/pymacros/cells/fixed_devices/bjt/pnp",
                        "sky130_fd_pr__pnp_05v5_W3p40L3p40.gds")
@@ -239,9 +239,9 @@ def mos_row(cell, x, top_y, kind, islands, ring_net):
 
 # res_high_po arrays
 
-def stripe(cell, x, y, implants):
+def stripe(cell, x, y, implants, l):
     """Draw one res_high_po unit with its body from (x, y); implants collect psdm, npc and rpm."""
-    w, l = gen_core.UNIT_W, gen_core.UNIT_L
+    w = gen_core.UNIT_W
     # the body marker has the netlist's l, because Magic extracts the marker's length
     box(cell, "polyres", x, y, x + w, y + l)
     box(cell, "poly", x, y - HEAD, x + w, y + l + HEAD)
@@ -281,13 +281,13 @@ def chain_sides(positions):
     return sides
 
 
-def resistor_array(cell, x, y, rows, columns, chains, body):
+def resistor_array(cell, x, y, rows, columns, chains, body, l=gen_core.UNIT_L):
     """Draw rows of stripes below y with a dummy at both ends of each row, and wire each chain.
 
     rows[r][c] is (chain, index) or None for a dummy; chains maps a name to its style and length.
     Returns the outline, the head and gap_track functions, and each chain's units and input sides.
     """
-    w, l = gen_core.UNIT_W, gen_core.UNIT_L
+    w = gen_core.UNIT_W
     pitch_y = l + 2 * HEAD + ROW_GAP
     left = x + RING + 1.5
 
@@ -303,7 +303,7 @@ def resistor_array(cell, x, y, rows, columns, chains, body):
     dummies = []
     for r, row in enumerate(rows):
         for c in range(-1, columns + 1):
-            stripe(cell, col_x(c), body_y(r), implants)
+            stripe(cell, col_x(c), body_y(r), implants, l)
             slot = row[c] if 0 <= c < len(row) else None
             if slot is None:
                 dummies.append((r, c))
@@ -583,7 +583,7 @@ def main():
     # cascode bias resistor over its own n-well
     (cx1, cy1, cx2, cy2), head, gap_track, placed = resistor_array(
         top, 0.0, sy1 - 3.0, cascode_rows(), CASCODE_COLUMNS,
-        {"cascode": ("m2", gen_core.CASCODE_UNITS)}, "VDDA")
+        {"cascode": ("m2", gen_core.CASCODE_UNITS)}, "VDDA", gen_core.CASCODE_L)
     units, sides = placed["cascode"]
     stubs.append(end_stub(top, head, gap_track, units[0], sides[0], True, "pa"))
     stubs.append(end_stub(top, head, gap_track, units[-1], FLIP[sides[len(units) - 1]], False, "pb"))
