@@ -99,7 +99,7 @@ From the top down, the core contains:
   res_high_po stripes (4 rows of 70, in serpentine order), with R1 spread evenly through every row,
   a dummy stripe at both ends of each row and 14 more dummies that fill the last row (the centroid
   of R1 lies within 1 um of the string's in both directions);
-- the 125 units of the cascode bias resistor in their own array over an n-well tied to VDDA;
+- the cascode bias resistor, 25 units of 24.85 um in one row over an n-well tied to VDDA;
 - the PNP array of the kit's cell sky130_fd_pr__pnp_05v5_W3p40L3p40, 5 by 5 with Q1 in the centre,
   the eight Q2 around it and a ring of 16 dummies, then Q3 inside its own ring of 8 dummies, and
   the bridge capacitor XCB;
@@ -108,31 +108,45 @@ From the top down, the core contains:
   each row;
 - the PMOS cascodes and the start-up pull-up in one row;
 - the native pair in 2 rows (ABBA over BAAB, 4 pairs of each) with dummy fingers at both ends;
-- the NMOS cascodes, follower, bias devices and start-up.
+- the start-up kick MSK, the NMOS cascodes, the follower, the bias devices and the rest of the
+  start-up.
 
 Every array and row has its own guard ring: p-tap rings at VSSA around the PNP arrays, the string
 and the NMOS rows, and n-tap rings at VDDA in the n-wells of the PMOS rows and the cascode bias
 resistor. The nets between the parts run on one metal3 track each in the channel on the left,
-which each part reaches on metal2.
+which each part reaches on metal2. The tracks of the nets that follow VDDA (pa, pb, pa1 to pa5)
+lie outermost over an n-well at VDDA, and the quiet nets lie nearest the parts, with VDDA, sx,
+vbn and VSSA between the two groups. Capacitance between the two groups, or from a following net
+to the substrate, costs supply rejection (see `doc/failures.md`).
 
 | Port | Layer | Place |
 |---|---|---|
 | VDDA, VSSA, ibias | metal3 | upper end of its channel track |
 | tap63 to tap0 | metal4 | upper edge, in order from left to right, where the mux sits |
 
-`signoff run signoff/bulref_core.toml`, run on 2026-12-25 on commit 220e9ab, ended `SIGNOFF
+`signoff run signoff/bulref_core.toml`, run on 2026-12-25 on commit 6ab571c, ended `SIGNOFF
 PASS`. Its figures are of the extracted layout, with capacitance only.
 
 | Check | Result |
 |---|---|
 | DRC (KLayout deck and Magic's full rules) | no violation |
-| LVS | 425 devices and 67 ports match |
-| Size | 159.6 by 252.1 um, bulref_core.area_um2 = 40231 |
-| Extracted wiring capacitance | 2977 fF |
-| core_startup error at 100 us (at most 1 %) | 0.0021 % at tt, 0.0142 % at slow_cold, 0.0002 % at fast_hot |
+| LVS | 325 devices and 67 ports match |
+| Size | 153.8 by 262.1 um, bulref_core.area_um2 = 40328 |
+| Extracted wiring capacitance | 2900 fF |
+| core_startup error at 100 us (at most 1 %) | 0.0032 % at tt, 0.0205 % at slow_cold, 0.0003 % at fast_hot |
 | Planted fault q2_emitter_on_q1 | caught by LVS (Q1 with 2 units, Q2 with 7) |
 
 The planted fault, `tests/faults/q2_emitter_on_q1.patch`, wires one Q2 emitter to the Q1 net.
+
+With the extracted core in the rows, `signoff sim signoff/bulref.toml psrr` on commit 6ab571c
+gives the supply rejection at VREF below (at least 40 dB), with the core's own at the mid tap
+(`core_psrr_db`, which `core_dc` judges against its stretch row of 55 dB).
+
+| Corner | psrr_db | core_psrr_db |
+|---|---|---|
+| tt | 47.88 | 49.76 |
+| slow_cold | 46.65 | 48.22 |
+| fast_hot | 48.69 | 50.52 |
 
 ## Commands
 

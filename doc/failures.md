@@ -73,3 +73,68 @@ Moving the MOS rows from 3 um to 2 um apart gave 3 nwell.2a and 4 hvi.2a violati
 and 7 nwell.8 violations (HV n-well spacing below 2.0 um) in Magic, because each row drew its own
 n-well and thick-oxide marker. One HVI marker now covers all the MOS rows, and the n-wells of
 neighbouring PMOS rows are merged, which saves 6 um of height.
+
+## Supply rejection of 40.5 dB on the extracted core
+Once the drawn core replaced the schematic in `psrr` (capacitance only), VREF rejected the supply
+by 41.35, 40.53 and 42.11 dB at 10 kHz (tt, slow_cold, fast_hot), against 46.1, 45.0 and
+47.1 dB with the schematic core. The ripple rose at 20 dB/decade from near 600 Hz above a DC
+rejection of 63 dB, and the mid tap followed VREF within 0.7 dB, so the path lay ahead of the
+buffer. The figures in this entry come from `signoff sim` on the extracted core and from .ac runs
+of its decks.
+
+The core sets its current by balancing the two mirror branches. A current that enters a branch
+without passing the mirror unbalances them, and the loop and the string turn it into a tap error.
+At fast_hot and 10 kHz the transimpedance to tap 32 was -470 kOhm for a current into the mirror
+gate pa, the cascode gate pb or any node of the cascode bias resistor, +250 kOhm for a current
+into MN1's drain and 220 kOhm, the string's own, for a current into a tap. The first
+group follows VDDA and the others must stay quiet while it moves, so any capacitance between a
+node of one kind and a node of the other carries a current in proportion to frequency. The sum of
+impedance times capacitance was about 110 ns (an equivalent 500 fF on the string's 220 kOhm),
+which overtakes the DC term between 600 Hz and 1 kHz.
+
+VDDA was split by terminal into separate sources (mirror sources and wells, cascode wells,
+resistor wells, wiring, select lines, mux wells, buffer). Their shares of the tap-32 ripple add
+up exactly in a linear .ac run. At fast_hot they were:
+
+| Path | Share of the tap-32 ripple |
+|---|---|
+| select lines at VDDA, through the mux switch gates to the taps | 26 % |
+| n-wells of the mux PMOS switches at VDDA, through their junctions | 16 % |
+| core wiring between the VDDA-following nets and the substrate or quiet nets | 50 % |
+| core devices | 9 % |
+
+Most of the core's share lay on the VDDA-following nets. pa had 23.4 fF to VSSA, most of it on
+its track along the NMOS row to MSK at the far end. pb had 10.3 fF to VSSA and 15.1 fF to r1top
+on the neighbouring channel track, and the 124 inner nodes of the cascode bias resistor had 47 fF
+to VSSA. The extraction still assigns part of the fringe capacitance of a wire inside an n-well to the
+substrate, so the n-well under that resistor took only 40 % of its heads' and straps' capacitance.
+Each femtofarad from pa, pb or the resistor to VSSA cost about 3e-5 of ripple at 10 kHz.
+
+Three changes remove most of it:
+
+- The tap mux uses NMOS switches alone, at W=0.42 and L=0.5 (`circuit/gen_mux.py`). This
+  drops the PMOS n-wells at VDDA and cuts the gate area that couples the select lines into the
+  taps. Six switches in series give 46 to 100 kOhm, against 21 to 44 kOhm for the transmission
+  gates, still small beside the 334 kOhm filter resistor.
+- The channel places pa, pb and pa1 to pa5 outermost over an n-well at VDDA, then VDDA, sx, vbn
+  and VSSA, and the quiet nets nearest the parts. MSK moves to the start of the NMOS row, so pa's
+  track there is short.
+- The cascode bias resistor has 25 units of 24.85 um instead of 125 of 4 um (150 kOhm at 27 C
+  either way), so a fifth of the heads load the chain.
+
+| Step | psrr tt | psrr slow_cold | psrr fast_hot | core_psrr_db tt |
+|---|---|---|---|---|
+| drawn core as first extracted | 41.35 | 40.53 | 42.11 | 41.97 |
+| channel order and n-well, MSK first | 42.30 | 41.42 | 43.10 | 43.06 |
+| mux of NMOS switches alone | 45.85 | 44.83 | 46.58 | 47.16 |
+| cascode bias resistor of 25 long units | 47.88 | 46.66 | 48.69 | 49.76 |
+
+Two attempts fell short. The channel order with its n-well alone gained 0.7 dB at fast_hot,
+because most of pa's capacitance to the substrate lay outside the channel. An NMOS mux of W=1
+gave 43.45 dB at slow_cold, too close to the 43 dB that leaves 3 dB over the limit.
+
+The core's own rejection at the mid tap (core_rejection, 55 dB) is still missed, at 48 to 50 dB.
+About half of what remains is wiring capacitance to VSSA of nets that follow VDDA, chiefly the
+fringe of pa's gate tracks over the mirror rows (18 fF). With every such wire moved onto VDDA in
+the extracted netlist, tap 32 reached 55.9 dB at tt, so the next gains lie in screening those
+tracks and in the select-line coupling that remains in the mux.
