@@ -6,12 +6,12 @@ import sys
 LEVELS = 6
 TAPS = 2 ** LEVELS
 
-# NMOS switches alone, at minimum length and width. Every tap and tree node
-# couples through the switches' gates to the select lines at VDDA, and a PMOS
-# half added its n-well at VDDA as well, which cost 3 to 4 dB of supply
-# rejection at 10 kHz. At 3.0 V, ss and -40 C the PMOS was almost off with the
-# taps near 1.3 V anyway. Six gates in series give 46 to 100 kOhm over the
-# corners, small beside the filter resistor.
+# NMOS switches alone, at minimum width and length. The select lines swing with
+# VDDA and reach every tap through the switch gates, and a PMOS half adds its
+# n-well at VDDA, so transmission gates of W=1 cost 3.5 dB of supply rejection
+# at 10 kHz. At 3.0 V, ss and -40 C the PMOS was almost off with the taps near
+# 1.3 V anyway. Six gates in series give 46 to 100 kOhm over the corners, small
+# beside the filter resistor.
 LENGTH = 0.5
 WIDTH = 0.42
 
