@@ -476,20 +476,27 @@ def channel(cell, x, stubs, ports):
     # n-well under the following tracks, tied at every VDDA stub
     lows = [spans[n][0] for n in FOLLOWING + ["VDDA"] if n in spans]
     highs = [spans[n][1] for n in FOLLOWING + ["VDDA"] if n in spans]
-    box(cell, "nwell", x - 1.0, min(lows) - 1.5, track_x["VDDA"] + 0.6, max(highs) + 1.5)
+    shield_x = x + 0.6 - CHANNEL_PITCH
+    box(cell, "nwell", shield_x - 1.6, min(lows) - 1.5, track_x["VDDA"] + 0.6, max(highs) + 1.5)
     for net, y, _, _ in stubs:
         if net == "VDDA":
-            well_tie(cell, track_x[net], y)
+            well_tie(cell, track_x[net], y, "m2")
+            well_tie(cell, shield_x, y, "m3")
+
+    # shield track outside the outermost follower
+    # The extraction gives the outer edge of the last track its fringe to the substrate even
+    # over the n-well, so a VDDA track, tied through the well, takes that edge instead.
+    wire(cell, "m3", [(shield_x, min(lows) - 0.5), (shield_x, max(highs) + 0.5)], 0.4)
     return track_x, spans
 
 
-def well_tie(cell, x, y):
-    """Draw an n-tap at (x, y) and stack it up to m2."""
+def well_tie(cell, x, y, high):
+    """Draw an n-tap at (x, y) and stack it up to metal high."""
     box(cell, "tap", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
     box(cell, "nsdm", x - 0.425, y - 0.425, x + 0.425, y + 0.425)
     box(cell, "li", x - 0.085, y - 0.2, x + 0.085, y + 0.2)
     cuts(cell, "licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085, 0.17, 0.17)
-    stack(cell, x, y, x, y, "li", "m2")
+    stack(cell, x, y, x, y, "li", high)
 
 
 def channel_width(stubs, ports):
