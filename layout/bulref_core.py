@@ -186,15 +186,19 @@ def island(cell, x, y, kind, w, l, nets, gates):
     return columns, [(gx1, gx2, bar + BAR, net) for gx1, gx2, net in runs], x2
 
 
-def mos_row(cell, x, top_y, kind, islands, ring_net):
+def mos_row(cell, x, top_y, kind, islands, ring_net, shield=None):
     """Draw islands side by side below top_y, with source and drain tracks below them and gate tracks above.
 
-    Each island is (w, l, nets, gates). Returns the row's outline and its stubs (net, y, x_first, x_last).
+    Each island is (w, l, nets, gates). A shield net runs as a gate track between the first gate net
+    and the others. Returns the row's outline and its stubs (net, y, x_first, x_last).
     """
     sd_nets, gate_nets = [ring_net], []
     for _, _, nets, gates in islands:
         sd_nets += [n for n in dict.fromkeys(nets) if n not in sd_nets]
         gate_nets += [n for n in dict.fromkeys(gates) if n not in gate_nets]
+    if shield:
+        assert shield not in gate_nets
+        gate_nets.insert(1, shield)
     tallest = max(w for w, _, _, _ in islands)
     height = (2 * RING + 0.6 + TRACK * len(sd_nets) + 0.6 + tallest + GATE_GAP + BAR + 0.6
               + TRACK * len(gate_nets) + 0.4)
@@ -226,6 +230,9 @@ def mos_row(cell, x, top_y, kind, islands, ring_net):
             via(cell, gx1 + 0.15, ty, "m1", "m2")
             touch(("g", net), gx1 + 0.15)
     x2 = cursor - ISLAND_GAP + 1.0 + RING
+    if shield:
+        ends = [reach[("g", n)] for n in gate_nets if ("g", n) in reach]
+        reach[("g", shield)] = (min(e[0] for e in ends), max(e[1] for e in ends))
 
     ring(cell, x, y, x2, y2, "n" if kind == "p" else "p")
     via(cell, x + RING / 2, sd_track[ring_net], "m1", "m2")
@@ -678,7 +685,9 @@ def main():
     y = py1 - 3.0
     above, right = None, 0.0
     for kind, ring_net, islands in rows:
-        (rx1, ry1, rx2, ry2), row_stubs = mos_row(top, 0.0, y, kind, islands, ring_net)
+        # split the cascode gate track from the pull-up's VSSA gate track with a VDDA track
+        shield = "VDDA" if islands is cascodes else None
+        (rx1, ry1, rx2, ry2), row_stubs = mos_row(top, 0.0, y, kind, islands, ring_net, shield)
         stubs += row_stubs
         if kind == "p" and above:
             box(top, "nwell", rx1 - 0.4, ry2, min(rx2, above[2]) + 0.4, above[1])
