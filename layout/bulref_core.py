@@ -32,7 +32,7 @@ DEVICES = {
 # every row but the last must hold an odd count of each chain, so each row ends on its lower heads
 STRING_COLUMNS = 70
 R1_PER_ROW = (6, 5, 5, 6)
-CASCODE_COLUMNS = 63
+CASCODE_COLUMNS = 25
 
 PNP_GDS = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/pymacros/cells/fixed_devices/bjt/pnp",
                        "sky130_fd_pr__pnp_05v5_W3p40L3p40.gds")
@@ -186,15 +186,19 @@ def island(cell, x, y, kind, w, l, nets, gates):
     return columns, [(gx1, gx2, bar + BAR, net) for gx1, gx2, net in runs], x2
 
 
-def mos_row(cell, x, top_y, kind, islands, ring_net):
+def mos_row(cell, x, top_y, kind, islands, ring_net, shield=None):
     """Draw islands side by side below top_y, with source and drain tracks below them and gate tracks above.
 
-    Each island is (w, l, nets, gates). Returns the row's outline and its stubs (net, y, x_first, x_last).
+    Each island is (w, l, nets, gates). A shield net runs as a gate track between the first gate net
+    and the others. Returns the row's outline and its stubs (net, y, x_first, x_last).
     """
     sd_nets, gate_nets = [ring_net], []
     for _, _, nets, gates in islands:
         sd_nets += [n for n in dict.fromkeys(nets) if n not in sd_nets]
         gate_nets += [n for n in dict.fromkeys(gates) if n not in gate_nets]
+    if shield:
+        assert shield not in gate_nets
+        gate_nets.insert(1, shield)
     tallest = max(w for w, _, _, _ in islands)
     height = (2 * RING + 0.6 + TRACK * len(sd_nets) + 0.6 + tallest + GATE_GAP + BAR + 0.6
               + TRACK * len(gate_nets) + 0.4)
@@ -226,6 +230,9 @@ def mos_row(cell, x, top_y, kind, islands, ring_net):
             via(cell, gx1 + 0.15, ty, "m1", "m2")
             touch(("g", net), gx1 + 0.15)
     x2 = cursor - ISLAND_GAP + 1.0 + RING
+    if shield:
+        ends = [reach[("g", n)] for n in gate_nets if ("g", n) in reach]
+        reach[("g", shield)] = (min(e[0] for e in ends), max(e[1] for e in ends))
 
     ring(cell, x, y, x2, y2, "n" if kind == "p" else "p")
     via(cell, x + RING / 2, sd_track[ring_net], "m1", "m2")
@@ -239,9 +246,9 @@ def mos_row(cell, x, top_y, kind, islands, ring_net):
 
 # res_high_po arrays
 
-def stripe(cell, x, y, implants):
+def stripe(cell, x, y, implants, l):
     """Draw one res_high_po unit with its body from (x, y); implants collect psdm, npc and rpm."""
-    w, l = gen_core.UNIT_W, gen_core.UNIT_L
+    w = gen_core.UNIT_W
     # the body marker has the netlist's l, because Magic extracts the marker's length
     box(cell, "polyres", x, y, x + w, y + l)
     box(cell, "poly", x, y - HEAD, x + w, y + l + HEAD)
@@ -281,13 +288,13 @@ def chain_sides(positions):
     return sides
 
 
-def resistor_array(cell, x, y, rows, columns, chains, body):
+def resistor_array(cell, x, y, rows, columns, chains, body, l=gen_core.UNIT_L):
     """Draw rows of stripes below y with a dummy at both ends of each row, and wire each chain.
 
     rows[r][c] is (chain, index) or None for a dummy; chains maps a name to its style and length.
     Returns the outline, the head and gap_track functions, and each chain's units and input sides.
     """
-    w, l = gen_core.UNIT_W, gen_core.UNIT_L
+    w = gen_core.UNIT_W
     pitch_y = l + 2 * HEAD + ROW_GAP
     left = x + RING + 1.5
 
@@ -303,7 +310,7 @@ def resistor_array(cell, x, y, rows, columns, chains, body):
     dummies = []
     for r, row in enumerate(rows):
         for c in range(-1, columns + 1):
-            stripe(cell, col_x(c), body_y(r), implants)
+            stripe(cell, col_x(c), body_y(r), implants, l)
             slot = row[c] if 0 <= c < len(row) else None
             if slot is None:
                 dummies.append((r, c))
@@ -438,6 +445,16 @@ def mim(cell, x, y, w, l):
 
 # routing channel
 
+# tracks from the outer edge inwards
+# The nets that follow VDDA (mirror gate, cascode gate, mirror drains) lie outermost over an n-well
+# at VDDA, and the quiet nets of high impedance lie beside VSSA next to the parts. A follower's
+# capacitance to the substrate or to a quiet net, and a quiet net's capacitance to VDDA, both
+# unbalance the mirror at 10 kHz and cost supply rejection.
+FOLLOWING = ["pa", "pb", "pa1", "pa2", "pa3", "pa4", "pa5"]
+CHANNEL_ORDER = FOLLOWING + ["VDDA", "sx", "vbn", "VSSA", "vg", "ibias", "d1", "d1n", "d2", "e1",
+                             "r1top", "e2", "e3", "tap63"]
+
+
 def channel(cell, x, stubs, ports):
     """Run one m3 track per net down the channel and join every stub to it on m2.
 
@@ -446,7 +463,9 @@ def channel(cell, x, stubs, ports):
     count = {}
     for net, _, _, _ in stubs:
         count[net] = count.get(net, 0) + 1
-    order = [n for n in ports if n in count] + sorted(n for n in count if n not in ports and count[n] > 1)
+    routed = {n for n in count if n in ports or count[n] > 1}
+    assert routed <= set(CHANNEL_ORDER), "no channel track for %s" % sorted(routed - set(CHANNEL_ORDER))
+    order = [n for n in CHANNEL_ORDER if n in routed]
     track_x = {net: x + 0.6 + CHANNEL_PITCH * k for k, net in enumerate(order)}
     spans = {}
     for net, y, x_first, x_last in stubs:
@@ -460,7 +479,31 @@ def channel(cell, x, stubs, ports):
         spans[net] = (min(low, y), max(high, y))
     for net, (low, high) in spans.items():
         wire(cell, "m3", [(track_x[net], low), (track_x[net], high)], 0.4)
+
+    # n-well under the following tracks, tied at every VDDA stub
+    lows = [spans[n][0] for n in FOLLOWING + ["VDDA"] if n in spans]
+    highs = [spans[n][1] for n in FOLLOWING + ["VDDA"] if n in spans]
+    shield_x = x + 0.6 - CHANNEL_PITCH
+    box(cell, "nwell", shield_x - 1.6, min(lows) - 1.5, track_x["VDDA"] + 0.6, max(highs) + 1.5)
+    for net, y, _, _ in stubs:
+        if net == "VDDA":
+            well_tie(cell, track_x[net], y, "m2")
+            well_tie(cell, shield_x, y, "m3")
+
+    # shield track outside the outermost follower
+    # The extraction gives the outer edge of the last track its fringe to the substrate even
+    # over the n-well, so a VDDA track, tied through the well, takes that edge instead.
+    wire(cell, "m3", [(shield_x, min(lows) - 0.5), (shield_x, max(highs) + 0.5)], 0.4)
     return track_x, spans
+
+
+def well_tie(cell, x, y, high):
+    """Draw an n-tap at (x, y) and stack it up to metal high."""
+    box(cell, "tap", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+    box(cell, "nsdm", x - 0.425, y - 0.425, x + 0.425, y + 0.425)
+    box(cell, "li", x - 0.085, y - 0.2, x + 0.085, y + 0.2)
+    cuts(cell, "licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085, 0.17, 0.17)
+    stack(cell, x, y, x, y, "li", high)
 
 
 def channel_width(stubs, ports):
@@ -554,7 +597,7 @@ def main():
     # cascode bias resistor over its own n-well
     (cx1, cy1, cx2, cy2), head, gap_track, placed = resistor_array(
         top, 0.0, sy1 - 3.0, cascode_rows(), CASCODE_COLUMNS,
-        {"cascode": ("m2", gen_core.CASCODE_UNITS)}, "VDDA")
+        {"cascode": ("m2", gen_core.CASCODE_UNITS)}, "VDDA", gen_core.CASCODE_L)
     units, sides = placed["cascode"]
     stubs.append(end_stub(top, head, gap_track, units[0], sides[0], True, "pa"))
     stubs.append(end_stub(top, head, gap_track, units[-1], FLIP[sides[len(units) - 1]], False, "pb"))
@@ -627,12 +670,13 @@ def main():
     rows.append(("nvt", "VSSA", [native[k] for k in "-ABBA-"]))
     rows.append(("nvt", "VSSA", [native[k] for k in "-BAAB-"]))
 
-    # nmos cascodes, follower, bias and start-up
+    # start-up kick, nmos cascodes, follower and bias
+    # MSK comes first, so the mirror gate's track in this row stays short over the substrate
     nmos = []
-    for name, nets, gate in (("MK", ["d1n", "d1", "d1n"], "d1"), ("MK", ["d2", "pb", "d2"], "d1"),
-                             ("MF", ["vg", "VDDA", "vg"], "d1"), ("MFS", ["vg", "VSSA"], "vbn"),
-                             ("MB", ["vbn", "VSSA"], "vbn"), ("MSS", ["sx", "VSSA"], "vbn"),
-                             ("MSK", ["pa", "VSSA"], "sx")):
+    for name, nets, gate in (("MSK", ["pa", "VSSA"], "sx"), ("MK", ["d1n", "d1", "d1n"], "d1"),
+                             ("MK", ["d2", "pb", "d2"], "d1"), ("MF", ["vg", "VDDA", "vg"], "d1"),
+                             ("MFS", ["vg", "VSSA"], "vbn"), ("MB", ["vbn", "VSSA"], "vbn"),
+                             ("MSS", ["sx", "VSSA"], "vbn")):
         w, l, f = DEVICES[name]
         nmos.append((w / f, l, nets, [gate] * f))
     rows.append(("n", "VSSA", nmos))
@@ -641,7 +685,9 @@ def main():
     y = py1 - 3.0
     above, right = None, 0.0
     for kind, ring_net, islands in rows:
-        (rx1, ry1, rx2, ry2), row_stubs = mos_row(top, 0.0, y, kind, islands, ring_net)
+        # split the cascode gate track from the pull-up's VSSA gate track with a VDDA track
+        shield = "VDDA" if islands is cascodes else None
+        (rx1, ry1, rx2, ry2), row_stubs = mos_row(top, 0.0, y, kind, islands, ring_net, shield)
         stubs += row_stubs
         if kind == "p" and above:
             box(top, "nwell", rx1 - 0.4, ry2, min(rx2, above[2]) + 0.4, above[1])
