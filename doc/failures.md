@@ -75,7 +75,8 @@ current-limit leg (4.3 mV) and the native pair (3.0 mV). The mains are now stack
 The first fix for the buffer's return made XMP a third unit of the input mirror XM3, so that the
 returned 1 uA tracked the tail and no leg was added. With the mirror at 10 x 8 um, the pair at
 160 x 2 um and the tail and XMX at 80 x 4 um, `stability` gave 31.4, 30.8 and 29.4 deg at 50 pF
-and no load (tt, slow_cold, fast_hot). The mirror path then carried twice the signal of the
+and no load (tt, slow_cold, fast_hot), although 30 samples of `untrimmed` gave 3.80, 3.67 and
+4.02 mV with stacks of two 80 x 20 um mains. The mirror path then carried twice the signal of the
 direct path into stage1, and the larger devices loaded the compensation node. With the pair and
 tail as before it still gave 48.2 deg at tt. XMP now mirrors its own diode XMPD, fed by XMY from
 the bias line, and the pair keeps W=80 at L=4, which gives 56.8 deg or more.

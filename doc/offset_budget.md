@@ -164,12 +164,15 @@ margin at 50 pF (`stability`, tt), so it was not kept.
 | bench and corner | before (sigma, range) | now (sigma, range) |
 |---|---|---|
 | `untrimmed`, tt, 30 samples | 11.4 mV, -20.4 to 21.9 mV | 3.13 mV, -6.3 to 8.5 mV |
-| `untrimmed`, slow_cold, 30 samples | | 3.11 mV, -7.1 to 5.8 mV |
-| `untrimmed`, fast_hot, 30 samples | | 3.38 mV, -10.3 to 6.4 mV |
-| `tc`, tt, 30 samples | | 16.1 to 37.0 ppm/C, sigma 5.2 ppm/C |
+| `untrimmed`, slow_cold, 30 samples | 11.4 mV, -22.8 to 20.3 mV | 3.11 mV, -7.1 to 5.8 mV |
+| `untrimmed`, fast_hot, 30 samples | 11.2 mV, -22.2 to 18.4 mV | 3.38 mV, -10.3 to 6.4 mV |
+| `tc`, tt, 30 samples | 17.8 to 56.9 ppm/C, sigma 10.3 ppm/C | 16.1 to 37.0 ppm/C, sigma 5.2 ppm/C |
+| `tc`, slow_cold, 10 samples | | 17.6 to 32.4 ppm/C |
+| `tc`, fast_hot, 10 samples | | 17.9 to 31.1 ppm/C |
 
-The untrimmed figures are against the present target, so their range includes the nominal
-offset left by the rounding of the zero-TC code. With 30 samples the sigma itself scatters by
+The before column is of the circuits of commit 8e88386 and the now column of commit 00efa28,
+both with seeds 1 to 30 (schematic). Each untrimmed figure is against its own commit's target,
+so its range includes the nominal offset left by the rounding of the zero-TC code. With 30 samples the sigma itself scatters by
 about 13 %, and any change to the netlist redraws every device, so keep the budget's total near
 3 mV to hold the 4 mV row.
 
