@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BUILD := build
 
-.PHONY: all circuit netlists cosim layout layout-png setup test pytest signoff trim target crossings clean
+.PHONY: all circuit netlists cosim layout layout-png setup test pytest signoff trim target budget crossings clean
 
 all: circuit cosim layout
 
@@ -85,6 +85,10 @@ trim: all
 # trim target from the typical corner's zero-TC point, committed in trim/target.inc
 target: all
 	$(PYTHON) trim/find_target.py
+
+# offset budget of the matched devices at the typical corner, for doc/offset_budget.md
+budget: all
+	$(PYTHON) benches/offset_budget.py
 
 pytest: setup all
 	$(PYTEST_PYTHON) -m pytest -v tests

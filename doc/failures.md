@@ -113,3 +113,129 @@ dip to 2.5 V 1.1 % at tt and 1.4 % at fast_hot, and 1 us at 1.0 V 15 % at tt and
 A return from 1.0 V over 10 us gives 16 % at slow_cold and 8.9 % at tt, and edges of 0.1 us give up
 to 26 %. In each of these the core keeps part of its current, or the edge is too slow or too short
 for the hold, and stage1 is still left low against the returning supply.
+
+## Threshold mismatch turned into temperature coefficient by the trim
+A 30-sample mismatch run with other seeds gave one draw with an untrimmed error of -22 to -25 mV
+and 80.0, 81.2 and 82.9 ppm/C after trim at slow_cold, tt and fast_hot, against the 80 ppm/C
+row. Over its 90 values the untrimmed sigma was 7.8 to 8.4 mV and the TC followed the size of the
+untrimmed error (correlation 0.81). Seeds 1 to 30 gave 11.4 mV at tt (`untrimmed`). The trim
+adds PTAT voltage, so a constant error E is cancelled at 27 C only and leaves about
+E / (300 K x 1.225 V), 2.7 ppm/C for each millivolt. The budget of `make budget` put 9.2 mV of
+constant error at 27 C, mostly in the mirror mains (7.0 mV), the buffer's 1 uA return through the
+current-limit leg (4.3 mV) and the native pair (3.0 mV). The mains are now stacks of three
+60 x 20 um devices, the natives 100 x 24 um, and the return has a leg of its own (see
+`doc/offset_budget.md`). The budget is 3.1 mV and 11.0 ppm/C of slope, and 30 samples give
+3.13, 3.11 and 3.38 mV (tt, slow_cold, fast_hot) and 16.1 to 37.0 ppm/C at tt.
+
+## Buffer return from the input mirror lost its phase margin
+The first fix for the buffer's return made XMP a third unit of the input mirror XM3, so that the
+returned 1 uA tracked the tail and no leg was added. With the mirror at 10 x 8 um, the pair at
+160 x 2 um and the tail and XMX at 80 x 4 um, `stability` gave 31.4, 30.8 and 29.4 deg at 50 pF
+and no load (tt, slow_cold, fast_hot), although 30 samples of `untrimmed` gave 3.80, 3.67 and
+4.02 mV with stacks of two 80 x 20 um mains. The mirror path then carried twice the signal of the
+direct path into stage1, and the larger devices loaded the compensation node. With the pair and
+tail as before it still gave 48.2 deg at tt. XMP now mirrors its own diode XMPD, fed by XMY from
+the bias line, and the pair keeps W=80 at L=4, which gives 56.8 deg or more.
+
+## Two-device mirror stacks left 4.4 to 4.8 mV
+Stacks of two 80 x 20 um devices (3,200 um2 a branch, W/L of 2 as before) with the larger natives
+and the buffer's own return leg gave a budget of 3.66 mV and 11.8 ppm/C, and 30 samples gave
+4.56, 4.41 and 4.75 mV (tt, slow_cold, fast_hot), over the 4 mV design target. The drain-side
+device of each stack, in saturation at a gm/Id near 11, carried twice the error of the one above
+it. A third device in each stack lowers the stack's gm/Id as well as adding area. The mirror
+then gives 1.77 mV instead of 2.57 mV.
+
+## NMOS cascode MK2 squeezed by the stacked mains
+The stacks need more gate drive than the single mains, which lowered the mirror gate and with it
+the cascode bias pb. At 3.0 V, ss and -40 C, MK2 kept 0.056 V of VDS - Vdsat with two devices
+in each stack and 0.024 V with three (`core_dc`, own row 0.05 V). The cascode bias resistor was
+cut from 125 to 112 units and MK1 and MK2 were lengthened from 0.5 to 0.7 um, which lowers MN2's
+drain. With stacks of 80 um wide devices the worst margins were 0.092 V on the mirrors and
+0.14 V on the natives, and with the present 60 um devices they are 0.075 V (slow_cold) and
+0.14 V. L=1 um gave only 0.11 V on the natives at fast_hot.
+
+## Buffer bias copy off the stacked mains
+XMP4, the buffer's bias copy, stayed at 28 x 14 um while the mains became stacks with a lower
+W/L. At the stacks' gate voltage it carried 1.5 times the branch current, and the buffer's
+supply current rose with it to 85.2 uA at tt (`iq`, 60 uA limit). XMP4 and XMP5 now have the
+stacks' W/L at L=20 um (18 and 9 um wide), which gives 2.06 and 1.03 uA against 2.06 uA in the
+branches, and `iq` reads 53.6 uA.
+
+## Core loop margin with the larger native gates
+Native devices of 100 x 24 um carry four times the gate capacitance of 60 x 10 um, so the follower
+pole came back into the core loop. `core_loop` gave 51.6 deg at fast_hot with the 1.8 pF bridge.
+The bridge is now 45 x 45 um (about 4 pF), which gives 66.7 to 73.2 deg.
+
+## Mirror stacks of 80 um wide devices took 14,400 um2
+Stacks of three 80 x 20 um devices met the targets (3.03, 3.01 and 3.29 mV over 30 samples,
+16.2 to 36.8 ppm/C at tt) but put 14,400 um2 of gate in the three matched branches, eight
+times the first mirror. The mirror's error goes as gm/Id over the root of the area, and gm/Id
+falls with W/L, so narrower devices lose little. Stacks of 60 x 20 um (W/L of 1) give 1.78 mV
+against 1.77 mV in the budget with a quarter less area, and the mirror margin at slow_cold
+drops from 0.092 to 0.075 V. They are the present mains. Narrower devices were not tried, because the
+step from 80 to 60 um took 0.017 V and only 0.025 V is left over the 0.05 V row.
+
+## Supply rejection of 40.5 dB on the extracted core
+Once the drawn core replaced the schematic in `psrr` (capacitance only), VREF rejected the supply
+by 41.35, 40.53 and 42.11 dB at 10 kHz (tt, slow_cold, fast_hot), against 46.1, 45.0 and
+47.1 dB with the schematic core. The ripple rose at 20 dB/decade from near 600 Hz above a DC
+rejection of 63 dB, and the mid tap followed VREF within 0.7 dB, so the path lay ahead of the
+buffer. The figures in this entry come from `signoff sim` on the extracted core and from .ac runs
+of its decks.
+
+The core sets its current by balancing the two mirror branches. A current that enters a branch
+without passing the mirror unbalances them, and the loop and the string turn it into a tap error.
+At fast_hot and 10 kHz the transimpedance to tap 32 was -470 kOhm for a current into the mirror
+gate pa, the cascode gate pb or any node of the cascode bias resistor, +250 kOhm for a current
+into MN1's drain and 220 kOhm, the string's own, for a current into a tap. The first
+group follows VDDA and the others must stay quiet while it moves, so any capacitance between a
+node of one kind and a node of the other carries a current in proportion to frequency. The sum of
+impedance times capacitance was about 110 ns (an equivalent 500 fF on the string's 220 kOhm),
+which overtakes the DC term between 600 Hz and 1 kHz.
+
+VDDA was split by terminal into separate sources (mirror sources and wells, cascode wells,
+resistor wells, wiring, select lines, mux wells, buffer). Their shares of the tap-32 ripple add
+up exactly in a linear .ac run. At fast_hot they were:
+
+| Path | Share of the tap-32 ripple |
+|---|---|
+| select lines at VDDA, through the mux switch gates to the taps | 26 % |
+| n-wells of the mux PMOS switches at VDDA, through their junctions | 16 % |
+| core wiring between the VDDA-following nets and the substrate or quiet nets | 50 % |
+| core devices | 9 % |
+
+Most of the core's share lay on the VDDA-following nets. pa had 23.4 fF to VSSA, most of it on
+its track along the NMOS row to MSK at the far end. pb had 10.3 fF to VSSA and 15.1 fF to r1top
+on the neighbouring channel track, and the 124 inner nodes of the cascode bias resistor had 47 fF
+to VSSA. The extraction still assigns part of the fringe capacitance of a wire inside an n-well to the
+substrate, so the n-well under that resistor took only 40 % of its heads' and straps' capacitance.
+Each femtofarad from pa, pb or the resistor to VSSA cost about 3e-5 of ripple at 10 kHz.
+
+Three changes remove most of it:
+
+- The tap mux uses NMOS switches alone, at W=0.42 and L=0.5 (`circuit/gen_mux.py`). This
+  drops the PMOS n-wells at VDDA and cuts the gate area that couples the select lines into the
+  taps. Six switches in series give 46 to 100 kOhm, against 21 to 44 kOhm for the transmission
+  gates, still small beside the 334 kOhm filter resistor.
+- The channel places pa, pb and pa1 to pa5 outermost over an n-well at VDDA, then VDDA, sx, vbn
+  and VSSA, and the quiet nets nearest the parts. MSK moves to the start of the NMOS row, so pa's
+  track there is short.
+- The cascode bias resistor has 25 units of 24.85 um instead of 125 of 4 um (150 kOhm at 27 C
+  either way), so a fifth of the heads load the chain.
+
+| Step | psrr tt | psrr slow_cold | psrr fast_hot | core_psrr_db tt |
+|---|---|---|---|---|
+| drawn core as first extracted | 41.35 | 40.53 | 42.11 | 41.97 |
+| channel order and n-well, MSK first | 42.30 | 41.42 | 43.10 | 43.06 |
+| mux of NMOS switches alone | 45.85 | 44.83 | 46.58 | 47.16 |
+| cascode bias resistor of 25 long units | 47.88 | 46.66 | 48.69 | 49.76 |
+
+Two attempts fell short. The channel order with its n-well alone gained 0.7 dB at fast_hot,
+because most of pa's capacitance to the substrate lay outside the channel. An NMOS mux of W=1
+gave 43.45 dB at slow_cold, too close to the 43 dB that leaves 3 dB over the limit.
+
+The core's own rejection at the mid tap (core_rejection, 55 dB) is still missed, at 48 to 50 dB.
+About half of what remains is wiring capacitance to VSSA of nets that follow VDDA, chiefly the
+fringe of pa's gate tracks over the mirror rows (18 fF). With every such wire moved onto VDDA in
+the extracted netlist, tap 32 reached 55.9 dB at tt, so the next gains lie in screening those
+tracks and in the select-line coupling that remains in the mux.
