@@ -106,7 +106,8 @@ From the top down, the core contains:
 - the PMOS mirror in 3 rows of 3 drain-sharing finger pairs (MP1 MP2 MP3, MP4 MP5 MP4, MP3 MP2
   MP1), so that each device's centroid is the array's centre, with a dummy finger at both ends of
   each row;
-- the PMOS cascodes and the start-up pull-up in one row;
+- the PMOS cascodes and the start-up pull-up in one row, with a VDDA track between their gate
+  tracks;
 - the native pair in 2 rows (ABBA over BAAB, 4 pairs of each) with dummy fingers at both ends;
 - the start-up kick MSK, the NMOS cascodes, the follower, the bias devices and the rest of the
   start-up.
@@ -115,8 +116,8 @@ Every array and row has its own guard ring: p-tap rings at VSSA around the PNP a
 and the NMOS rows, and n-tap rings at VDDA in the n-wells of the PMOS rows and the cascode bias
 resistor. The nets between the parts run on one metal3 track each in the channel on the left,
 which each part reaches on metal2. The tracks of the nets that follow VDDA (pa, pb, pa1 to pa5)
-lie outermost over an n-well at VDDA, and the quiet nets lie nearest the parts, with VDDA, sx,
-vbn and VSSA between the two groups. Capacitance between the two groups, or from a following net
+lie outermost over an n-well at VDDA, behind a VDDA shield track on the outer edge. The quiet
+nets lie nearest the parts, with VDDA, sx, vbn and VSSA between the two groups. Capacitance between the two groups, or from a following net
 to the substrate, costs supply rejection (see `doc/failures.md`).
 
 | Port | Layer | Place |
@@ -124,29 +125,29 @@ to the substrate, costs supply rejection (see `doc/failures.md`).
 | VDDA, VSSA, ibias | metal3 | upper end of its channel track |
 | tap63 to tap0 | metal4 | upper edge, in order from left to right, where the mux sits |
 
-`signoff run signoff/bulref_core.toml`, run on 2026-12-25 on commit 6ab571c, ended `SIGNOFF
+`signoff run signoff/bulref_core.toml`, run on 2026-12-25 on commit 94cb3d2, ended `SIGNOFF
 PASS`. Its figures are of the extracted layout, with capacitance only.
 
 | Check | Result |
 |---|---|
 | DRC (KLayout deck and Magic's full rules) | no violation |
 | LVS | 325 devices and 67 ports match |
-| Size | 153.8 by 262.1 um, bulref_core.area_um2 = 40328 |
-| Extracted wiring capacitance | 2900 fF |
-| core_startup error at 100 us (at most 1 %) | 0.0032 % at tt, 0.0205 % at slow_cold, 0.0003 % at fast_hot |
+| Size | 154.6 by 262.8 um, bulref_core.area_um2 = 40646 |
+| Extracted wiring capacitance | 2954 fF |
+| core_startup error at 100 us (at most 1 %) | 0.0032 % at tt, 0.0206 % at slow_cold, 0.0003 % at fast_hot |
 | Planted fault q2_emitter_on_q1 | caught by LVS (Q1 with 2 units, Q2 with 7) |
 
 The planted fault, `tests/faults/q2_emitter_on_q1.patch`, wires one Q2 emitter to the Q1 net.
 
-With the extracted core in the rows, `signoff sim signoff/bulref.toml psrr` on commit 6ab571c
+With the extracted core in the rows, `signoff sim signoff/bulref.toml psrr` on commit 94cb3d2
 gives the supply rejection at VREF below (at least 40 dB), with the core's own at the mid tap
 (`core_psrr_db`, which `core_dc` judges against its stretch row of 55 dB).
 
 | Corner | psrr_db | core_psrr_db |
 |---|---|---|
-| tt | 47.88 | 49.76 |
-| slow_cold | 46.65 | 48.22 |
-| fast_hot | 48.69 | 50.52 |
+| tt | 48.55 | 50.64 |
+| slow_cold | 47.23 | 48.98 |
+| fast_hot | 49.38 | 51.41 |
 
 ## Commands
 

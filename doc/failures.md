@@ -103,14 +103,15 @@ up exactly in a linear .ac run. At fast_hot they were:
 | core wiring between the VDDA-following nets and the substrate or quiet nets | 50 % |
 | core devices | 9 % |
 
-Most of the core's share lay on the VDDA-following nets. pa had 23.4 fF to VSSA, most of it on
-its track along the NMOS row to MSK at the far end. pb had 10.3 fF to VSSA and 15.1 fF to r1top
-on the neighbouring channel track, and the 124 inner nodes of the cascode bias resistor had 47 fF
+Most of the core's share lay on the VDDA-following nets. pa had 23.4 fF to VSSA, spread over its
+track along the NMOS row to MSK at the far end (about 6 fF), its channel track and its gate
+tracks over the mirror rows. pb had 10.3 fF to VSSA and 15.1 fF to r1top on the neighbouring
+channel track, and the 124 inner nodes of the cascode bias resistor had 47 fF
 to VSSA. The extraction still assigns part of the fringe capacitance of a wire inside an n-well to the
 substrate, so the n-well under that resistor took only 40 % of its heads' and straps' capacitance.
 Each femtofarad from pa, pb or the resistor to VSSA cost about 3e-5 of ripple at 10 kHz.
 
-Three changes remove most of it:
+Four changes remove most of it:
 
 - The tap mux uses NMOS switches alone, at W=0.42 and L=0.5 (`circuit/gen_mux.py`). This
   drops the PMOS n-wells at VDDA and cuts the gate area that couples the select lines into the
@@ -121,6 +122,11 @@ Three changes remove most of it:
   track there is short.
 - The cascode bias resistor has 25 units of 24.85 um instead of 125 of 4 um (150 kOhm at 27 C
   either way), so a fifth of the heads load the chain.
+- A VDDA track, tied through the channel's n-well, runs outside pa's track and takes the fringe
+  of its outer edge. In the cascode row a VDDA gate track separates pb from the VSSA gate track
+  of the start-up pull-up. This took pa from 19.0 to 12.4 fF and pb from 8.2 to 5.0 fF to VSSA.
+
+The rejection after each step, in dB at no load:
 
 | Step | psrr tt | psrr slow_cold | psrr fast_hot | core_psrr_db tt |
 |---|---|---|---|---|
@@ -128,13 +134,16 @@ Three changes remove most of it:
 | channel order and n-well, MSK first | 42.30 | 41.42 | 43.10 | 43.06 |
 | mux of NMOS switches alone | 45.85 | 44.83 | 46.58 | 47.16 |
 | cascode bias resistor of 25 long units | 47.88 | 46.66 | 48.69 | 49.76 |
+| VDDA shield tracks beside pa and pb | 48.55 | 47.25 | 49.38 | 50.64 |
 
 Two attempts fell short. The channel order with its n-well alone gained 0.7 dB at fast_hot,
-because most of pa's capacitance to the substrate lay outside the channel. An NMOS mux of W=1
+because most of pa's capacitance to the substrate lay outside the channel, and pa's track, now
+the outermost, took the substrate fringe of its outer edge. An NMOS mux of W=1
 gave 43.45 dB at slow_cold, too close to the 43 dB that leaves 3 dB over the limit.
 
-The core's own rejection at the mid tap (core_rejection, 55 dB) is still missed, at 48 to 50 dB.
-About half of what remains is wiring capacitance to VSSA of nets that follow VDDA, chiefly the
-fringe of pa's gate tracks over the mirror rows (18 fF). With every such wire moved onto VDDA in
-the extracted netlist, tap 32 reached 55.9 dB at tt, so the next gains lie in screening those
-tracks and in the select-line coupling that remains in the mux.
+The core's own rejection at the mid tap (core_rejection, 55 dB) is still missed, at 49.0 to
+51.4 dB. At fast_hot the select lines, through the switch gates, still carry a quarter of the
+tap-32 ripple, and pa's 12.4 fF and pb's 5.0 fF to VSSA a fifth, mostly on pa's gate tracks over
+the mirror rows. With every wire between a following net and any other net moved onto VDDA in the
+extracted netlist, tap 32 reached 56.7 dB and VREF 53.2 dB at fast_hot, so the next gains lie in
+screening those tracks and in the select-line coupling of the mux.
