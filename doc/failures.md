@@ -76,25 +76,25 @@ neighbouring PMOS rows are merged, which saves 6 um of height.
 
 ## Supply rejection of 40.5 dB on the extracted core
 Once the drawn core replaced the schematic in `psrr` (capacitance only), VREF rejected the supply
-by 41.35, 40.53 and 42.11 dB at 10 kHz (tt, slow_cold, fast_hot), against 46.1, 45.0 and
-47.1 dB with the schematic core. The ripple rose at 20 dB/decade from near 600 Hz above a DC
-rejection of 63 dB, and the mid tap followed VREF within 0.7 dB, so the path lay ahead of the
-buffer. The figures in this entry come from `signoff sim` on the extracted core and from .ac runs
-of its decks.
+by 41.35, 40.53 and 42.11 dB at 10 kHz (tt, slow_cold, fast_hot), against 46.1, 45.0 and 47.1 dB
+with the schematic core. The ripple rose at 20 dB/decade from near 600 Hz above a DC rejection of
+63 dB, and the mid tap followed VREF within 0.7 dB, so the path lay ahead of the buffer. The
+figures in this entry come from `signoff sim` on the extracted core and from .ac runs of its
+decks.
 
 The core sets its current by balancing the two mirror branches. A current that enters a branch
 without passing the mirror unbalances them, and the loop and the string turn it into a tap error.
 At fast_hot and 10 kHz the transimpedance to tap 32 was -470 kOhm for a current into the mirror
 gate pa, the cascode gate pb or any node of the cascode bias resistor, +250 kOhm for a current
-into MN1's drain and 220 kOhm, the string's own, for a current into a tap. The first
-group follows VDDA and the others must stay quiet while it moves, so any capacitance between a
-node of one kind and a node of the other carries a current in proportion to frequency. The sum of
-impedance times capacitance was about 110 ns (an equivalent 500 fF on the string's 220 kOhm),
-which overtakes the DC term between 600 Hz and 1 kHz.
+into MN1's drain and 220 kOhm, the string's own, for a current into a tap. The first group follows
+VDDA and the others must stay quiet while it moves, so any capacitance between a node of one kind
+and a node of the other carries a current in proportion to frequency. The sum of impedance times
+capacitance was about 110 ns (an equivalent 500 fF on the string's 220 kOhm), which overtakes the
+DC term between 600 Hz and 1 kHz.
 
 VDDA was split by terminal into separate sources (mirror sources and wells, cascode wells,
-resistor wells, wiring, select lines, mux wells, buffer). Their shares of the tap-32 ripple add
-up exactly in a linear .ac run. At fast_hot they were:
+resistor wells, wiring, select lines, mux wells, buffer). Their shares of the tap-32 ripple add up
+exactly in a linear .ac run. At fast_hot they were:
 
 | Path | Share of the tap-32 ripple |
 |---|---|
@@ -104,27 +104,27 @@ up exactly in a linear .ac run. At fast_hot they were:
 | core devices | 9 % |
 
 Most of the core's share lay on the VDDA-following nets. pa had 23.4 fF to VSSA, spread over its
-track along the NMOS row to MSK at the far end (about 6 fF), its channel track and its gate
-tracks over the mirror rows. pb had 10.3 fF to VSSA and 15.1 fF to r1top on the neighbouring
-channel track, and the 124 inner nodes of the cascode bias resistor had 47 fF
-to VSSA. The extraction still assigns part of the fringe capacitance of a wire inside an n-well to the
-substrate, so the n-well under that resistor took only 40 % of its heads' and straps' capacitance.
-Each femtofarad from pa, pb or the resistor to VSSA cost about 3e-5 of ripple at 10 kHz.
+track along the NMOS row to MSK at the far end (about 6 fF), its channel track and its gate tracks
+over the mirror rows. pb had 10.3 fF to VSSA and 15.1 fF to r1top on the neighbouring channel
+track, and the 124 inner nodes of the cascode bias resistor had 47 fF to VSSA. The extraction
+still assigns part of the fringe capacitance of a wire inside an n-well to the substrate, so the
+n-well under that resistor took only 40 % of its heads' and straps' capacitance. Each femtofarad
+from pa, pb or the resistor to VSSA cost about 3e-5 of ripple at 10 kHz.
 
 Four changes remove most of it:
 
-- The tap mux uses NMOS switches alone, at W=0.42 and L=0.5 (`circuit/gen_mux.py`). This
-  drops the PMOS n-wells at VDDA and cuts the gate area that couples the select lines into the
-  taps. Six switches in series give 46 to 100 kOhm, against 21 to 44 kOhm for the transmission
-  gates, still small beside the 334 kOhm filter resistor.
+- The tap mux uses NMOS switches alone, at W=0.42 and L=0.5 (`circuit/gen_mux.py`). This drops the
+  PMOS n-wells at VDDA and cuts the gate area that couples the select lines into the taps. Six
+  switches in series give 46 to 100 kOhm, against 21 to 44 kOhm for the transmission gates, still
+  small beside the 334 kOhm filter resistor.
 - The channel places pa, pb and pa1 to pa5 outermost over an n-well at VDDA, then VDDA, sx, vbn
   and VSSA, and the quiet nets nearest the parts. MSK moves to the start of the NMOS row, so pa's
   track there is short.
 - The cascode bias resistor has 25 units of 24.85 um instead of 125 of 4 um (150 kOhm at 27 C
   either way), so a fifth of the heads load the chain.
-- A VDDA track, tied through the channel's n-well, runs outside pa's track and takes the fringe
-  of its outer edge. In the cascode row a VDDA gate track separates pb from the VSSA gate track
-  of the start-up pull-up. This took pa from 19.0 to 12.4 fF and pb from 8.2 to 5.0 fF to VSSA.
+- A VDDA track, tied through the channel's n-well, runs outside pa's track and takes the fringe of
+  its outer edge. In the cascode row a VDDA gate track separates pb from the VSSA gate track of
+  the start-up pull-up. This took pa from 19.0 to 12.4 fF and pb from 8.2 to 5.0 fF to VSSA.
 
 The rejection after each step, in dB at no load:
 
@@ -137,13 +137,13 @@ The rejection after each step, in dB at no load:
 | VDDA shield tracks beside pa and pb | 48.55 | 47.25 | 49.38 | 50.64 |
 
 Two attempts fell short. The channel order with its n-well alone gained 0.7 dB at fast_hot,
-because most of pa's capacitance to the substrate lay outside the channel, and pa's track, now
-the outermost, took the substrate fringe of its outer edge. An NMOS mux of W=1
-gave 43.45 dB at slow_cold, too close to the 43 dB that leaves 3 dB over the limit.
+because most of pa's capacitance to the substrate lay outside the channel, and pa's track, now the
+outermost, took the substrate fringe of its outer edge. An NMOS mux of W=1 gave 43.45 dB at
+slow_cold, too close to the 43 dB that leaves 3 dB over the limit.
 
-The core's own rejection at the mid tap (core_rejection, 55 dB) is still missed, at 49.0 to
-51.4 dB. At fast_hot the select lines, through the switch gates, still carry a quarter of the
-tap-32 ripple, and pa's 12.4 fF and pb's 5.0 fF to VSSA a fifth, mostly on pa's gate tracks over
-the mirror rows. With every wire between a following net and any other net moved onto VDDA in the
+The core's own rejection at the mid tap (core_rejection, 55 dB) is still missed, at 49.0 to 51.4
+dB. At fast_hot the select lines, through the switch gates, still carry a quarter of the tap-32
+ripple, and pa's 12.4 fF and pb's 5.0 fF to VSSA a fifth, mostly on pa's gate tracks over the
+mirror rows. With every wire between a following net and any other net moved onto VDDA in the
 extracted netlist, tap 32 reached 56.7 dB and VREF 53.2 dB at fast_hot, so the next gains lie in
 screening those tracks and in the select-line coupling of the mux.
