@@ -13,19 +13,21 @@ import gen_core  # noqa: E402
 # device table
 # w and l in um as in circuit/bulref_core.spice, split into equal fingers
 DEVICES = {
-    "MP": (28, 14, 4),      # MP1 to MP4, two drain-sharing pairs each
-    "MP5": (14, 14, 2),
+    "MP": (60, 20, 4),      # every device of the MP1 to MP3 stacks, two fingers in each of two units
+    "MP4": (18, 20, 4),     # two drain-sharing pairs
+    "MP5": (9, 20, 2),
     "MC": (10, 1.25, 2),    # MC1 to MC4
     "MC5": (5, 1.25, 1),
-    "MN": (60, 10, 8),      # MN1 and MN2, four pairs each
-    "MK": (10, 0.5, 2),     # MK1 and MK2
+    "MN": (100, 24, 8),     # MN1 and MN2, four pairs each
+    "MK": (10, 0.7, 2),     # MK1 and MK2
     "MF": (10, 2, 2),
     "MFS": (2, 20, 1),
     "MB": (4, 20, 1),
     "MSS": (8, 20, 1),
-    "MSK": (1, 4, 1),
+    "MSK": (2, 4, 1),
+    "MSD": (1, 4, 1),
     "MSW": (0.42, 20, 4),   # four in series on one diffusion
-    "CB": (30, 30, 1),      # cap_mim_m3_1
+    "CB": (45, 45, 1),      # cap_mim_m3_1
 }
 
 # resistor arrays
@@ -450,7 +452,8 @@ def mim(cell, x, y, w, l):
 # at VDDA, and the quiet nets of high impedance lie beside VSSA next to the parts. A follower's
 # capacitance to the substrate or to a quiet net, and a quiet net's capacitance to VDDA, both
 # unbalance the mirror at 10 kHz and cost supply rejection.
-FOLLOWING = ["pa", "pb", "pa1", "pa2", "pa3", "pa4", "pa5"]
+STACK_NODES = ["mp%ds%d" % (k, j) for k in (1, 2, 3) for j in (1, 2)]
+FOLLOWING = ["pa", "pb", "pa1", "pa2", "pa3", "pa4", "pa5"] + STACK_NODES
 CHANNEL_ORDER = FOLLOWING + ["VDDA", "sx", "vbn", "VSSA", "vg", "ibias", "d1", "d1n", "d2", "e1",
                              "r1top", "e2", "e3", "tap63"]
 
@@ -521,6 +524,16 @@ def mirror_island(order, drain, dummy="VDDA", gate="pa"):
         gates += [gate, gate] if name else [dummy, dummy]
         nets += [drain[name] if name else dummy, dummy]
     return nets + [dummy], gates + [dummy]
+
+
+def stack_unit(drain, inner, dummy="VDDA", gate="pa"):
+    """Return the nets and gates of one series stack folded about its drain between dummy fingers.
+
+    inner lists the stack's inner nodes from the drain up, so every device has one finger on
+    each side of the drain and all of them share the unit's centroid.
+    """
+    half = [dummy] + inner[::-1] + [drain]
+    return [dummy] + half + half[-2::-1] + [dummy], [dummy] + [gate] * (2 * len(half) - 2) + [dummy]
 
 
 def string_rows():
@@ -637,19 +650,24 @@ def main():
     via(top, qx1 + RING / 2, py1 + RING + 1.0, "m1", "m2")
     stubs.append(("VSSA", py1 + RING + 1.0, qx1 + RING / 2, qx1 + RING / 2))
 
-    # follower bridge capacitor beside Q3, top plate d1 on m4
-    (mx1, my1, mx2, my2), top_lead, bottom_lead = mim(top, qx2 + 3.0, py1 + 1.0, *DEVICES["CB"][:2])
+    # follower bridge capacitor beside Q3, top plate d1 on m4, hanging below the pnp arrays
+    w, l, _ = DEVICES["CB"]
+    (mx1, my1, mx2, my2), top_lead, bottom_lead = mim(top, qx2 + 3.0, py2 - l - 2.0, w, l)
     drop(top, (mx1 + 3.0, top_lead), px1 - 6.0, "m4", "d1", stubs)
     drop(top, (mx1 + 0.5, bottom_lead), px1 - 8.0, "m3", "vg", stubs)
 
     print("layout: pnp arrays and bridge capacitor")
 
-    # pmos mirror, 3 by 3 pairs with MP5 in the centre
+    # pmos mirror, stack units in rows MP1 MP2 MP3 over MP4 MP5 MP4 over MP3 MP2 MP1
+    # Each stack has two units, one in each half, so the three branches share one centroid.
     drain = {"MP%d" % k: "pa%d" % k for k in range(1, 6)}
     w, l, f = DEVICES["MP"]
-    assert f == 4 and DEVICES["MP5"][2] == 2 and DEVICES["MP5"][0] / 2 == w / f
-    rows = [("p", "VDDA", [(w / f, l) + mirror_island(order, drain)])
-            for order in (["MP1", "MP2", "MP3"], ["MP4", "MP5", "MP4"], ["MP3", "MP2", "MP1"])]
+    inner = {"MP%d" % k: ["mp%ds1" % k, "mp%ds2" % k] for k in (1, 2, 3)}
+    stacks = [[(w / f, l) + stack_unit(drain[name], inner[name])] for name in ("MP1", "MP2", "MP3")]
+    spare = DEVICES["MP4"][0] / DEVICES["MP4"][2]
+    assert spare == DEVICES["MP5"][0] / DEVICES["MP5"][2] and DEVICES["MP4"][2] == 2 * DEVICES["MP5"][2] == 4
+    middle = [(spare, DEVICES["MP4"][1]) + mirror_island(["MP4", "MP5", "MP4"], drain)]
+    rows = [("p", "VDDA", islands) for islands in stacks + [middle] + stacks[::-1]]
 
     # pmos cascodes and start-up pull-up
     w, l, f = DEVICES["MC"]
@@ -661,19 +679,20 @@ def main():
     cascodes.append((w, l, ["VDDA", "sw1", "sw2", "sw3", "sx"], ["VSSA"] * f))
     rows.append(("p", "VDDA", cascodes))
 
-    # native pair, ABBA over BAAB
+    # native pair, AB over BA over BA over AB
     w, l, f = DEVICES["MN"]
     assert f == 8
     native = {"A": (w / f, l, ["e1", "d1n", "e1"], ["vg", "vg"]),
               "B": (w / f, l, ["r1top", "d2", "r1top"], ["vg", "vg"]),
               "-": (w / f, l, ["VSSA", "VSSA"], ["VSSA"])}
-    rows.append(("nvt", "VSSA", [native[k] for k in "-ABBA-"]))
-    rows.append(("nvt", "VSSA", [native[k] for k in "-BAAB-"]))
+    for order in ("-AB-", "-BA-", "-BA-", "-AB-"):
+        rows.append(("nvt", "VSSA", [native[k] for k in order]))
 
     # start-up kick, nmos cascodes, follower and bias
     # MSK comes first, so the mirror gate's track in this row stays short over the substrate
     nmos = []
-    for name, nets, gate in (("MSK", ["pa", "VSSA"], "sx"), ("MK", ["d1n", "d1", "d1n"], "d1"),
+    for name, nets, gate in (("MSK", ["pa", "VSSA"], "sx"), ("MSD", ["sx", "VSSA"], "sx"),
+                             ("MK", ["d1n", "d1", "d1n"], "d1"),
                              ("MK", ["d2", "pb", "d2"], "d1"), ("MF", ["vg", "VDDA", "vg"], "d1"),
                              ("MFS", ["vg", "VSSA"], "vbn"), ("MB", ["vbn", "VSSA"], "vbn"),
                              ("MSS", ["sx", "VSSA"], "vbn")):
@@ -682,7 +701,8 @@ def main():
     rows.append(("n", "VSSA", nmos))
 
     # rows top down under one thick-oxide marker, n-wells of neighbouring pmos rows merged
-    y = py1 - 3.0
+    rows_top = min(py1, my1) - 3.0
+    y = rows_top
     above, right = None, 0.0
     for kind, ring_net, islands in rows:
         # split the cascode gate track from the pull-up's VSSA gate track with a VDDA track
@@ -694,7 +714,7 @@ def main():
         above = (rx1, ry1, rx2, ry2) if kind == "p" else None
         right = max(right, rx2)
         y = ry1 - 2.0
-    box(top, "hvi", -0.9, ry1 - 0.9, right + 0.9, py1 - 2.1)
+    box(top, "hvi", -0.9, ry1 - 0.9, right + 0.9, rows_top + 0.9)
     print("layout: %d mos rows" % len(rows))
 
     # channel on the left, ports labelled on it
