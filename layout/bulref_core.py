@@ -14,8 +14,8 @@ import gen_core  # noqa: E402
 # w and l in um as in circuit/bulref_core.spice, split into equal fingers
 DEVICES = {
     "MP": (60, 20, 4),      # every device of the MP1 to MP3 stacks, two fingers in each of two units
-    "MP4": (18, 20, 4),     # two drain-sharing pairs
-    "MP5": (9, 20, 2),
+    "MP4": (18, 20, 2),
+    "MP5": (9, 20, 1),
     "MC": (10, 1.25, 2),    # MC1 to MC4
     "MC5": (5, 1.25, 1),
     "MN": (100, 24, 8),     # MN1 and MN2, four pairs each
@@ -435,14 +435,14 @@ def emitter_via(cell, centre, high):
 # mim capacitor
 
 def mim(cell, x, y, w, l):
-    """Draw cap_mim_m3_1 with its m3 bottom plate from (x, y); return the outline and the y of both leads."""
+    """Draw cap_mim_m3_1 with its m3 bottom plate from (x, y); return the outline."""
     cx1, cy1 = x + 1.0, y + 1.0
     cx2, cy2 = cx1 + w, cy1 + l
     box(cell, "capm", cx1, cy1, cx2, cy2)
     box(cell, "m3", x, y, cx2 + 1.0, cy2 + 1.0)
     box(cell, "m4", cx1 + 0.3, cy1 + 0.3, cx2 - 0.3, cy2 - 0.3)
     cuts(cell, "via3", cx1 + 0.6, cy1 + 0.6, cx2 - 0.6, cy2 - 0.6, 0.2, 1.0)
-    return (x, y, cx2 + 1.0, cy2 + 1.0), cy1 + l * 0.8, cy1 + l * 0.13
+    return x, y, cx2 + 1.0, cy2 + 1.0
 
 
 # routing channel
@@ -516,15 +516,6 @@ def channel_width(stubs, ports):
 
 
 # placement
-
-def mirror_island(order, drain, dummy="VDDA", gate="pa"):
-    """Return the nets and gates of one diffusion of drain-sharing pairs between dummy fingers."""
-    nets, gates = [dummy, dummy], [dummy]
-    for name in order:
-        gates += [gate, gate] if name else [dummy, dummy]
-        nets += [drain[name] if name else dummy, dummy]
-    return nets + [dummy], gates + [dummy]
-
 
 def stack_unit(drain, inner, dummy="VDDA", gate="pa"):
     """Return the nets and gates of one series stack folded about its drain between dummy fingers.
@@ -650,11 +641,14 @@ def main():
     via(top, qx1 + RING / 2, py1 + RING + 1.0, "m1", "m2")
     stubs.append(("VSSA", py1 + RING + 1.0, qx1 + RING / 2, qx1 + RING / 2))
 
-    # follower bridge capacitor beside Q3, top plate d1 on m4, hanging below the pnp arrays
+    # follower bridge capacitor beside Q3 and the cascode bias resistor, top plate d1 on m4
+    # Both leads leave at the height of the pnp arrays, so that neither quiet net crosses the
+    # resistor, whose nodes follow VDDA.
     w, l, _ = DEVICES["CB"]
-    (mx1, my1, mx2, my2), top_lead, bottom_lead = mim(top, qx2 + 3.0, py2 - l - 2.0, w, l)
-    drop(top, (mx1 + 3.0, top_lead), px1 - 6.0, "m4", "d1", stubs)
-    drop(top, (mx1 + 0.5, bottom_lead), px1 - 8.0, "m3", "vg", stubs)
+    assert qx2 + 3.0 > cx2 + 3.0
+    mx1, my1, mx2, my2 = mim(top, qx2 + 3.0, py1, w, l)
+    drop(top, (mx1 + 3.0, py1 + 26.0), px1 - 6.0, "m4", "d1", stubs)
+    drop(top, (mx1 + 0.5, py1 + 6.0), px1 - 8.0, "m3", "vg", stubs)
 
     print("layout: pnp arrays and bridge capacitor")
 
@@ -664,9 +658,14 @@ def main():
     w, l, f = DEVICES["MP"]
     inner = {"MP%d" % k: ["mp%ds1" % k, "mp%ds2" % k] for k in (1, 2, 3)}
     stacks = [[(w / f, l) + stack_unit(drain[name], inner[name])] for name in ("MP1", "MP2", "MP3")]
-    spare = DEVICES["MP4"][0] / DEVICES["MP4"][2]
-    assert spare == DEVICES["MP5"][0] / DEVICES["MP5"][2] and DEVICES["MP4"][2] == 2 * DEVICES["MP5"][2] == 4
-    middle = [(spare, DEVICES["MP4"][1]) + mirror_island(["MP4", "MP5", "MP4"], drain)]
+
+    # MP4 MP5 MP4 in three diffusions, every finger as wide as MP5
+    # Keep these fingers at 9 um. Fingers of 4.5 um fall in another model bin than the netlist's
+    # 9 and 18 um devices and raised core_startup at slow_cold from 0.75 to 0.95 %.
+    w, l, f = DEVICES["MP5"]
+    assert f == 1 and DEVICES["MP4"] == (2 * w, l, 2)
+    middle = [(w, l, ["VDDA", "VDDA", "pa4"], ["VDDA", "pa"]), (w, l, ["VDDA", "pa5"], ["pa"]),
+              (w, l, ["pa4", "VDDA", "VDDA"], ["pa", "VDDA"])]
     rows = [("p", "VDDA", islands) for islands in stacks + [middle] + stacks[::-1]]
 
     # pmos cascodes and start-up pull-up
@@ -680,6 +679,7 @@ def main():
     rows.append(("p", "VDDA", cascodes))
 
     # native pair, AB over BA over BA over AB
+    # Fingers of 25 um left the middle of the diffusion more than 15 um from the p-tap ring (LU.2).
     w, l, f = DEVICES["MN"]
     assert f == 8
     native = {"A": (w / f, l, ["e1", "d1n", "e1"], ["vg", "vg"]),
