@@ -99,61 +99,75 @@ From the top down, the core contains:
   res_high_po stripes (4 rows of 70, in serpentine order), with R1 spread evenly through every row,
   a dummy stripe at both ends of each row and 14 more dummies that fill the last row (the centroid
   of R1 lies within 1 um of the string's in both directions);
-- the cascode bias resistor, 25 units of 24.85 um in one row over an n-well tied to VDDA;
+- the cascode bias resistor, 25 units of 22.12 um in one row over an n-well tied to VDDA;
 - the PNP array of the kit's cell sky130_fd_pr__pnp_05v5_W3p40L3p40, 5 by 5 with Q1 in the centre,
   the eight Q2 around it and a ring of 16 dummies, then Q3 inside its own ring of 8 dummies, and
-  the bridge capacitor XCB;
-- the PMOS mirror in 3 rows of 3 drain-sharing finger pairs (MP1 MP2 MP3, MP4 MP5 MP4, MP3 MP2
-  MP1), so that each device's centroid is the array's centre, with a dummy finger at both ends of
-  each row;
+  the 45 by 45 um bridge capacitor XCB beside Q3 and the cascode bias resistor;
+- the PMOS mirror in 7 rows (MP1, MP2, MP3, then MP4 MP5 MP4, then MP3, MP2, MP1), described below;
 - the PMOS cascodes and the start-up pull-up in one row;
-- the native pair in 2 rows (ABBA over BAAB, 4 pairs of each) with dummy fingers at both ends;
-- the start-up kick MSK, the NMOS cascodes, the follower, the bias devices and the rest of the
-  start-up.
+- the native pair in 4 rows (AB, BA, BA, AB), each row two drain-sharing pairs of 12.5 by 24 um
+  fingers between dummy fingers, so that MN1 and MN2 have the same centroid;
+- the start-up kick MSK and its diode MSD, the NMOS cascodes, the follower, the bias devices and
+  the rest of the start-up.
+
+Each stack of the mirror (MP1, MP2 and MP3, three devices of 60 by 20 um in series) is drawn as two
+units. A unit is one diffusion of six 15 by 20 um fingers folded about the stack's drain (VDDA,
+MPkS2, MPkS1, MPk, drain, MPk, MPkS1, MPkS2, VDDA), so the three devices of a stack share the unit's
+centroid. The units lie one to a row with a dummy finger at both ends, and each stack has one unit
+in the upper half and one in the lower half, mirrored about the middle row. Every device of every
+branch therefore has the array's centroid, and the inner nodes of each stack (mp1s1 to mp3s2) join
+the two units through the channel. The middle row holds MP5, one 9 um finger, between the two 9 um
+fingers of MP4. Each finger has a diffusion of its own, and the two of MP4 carry the row's dummy
+fingers. Fingers of 4.5 um would fall in another model bin than the netlist's devices (see
+`doc/failures.md`).
 
 Every array and row has its own guard ring: p-tap rings at VSSA around the PNP arrays, the string
 and the NMOS rows, and n-tap rings at VDDA in the n-wells of the PMOS rows and the cascode bias
 resistor. The nets between the parts run on one metal3 track each in the channel on the left,
-which each part reaches on metal2. The tracks of the nets that follow VDDA (pa, pb, pa1 to pa5)
-lie outermost over an n-well at VDDA, and the quiet nets lie nearest the parts, with VDDA, sx,
-vbn and VSSA between the two groups. Capacitance between the two groups, or from a following net
-to the substrate, costs supply rejection (see `doc/failures.md`).
+which each part reaches on metal2. The tracks of the nets that follow VDDA (pa, pb, pa1 to pa5
+and the inner nodes of the stacks) lie outermost over an n-well at VDDA, and the quiet nets lie
+nearest the parts, with VDDA, sx, vbn and VSSA between the two groups. Capacitance between the
+two groups, or from a following net to the substrate, costs supply rejection (see `doc/failures.md`).
 
 | Port | Layer | Place |
 |---|---|---|
 | VDDA, VSSA, ibias | metal3 | upper end of its channel track |
 | tap63 to tap0 | metal4 | upper edge, in order from left to right, where the mux sits |
 
-`signoff run signoff/bulref_core.toml`, run on 2026-12-25 on commit c6a23e1, ended `SIGNOFF
-
-`signoff run signoff/bulref_core.toml`, run on 2026-12-25 on commit 6ab571c, ended `SIGNOFF
+`signoff run signoff/bulref_core.toml`, run on 2026-12-25 on commit d201130, ended `SIGNOFF
 PASS`. Its figures are of the extracted layout, with capacitance only.
 
 | Check | Result |
 |---|---|
 | DRC (KLayout deck and Magic's full rules) | no violation |
-| LVS | 425 devices and 67 ports match |
-| Size | 152.5 by 252.1 um, bulref_core.area_um2 = 38441 |
-| Extracted wiring capacitance | 2966 fF |
-| core_startup error at 100 us (at most 1 %) | 0.0021 % at tt, 0.0142 % at slow_cold, 0.0002 % at fast_hot |
-
-| LVS | 325 devices and 67 ports match |
-| Size | 153.8 by 262.1 um, bulref_core.area_um2 = 40328 |
-| Extracted wiring capacitance | 2900 fF |
-| core_startup error at 100 us (at most 1 %) | 0.0032 % at tt, 0.0205 % at slow_cold, 0.0003 % at fast_hot |
+| LVS | 332 devices and 67 ports match |
+| Size | 202.5 by 437.5 um, bulref_core.area_um2 = 88598 |
+| Extracted wiring capacitance | 7049 fF, of which 4.5 pF between VDDA and VSSA |
+| core_startup error at 100 us (at most 1 %) | 0.153 % at tt, 0.812 % at slow_cold, 0.017 % at fast_hot |
 | Planted fault q2_emitter_on_q1 | caught by LVS (Q1 with 2 units, Q2 with 7) |
 
 The planted fault, `tests/faults/q2_emitter_on_q1.patch`, wires one Q2 emitter to the Q1 net.
+The schematic core gives 0.745 % in core_startup at slow_cold, so the layout costs about 0.07 %
+there.
 
-With the extracted core in the rows, `signoff sim signoff/bulref.toml psrr` on commit 6ab571c
-gives the supply rejection at VREF below (at least 40 dB), with the core's own at the mid tap
-(`core_psrr_db`, which `core_dc` judges against its stretch row of 55 dB).
+With the extracted core in the rows, `signoff sim signoff/bulref.toml BENCH --corner X -j 2` on
+commit d201130 gives the figures below. psrr_db is the supply rejection at VREF at 10 kHz (at
+least 40 dB), core_psrr_db the core's own at the mid tap (stretch row of 55 dB, judged in
+`core_dc`), error_mv the untrimmed VREF error at mid-code with no mismatch (`untrimmed
+--samples 0`), and pm_deg and gm_db the margins of the core loop (at least 50 deg and 10 dB).
 
-| Corner | psrr_db | core_psrr_db |
-|---|---|---|
-| tt | 47.88 | 49.76 |
-| slow_cold | 46.65 | 48.22 |
-| fast_hot | 48.69 | 50.52 |
+| Corner | psrr_db | core_psrr_db | error_mv | pm_deg | gm_db |
+|---|---|---|---|---|---|
+| tt | 48.58 | 49.14 | -0.32 | 70.56 | 19.41 |
+| slow_cold | 47.16 | 47.07 | -1.66 | 74.31 | 20.60 |
+| fast_hot | 49.23 (100 uA load only) | 49.84 | no result | no result | no result |
+
+At fast_hot the operating point of `psrr` without load, of `untrimmed` and of `core_loop` does
+not converge, and ngspice's fallback transient settles with 0.16 uA in the core, which the benches
+refuse (1 to 4 uA). The schematic core does the same with `--schematic`, so the cause lies in how
+these benches find the operating point of the stacked mirror, not in the layout. The schematic
+core gives 53.84, 52.17 and 54.96 dB of psrr_db and 56.30, 53.32 and 57.09 dB of core_psrr_db
+(tt, slow_cold, and fast_hot with the 100 uA load), so the drawn core costs 5 to 7 dB of supply rejection.
 
 ## Commands
 

@@ -238,3 +238,20 @@ About half of what remains is wiring capacitance to VSSA of nets that follow VDD
 fringe of pa's gate tracks over the mirror rows (18 fF). With every such wire moved onto VDDA in
 the extracted netlist, tap 32 reached 55.9 dB at tt, so the next gains lie in screening those
 tracks and in the select-line coupling that remains in the mux.
+
+## Core start-up slowed by narrow spare mirror fingers
+The first layout at the final sizes drew MP4 and MP5 as 4.5 um fingers (four and two) in one
+diffusion, MP4 MP5 MP4. `signoff run signoff/bulref_core.toml` gave 1.059 % in core_startup at
+slow_cold, over the 1 % limit, against 0.745 % for the schematic. Scratch runs of that bench's deck
+with parts of the extraction put back into the schematic found the cause. Splitting XMP4 and
+XMP5 of the schematic into 4.5 um fingers alone gave 0.949 %, and 9 um fingers gave 0.745 %,
+because the kit's models are binned by width and 4.5 um falls in another bin than 9 and 18 um.
+Splitting the mains into 15 um fingers and the natives into 12.5 or 25 um fingers changed nothing.
+MP4 is now two 9 um fingers on either side of MP5, each in its own diffusion, and the extracted
+core gives 0.812 %. With the narrow spares, the extracted devices without any wiring gave 0.903 %,
+and the wiring of the VDDA-following nets and that of the quiet nets each added about 0.1 %.
+
+## Native fingers of 25 um against the latch-up rule
+Native pairs of 25 um fingers in two rows (AB over BA) saved 22 um of height, but Magic reported
+16 LU.2 violations (N-diff more than 15 um from a p-tap), because the middle of each finger lay
+16.5 um from the row's ring. The natives are back to four rows of 12.5 um fingers.
