@@ -667,6 +667,7 @@ def main():
     middle = [(w, l, ["VDDA", "VDDA", "pa4"], ["VDDA", "pa"]), (w, l, ["VDDA", "pa5"], ["pa"]),
               (w, l, ["pa4", "VDDA", "VDDA"], ["pa", "VDDA"])]
     rows = [("p", "VDDA", islands) for islands in stacks + [middle] + stacks[::-1]]
+    mirror_rows = len(rows)
 
     # pmos cascodes and start-up pull-up
     w, l, f = DEVICES["MC"]
@@ -704,10 +705,14 @@ def main():
     rows_top = min(py1, my1) - 3.0
     y = rows_top
     above, right = None, 0.0
-    for kind, ring_net, islands in rows:
+    spine = []
+    for index, (kind, ring_net, islands) in enumerate(rows):
         # split the cascode gate track from the pull-up's VSSA gate track with a VDDA track
         shield = "VDDA" if islands is cascodes else None
         (rx1, ry1, rx2, ry2), row_stubs = mos_row(top, 0.0, y, kind, islands, ring_net, shield)
+        if index < mirror_rows:
+            spine += [stub for stub in row_stubs if stub[0] == "pa"]
+            row_stubs = [stub for stub in row_stubs if stub[0] != "pa"]
         stubs += row_stubs
         if kind == "p" and above:
             box(top, "nwell", rx1 - 0.4, ry2, min(rx2, above[2]) + 0.4, above[1])
@@ -715,6 +720,17 @@ def main():
         right = max(right, rx2)
         y = ry1 - 2.0
     box(top, "hvi", -0.9, ry1 - 0.9, right + 0.9, rows_top + 0.9)
+
+    # join the mirror rows' gate tracks on a metal3 spine over their n-wells
+    # A stub of pa from every row crossed the quiet tracks over the substrate, and pa's capacitance
+    # to VSSA cost 2 dB of supply rejection, so only the upper row's stub reaches the channel.
+    spine_x = RING + 1.0 + SD + DEVICES["MP"][1] / 2
+    for _, ty, _, x_last in spine:
+        wire(top, "m2", [(spine_x, ty), (x_last, ty)], 0.3)
+        stack(top, spine_x - 0.25, ty - 0.25, spine_x + 0.25, ty + 0.25, "m2", "m3")
+    wire(top, "m3", [(spine_x, min(s[1] for s in spine)), (spine_x, max(s[1] for s in spine))], 0.4)
+    upper = max(spine, key=lambda stub: stub[1])
+    stubs.append(("pa", upper[1], spine_x, spine_x))
     print("layout: %d mos rows" % len(rows))
 
     # channel on the left, ports labelled on it
