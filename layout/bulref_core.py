@@ -722,8 +722,8 @@ def main():
     box(top, "hvi", -0.9, ry1 - 0.9, right + 0.9, rows_top + 0.9)
 
     # join the mirror rows' gate tracks on a metal3 spine over their n-wells
-    # A stub of pa from every row crossed the quiet tracks over the substrate, and pa's capacitance
-    # to VSSA cost 2 dB of supply rejection, so only the upper row's stub reaches the channel.
+    # Only the upper row's stub reaches the channel, because every stub of pa crosses the quiet
+    # tracks over the substrate, and pa's capacitance to VSSA costs supply rejection.
     spine_x = RING + 1.0 + SD + DEVICES["MP"][1] / 2
     for _, ty, _, x_last in spine:
         wire(top, "m2", [(spine_x, ty), (x_last, ty)], 0.3)

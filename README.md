@@ -116,7 +116,8 @@ MPkS2, MPkS1, MPk, drain, MPk, MPkS1, MPkS2, VDDA), so the three devices of a st
 centroid. The units lie one to a row with a dummy finger at both ends, and each stack has one unit
 in the upper half and one in the lower half, mirrored about the middle row. Every device of every
 branch therefore has the array's centroid, and the inner nodes of each stack (mp1s1 to mp3s2) join
-the two units through the channel. The middle row holds MP5, one 9 um finger, between the two 9 um
+the two units through the channel. The gate tracks of the seven rows join on a metal3 spine over
+their n-wells, so a single stub of pa crosses the quiet tracks. The middle row holds MP5, one 9 um finger, between the two 9 um
 fingers of MP4. Each finger has a diffusion of its own, and the two of MP4 carry the row's dummy
 fingers. Fingers of 4.5 um would fall in another model bin than the netlist's devices (see
 `doc/failures.md`).
