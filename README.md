@@ -135,7 +135,7 @@ two groups, or from a following net to the substrate, costs supply rejection (se
 | VDDA, VSSA, ibias | metal3 | upper end of its channel track |
 | tap63 to tap0 | metal4 | upper edge, in order from left to right, where the mux sits |
 
-`signoff run signoff/bulref_core.toml`, run on 2026-12-25 on commit d201130, ended `SIGNOFF
+`signoff run signoff/bulref_core.toml`, run on 2026-12-25 on commit b3fee8c, ended `SIGNOFF
 PASS`. Its figures are of the extracted layout, with capacitance only.
 
 | Check | Result |
@@ -143,8 +143,8 @@ PASS`. Its figures are of the extracted layout, with capacitance only.
 | DRC (KLayout deck and Magic's full rules) | no violation |
 | LVS | 332 devices and 67 ports match |
 | Size | 202.5 by 437.5 um, bulref_core.area_um2 = 88598 |
-| Extracted wiring capacitance | 7049 fF, of which 4.5 pF between VDDA and VSSA |
-| core_startup error at 100 us (at most 1 %) | 0.153 % at tt, 0.812 % at slow_cold, 0.017 % at fast_hot |
+| Extracted wiring capacitance | 7041 fF, of which 4.5 pF between VDDA and VSSA |
+| core_startup error at 100 us (at most 1 %) | 0.153 % at tt, 0.810 % at slow_cold, 0.017 % at fast_hot |
 | Planted fault q2_emitter_on_q1 | caught by LVS (Q1 with 2 units, Q2 with 7) |
 
 The planted fault, `tests/faults/q2_emitter_on_q1.patch`, wires one Q2 emitter to the Q1 net.
@@ -152,23 +152,26 @@ The schematic core gives 0.745 % in core_startup at slow_cold, so the layout cos
 there.
 
 With the extracted core in the rows, `signoff sim signoff/bulref.toml BENCH --corner X -j 2` on
-commit d201130 gives the figures below. psrr_db is the supply rejection at VREF at 10 kHz (at
+commit b3fee8c gives the figures below. psrr_db is the supply rejection at VREF at 10 kHz (at
 least 40 dB), core_psrr_db the core's own at the mid tap (stretch row of 55 dB, judged in
 `core_dc`), error_mv the untrimmed VREF error at mid-code with no mismatch (`untrimmed
 --samples 0`), and pm_deg and gm_db the margins of the core loop (at least 50 deg and 10 dB).
 
 | Corner | psrr_db | core_psrr_db | error_mv | pm_deg | gm_db |
 |---|---|---|---|---|---|
-| tt | 48.58 | 49.14 | -0.32 | 70.56 | 19.41 |
-| slow_cold | 47.16 | 47.07 | -1.66 | 74.31 | 20.60 |
-| fast_hot | 49.23 (100 uA load only) | 49.84 | no result | no result | no result |
+| tt | 48.80 | 49.41 | -0.32 | 70.56 | 19.41 |
+| slow_cold | 47.36 | 47.29 | -1.66 | 74.31 | 20.60 |
+| fast_hot | 49.46 (100 uA load only) | 50.12 | no result | no result | no result |
 
 At fast_hot the operating point of `psrr` without load, of `untrimmed` and of `core_loop` does
 not converge, and ngspice's fallback transient settles with 0.16 uA in the core, which the benches
 refuse (1 to 4 uA). The schematic core does the same with `--schematic`, so the cause lies in how
-these benches find the operating point of the stacked mirror, not in the layout. The schematic
-core gives 53.84, 52.17 and 54.96 dB of psrr_db and 56.30, 53.32 and 57.09 dB of core_psrr_db
-(tt, slow_cold, and fast_hot with the 100 uA load), so the drawn core costs 5 to 7 dB of supply rejection.
+these benches find the operating point of the stacked mirror, not in the layout.
+
+The schematic core gives 53.84, 52.17 and 54.96 dB of psrr_db and 56.30, 53.32 and 57.09 dB of
+core_psrr_db (tt, slow_cold, and fast_hot with the 100 uA load), so the drawn core costs 5 to 7 dB
+of supply rejection. In the extracted netlist at tt, the wiring capacitance from the nets that
+follow VDDA to VSSA accounts for about 4 dB of it, and pa's 23 fF alone for about 2 dB.
 
 ## Commands
 
