@@ -520,8 +520,8 @@ def channel_width(stubs, ports):
 def stack_unit(drain, inner, dummy="VDDA", gate="pa"):
     """Return the nets and gates of one series stack folded about its drain between dummy fingers.
 
-    inner lists the stack's inner nodes from the drain up, so every device has one finger on
-    each side of the drain and all of them share the unit's centroid.
+    inner lists the inner nodes from the drain up. Every device has one finger on each side of the
+    drain, so the devices of the stack share the unit's centroid.
     """
     half = [dummy] + inner[::-1] + [drain]
     return [dummy] + half + half[-2::-1] + [dummy], [dummy] + [gate] * (2 * len(half) - 2) + [dummy]
@@ -645,7 +645,7 @@ def main():
     # Both leads leave at the height of the pnp arrays, so that neither quiet net crosses the
     # resistor, whose nodes follow VDDA.
     w, l, _ = DEVICES["CB"]
-    assert qx2 + 3.0 > cx2 + 3.0
+    assert qx2 > cx2
     mx1, my1, mx2, my2 = mim(top, qx2 + 3.0, py1, w, l)
     drop(top, (mx1 + 3.0, py1 + 26.0), px1 - 6.0, "m4", "d1", stubs)
     drop(top, (mx1 + 0.5, py1 + 6.0), px1 - 8.0, "m3", "vg", stubs)
