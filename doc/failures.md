@@ -246,9 +246,10 @@ slow_cold, over the 1 % limit, against 0.745 % for the schematic. Scratch runs o
 with parts of the extraction put back into the schematic found the cause. Splitting XMP4 and
 XMP5 of the schematic into 4.5 um fingers alone gave 0.949 %, and 9 um fingers gave 0.745 %,
 because the kit's models are binned by width and 4.5 um falls in another bin than 9 and 18 um.
-Splitting the mains into 15 um fingers and the natives into 12.5 or 25 um fingers changed nothing.
+Splitting the mains into 15 um fingers and the natives into 12.5 or 25 um fingers moved it by
+less than 0.02 %.
 MP4 is now two 9 um fingers on either side of MP5, each in its own diffusion, and the extracted
-core gives 0.812 %. With the narrow spares, the extracted devices without any wiring gave 0.903 %,
+core gives 0.81 %. With the narrow spares, the extracted devices without any wiring gave 0.903 %,
 and the wiring of the VDDA-following nets and that of the quiet nets each added about 0.1 %.
 
 ## Native fingers of 25 um against the latch-up rule
