@@ -13,19 +13,21 @@ import gen_core  # noqa: E402
 # device table
 # w and l in um as in circuit/bulref_core.spice, split into equal fingers
 DEVICES = {
-    "MP": (28, 14, 4),      # MP1 to MP4, two drain-sharing pairs each
-    "MP5": (14, 14, 2),
+    "MP": (60, 20, 4),      # every device of the MP1 to MP3 stacks, two fingers in each of two units
+    "MP4": (18, 20, 2),
+    "MP5": (9, 20, 1),
     "MC": (10, 1.25, 2),    # MC1 to MC4
     "MC5": (5, 1.25, 1),
-    "MN": (60, 10, 8),      # MN1 and MN2, four pairs each
-    "MK": (10, 0.5, 2),     # MK1 and MK2
+    "MN": (100, 24, 8),     # MN1 and MN2, four pairs each
+    "MK": (10, 0.7, 2),     # MK1 and MK2
     "MF": (10, 2, 2),
     "MFS": (2, 20, 1),
     "MB": (4, 20, 1),
     "MSS": (8, 20, 1),
-    "MSK": (1, 4, 1),
+    "MSK": (2, 4, 1),
+    "MSD": (1, 4, 1),
     "MSW": (0.42, 20, 4),   # four in series on one diffusion
-    "CB": (30, 30, 1),      # cap_mim_m3_1
+    "CB": (45, 45, 1),      # cap_mim_m3_1
 }
 
 # resistor arrays
@@ -433,14 +435,14 @@ def emitter_via(cell, centre, high):
 # mim capacitor
 
 def mim(cell, x, y, w, l):
-    """Draw cap_mim_m3_1 with its m3 bottom plate from (x, y); return the outline and the y of both leads."""
+    """Draw cap_mim_m3_1 with its m3 bottom plate from (x, y); return the outline."""
     cx1, cy1 = x + 1.0, y + 1.0
     cx2, cy2 = cx1 + w, cy1 + l
     box(cell, "capm", cx1, cy1, cx2, cy2)
     box(cell, "m3", x, y, cx2 + 1.0, cy2 + 1.0)
     box(cell, "m4", cx1 + 0.3, cy1 + 0.3, cx2 - 0.3, cy2 - 0.3)
     cuts(cell, "via3", cx1 + 0.6, cy1 + 0.6, cx2 - 0.6, cy2 - 0.6, 0.2, 1.0)
-    return (x, y, cx2 + 1.0, cy2 + 1.0), cy1 + l * 0.8, cy1 + l * 0.13
+    return x, y, cx2 + 1.0, cy2 + 1.0
 
 
 # routing channel
@@ -450,7 +452,8 @@ def mim(cell, x, y, w, l):
 # at VDDA, and the quiet nets of high impedance lie beside VSSA next to the parts. A follower's
 # capacitance to the substrate or to a quiet net, and a quiet net's capacitance to VDDA, both
 # unbalance the mirror at 10 kHz and cost supply rejection.
-FOLLOWING = ["pa", "pb", "pa1", "pa2", "pa3", "pa4", "pa5"]
+STACK_NODES = ["mp%ds%d" % (k, j) for k in (1, 2, 3) for j in (1, 2)]
+FOLLOWING = ["pa", "pb", "pa1", "pa2", "pa3", "pa4", "pa5"] + STACK_NODES
 CHANNEL_ORDER = FOLLOWING + ["VDDA", "sx", "vbn", "VSSA", "vg", "ibias", "d1", "d1n", "d2", "e1",
                              "r1top", "e2", "e3", "tap63"]
 
@@ -514,13 +517,14 @@ def channel_width(stubs, ports):
 
 # placement
 
-def mirror_island(order, drain, dummy="VDDA", gate="pa"):
-    """Return the nets and gates of one diffusion of drain-sharing pairs between dummy fingers."""
-    nets, gates = [dummy, dummy], [dummy]
-    for name in order:
-        gates += [gate, gate] if name else [dummy, dummy]
-        nets += [drain[name] if name else dummy, dummy]
-    return nets + [dummy], gates + [dummy]
+def stack_unit(drain, inner, dummy="VDDA", gate="pa"):
+    """Return the nets and gates of one series stack folded about its drain between dummy fingers.
+
+    inner lists the inner nodes from the drain up. Every device has one finger on each side of the
+    drain, so the devices of the stack share the unit's centroid.
+    """
+    half = [dummy] + inner[::-1] + [drain]
+    return [dummy] + half + half[-2::-1] + [dummy], [dummy] + [gate] * (2 * len(half) - 2) + [dummy]
 
 
 def string_rows():
@@ -637,19 +641,33 @@ def main():
     via(top, qx1 + RING / 2, py1 + RING + 1.0, "m1", "m2")
     stubs.append(("VSSA", py1 + RING + 1.0, qx1 + RING / 2, qx1 + RING / 2))
 
-    # follower bridge capacitor beside Q3, top plate d1 on m4
-    (mx1, my1, mx2, my2), top_lead, bottom_lead = mim(top, qx2 + 3.0, py1 + 1.0, *DEVICES["CB"][:2])
-    drop(top, (mx1 + 3.0, top_lead), px1 - 6.0, "m4", "d1", stubs)
-    drop(top, (mx1 + 0.5, bottom_lead), px1 - 8.0, "m3", "vg", stubs)
+    # follower bridge capacitor beside Q3 and the cascode bias resistor, top plate d1 on m4
+    # Both leads leave at the height of the pnp arrays, so that neither quiet net crosses the
+    # resistor, whose nodes follow VDDA.
+    w, l, _ = DEVICES["CB"]
+    assert qx2 > cx2
+    mx1, my1, mx2, my2 = mim(top, qx2 + 3.0, py1, w, l)
+    drop(top, (mx1 + 3.0, py1 + 26.0), px1 - 6.0, "m4", "d1", stubs)
+    drop(top, (mx1 + 0.5, py1 + 6.0), px1 - 8.0, "m3", "vg", stubs)
 
     print("layout: pnp arrays and bridge capacitor")
 
-    # pmos mirror, 3 by 3 pairs with MP5 in the centre
+    # pmos mirror, stack units in rows MP1 MP2 MP3 over MP4 MP5 MP4 over MP3 MP2 MP1
+    # Each stack has two units, one in each half, so the three branches share one centroid.
     drain = {"MP%d" % k: "pa%d" % k for k in range(1, 6)}
     w, l, f = DEVICES["MP"]
-    assert f == 4 and DEVICES["MP5"][2] == 2 and DEVICES["MP5"][0] / 2 == w / f
-    rows = [("p", "VDDA", [(w / f, l) + mirror_island(order, drain)])
-            for order in (["MP1", "MP2", "MP3"], ["MP4", "MP5", "MP4"], ["MP3", "MP2", "MP1"])]
+    inner = {"MP%d" % k: ["mp%ds1" % k, "mp%ds2" % k] for k in (1, 2, 3)}
+    stacks = [[(w / f, l) + stack_unit(drain[name], inner[name])] for name in ("MP1", "MP2", "MP3")]
+
+    # MP4 MP5 MP4 in three diffusions, every finger as wide as MP5
+    # Keep these fingers at 9 um. Fingers of 4.5 um fall in another model bin than the netlist's
+    # 9 and 18 um devices and raised core_startup at slow_cold from 0.75 to 0.95 %.
+    w, l, f = DEVICES["MP5"]
+    assert f == 1 and DEVICES["MP4"] == (2 * w, l, 2)
+    middle = [(w, l, ["VDDA", "VDDA", "pa4"], ["VDDA", "pa"]), (w, l, ["VDDA", "pa5"], ["pa"]),
+              (w, l, ["pa4", "VDDA", "VDDA"], ["pa", "VDDA"])]
+    rows = [("p", "VDDA", islands) for islands in stacks + [middle] + stacks[::-1]]
+    mirror_rows = len(rows)
 
     # pmos cascodes and start-up pull-up
     w, l, f = DEVICES["MC"]
@@ -661,19 +679,21 @@ def main():
     cascodes.append((w, l, ["VDDA", "sw1", "sw2", "sw3", "sx"], ["VSSA"] * f))
     rows.append(("p", "VDDA", cascodes))
 
-    # native pair, ABBA over BAAB
+    # native pair, AB over BA over BA over AB
+    # Fingers of 25 um left the middle of the diffusion more than 15 um from the p-tap ring (LU.2).
     w, l, f = DEVICES["MN"]
     assert f == 8
     native = {"A": (w / f, l, ["e1", "d1n", "e1"], ["vg", "vg"]),
               "B": (w / f, l, ["r1top", "d2", "r1top"], ["vg", "vg"]),
               "-": (w / f, l, ["VSSA", "VSSA"], ["VSSA"])}
-    rows.append(("nvt", "VSSA", [native[k] for k in "-ABBA-"]))
-    rows.append(("nvt", "VSSA", [native[k] for k in "-BAAB-"]))
+    for order in ("-AB-", "-BA-", "-BA-", "-AB-"):
+        rows.append(("nvt", "VSSA", [native[k] for k in order]))
 
     # start-up kick, nmos cascodes, follower and bias
     # MSK comes first, so the mirror gate's track in this row stays short over the substrate
     nmos = []
-    for name, nets, gate in (("MSK", ["pa", "VSSA"], "sx"), ("MK", ["d1n", "d1", "d1n"], "d1"),
+    for name, nets, gate in (("MSK", ["pa", "VSSA"], "sx"), ("MSD", ["sx", "VSSA"], "sx"),
+                             ("MK", ["d1n", "d1", "d1n"], "d1"),
                              ("MK", ["d2", "pb", "d2"], "d1"), ("MF", ["vg", "VDDA", "vg"], "d1"),
                              ("MFS", ["vg", "VSSA"], "vbn"), ("MB", ["vbn", "VSSA"], "vbn"),
                              ("MSS", ["sx", "VSSA"], "vbn")):
@@ -682,19 +702,35 @@ def main():
     rows.append(("n", "VSSA", nmos))
 
     # rows top down under one thick-oxide marker, n-wells of neighbouring pmos rows merged
-    y = py1 - 3.0
+    rows_top = min(py1, my1) - 3.0
+    y = rows_top
     above, right = None, 0.0
-    for kind, ring_net, islands in rows:
+    spine = []
+    for index, (kind, ring_net, islands) in enumerate(rows):
         # split the cascode gate track from the pull-up's VSSA gate track with a VDDA track
         shield = "VDDA" if islands is cascodes else None
         (rx1, ry1, rx2, ry2), row_stubs = mos_row(top, 0.0, y, kind, islands, ring_net, shield)
+        if index < mirror_rows:
+            spine += [stub for stub in row_stubs if stub[0] == "pa"]
+            row_stubs = [stub for stub in row_stubs if stub[0] != "pa"]
         stubs += row_stubs
         if kind == "p" and above:
             box(top, "nwell", rx1 - 0.4, ry2, min(rx2, above[2]) + 0.4, above[1])
         above = (rx1, ry1, rx2, ry2) if kind == "p" else None
         right = max(right, rx2)
         y = ry1 - 2.0
-    box(top, "hvi", -0.9, ry1 - 0.9, right + 0.9, py1 - 2.1)
+    box(top, "hvi", -0.9, ry1 - 0.9, right + 0.9, rows_top + 0.9)
+
+    # join the mirror rows' gate tracks on a metal3 spine over their n-wells
+    # Only the upper row's stub reaches the channel, because every stub of pa crosses the quiet
+    # tracks over the substrate, and pa's capacitance to VSSA costs supply rejection.
+    spine_x = RING + 1.0 + SD + DEVICES["MP"][1] / 2
+    for _, ty, _, x_last in spine:
+        wire(top, "m2", [(spine_x, ty), (x_last, ty)], 0.3)
+        stack(top, spine_x - 0.25, ty - 0.25, spine_x + 0.25, ty + 0.25, "m2", "m3")
+    wire(top, "m3", [(spine_x, min(s[1] for s in spine)), (spine_x, max(s[1] for s in spine))], 0.4)
+    upper = max(spine, key=lambda stub: stub[1])
+    stubs.append(("pa", upper[1], spine_x, spine_x))
     print("layout: %d mos rows" % len(rows))
 
     # channel on the left, ports labelled on it
