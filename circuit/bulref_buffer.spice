@@ -39,9 +39,13 @@ XM6 out stage1 supply VDDA sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 ad=58 as=58 
 
 * Compensate
 * The Miller capacitor returns to the cascode source because a direct return to stage1 gives only about 40 dB of supply rejection at 10 kHz.
-* XCD damps the peak of the second stage near 20 MHz at 5 pF.
-XCC out drain_inp sky130_fd_pr__cap_mim_m3_1 w=29 l=29 $ 1.7 pF for 1.5 MHz unity gain
-XCD out stage1 sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF, keeps the supply rejection above 55 dB
+* XCD and XRZ form a direct path with a left-half-plane zero near 5 MHz, which cancels the complex
+* pole pair of the indirect loop at 50 pF and damps the peak of the second stage at 5 pF.
+* Keep XRZ at or below about 40 kOhm, because the pole of XRZ with the stage1 capacitance lifts the
+* peak near 50 MHz at 5 pF and 100 uA.
+XCC out drain_inp sky130_fd_pr__cap_mim_m3_1 w=29 l=29 $ 1.7 pF, 1.2 MHz unity gain with XCD
+XCD out damping sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, no larger because it costs supply rejection
+XRZ damping stage1 VSSA sky130_fd_pr__res_high_po w=0.35 l=40 $ about 40 kOhm
 
 * Hold the output stage off
 * XMH lifts stage1 to VDDA, so XM6 stays off, while the first stage cannot hold stage1
