@@ -137,6 +137,64 @@ direct path into stage1, and the larger devices loaded the compensation node. Wi
 tail as before it still gave 48.2 deg at tt. XMP now mirrors its own diode XMPD, fed by XMY from
 the bias line, and the pair keeps W=80 at L=4, which gives 56.8 deg or more.
 
+## Buffer gain margin of 7.6 dB after the matching resize
+The input pair at 80 x 4 um, the mirror at 10 x 8 um and the return on its own 720 um2 leg left
+the buffer with 64.0 deg and 7.6 dB at tt, 50 pF and no load (`stability`), and 7.5 to 8.8 dB at
+the other 50 pF points, against the own gain_margin row of 10 dB. The phase crossed -180 deg near
+4.4 MHz with the loop gain at -7.6 dB, while the unity-gain frequency was 1.59 MHz.
+
+At 50 pF the output node is the dominant pole, because gm of XM6 over the load (0.66 mS, about
+2 MHz) lies near the unity-gain frequency. The Miller current of XCC reaches stage1 only through the
+source of XMC2, whose 1/gm of about 23 kOhm at 2.15 uA puts a time constant of about 40 ns in
+series with XCC. This local loop through XCC, XMC2, stage1 and XM6 formed a complex pole pair near
+5 MHz. The probe of stage1 showed it as a flat magnitude with 81 deg of lag at 4 MHz. The mirror
+adds lag of its own, since XM3 and XM4 give 9 uS into about 0.3 pF of gate, a pole near 5 MHz
+on the half of the signal that passes the mirror. At 5 pF the gate of XM1 (0.64 pF) against the
+load sets a floor of about -18 dB in the loop gain above 30 MHz, and the second stage peaks at 15
+to 50 MHz, so the margin there cannot be bought with a lower unity-gain frequency alone.
+
+XCD is now 0.8 pF (20 x 20 um) in series with XRZ, 40 kOhm of res_high_po, which places a
+left-half-plane zero near 5 MHz on the direct path. It cancels the complex pair at 50 pF, and the
+direct path still damps the peak at 5 pF. XCC keeps its 29 x 29 um, and the unity-gain frequency
+falls to 1.16 to 1.20 MHz at tt. A larger XRZ lowers its pole with the stage1 capacitance and lifts
+the peak near 50 MHz at 5 pF and 100 uA. At fast_hot and no load the settled operating point
+currently fails in the core, so that column was taken at 1 uA in a scratch deck.
+
+| corner | 5 pF, 0 | 5 pF, 100 uA | 50 pF, 0 | 50 pF, 100 uA | unity gain |
+|---|---|---|---|---|---|
+| tt | 81.4 deg, 13.4 dB | 83.1 deg, 12.7 dB | 68.1 deg, 14.9 dB | 76.9 deg, 15.2 dB | 1.16 to 1.20 MHz |
+| slow_cold | 82.9 deg, 14.0 dB | 84.5 deg, 12.3 dB | 71.4 deg, 16.3 dB | 79.9 deg, 16.5 dB | 0.90 to 0.92 MHz |
+| fast_hot | 78.5 deg, 13.1 dB (1 uA) | 80.2 deg, 12.9 dB | 63.2 deg, 13.1 dB (1 uA) | 72.0 deg, 13.6 dB | 1.52 to 1.58 MHz |
+
+The direct path costs supply rejection. `psrr` gives 48.5, 46.7 and 50.2 dB (tt, slow_cold,
+fast_hot), against 53.9 dB at tt and 52.2 dB at slow_cold before, and 46.2 and 45.0 dB with the
+drawn core at tt and slow_cold. `load` gives 0.26 and 0.32 mV, `short` 512, 351 and 704 uA, and
+`iq` 54.2 uA. The start-up and overshoot rows of `startup` are unchanged, and `startup` misses its
+1 % at slow_cold (2.22 %) with the old and the new compensation alike.
+
+The larger capacitance from stage1 to VREF holds stage1 back while VDDA returns from a dip. The
+shallow brown-out at code 63 and 50 pF overshoots by 9.7 % at tt for a dip to 2.0 V (1.5 % before),
+41.7 % at slow_cold (18.1 %) and 2.9 % at fast_hot for a dip to 2.5 V (1.4 %). The deep brown-out
+(startup_overshoot_brownout) fails at tt and fast_hot with either compensation while the core does
+not start cleanly, at 9.0 % and 36.2 % against 22.7 % and 34.3 % before, and gives 0.72 % at
+slow_cold. XMH at twice its width did not change the shallow case (9.71 %).
+
+These attempts fell short, with figures at tt unless a corner is named:
+
+| attempt | result |
+|---|---|
+| XCD removed, XCC 32 x 32 um | 78.2 deg, but 5.4 dB at 50 pF and 0.6 dB at 5 pF (peak near 15 MHz) |
+| XCC 35 x 35 um with the old XCD | 1.14 MHz, 8.1 dB at 50 pF |
+| XM3 and XM4 at 20 x 4 um (same area) | 67.5 deg and 7.8 dB, 6.5 dB at fast_hot |
+| 2 uA through XMC2 (XMX, XMY 240 x 6 um), XCC 33 x 33 um, 0.3 pF with 30 kOhm | 55.2 dB of rejection, but 10.6 dB at fast_hot, 2 uA more supply and a larger return error, which grows with the current |
+| 10 kOhm in series with XCC | 5.6 dB at 50 pF |
+| XCD 0.5 pF with 55 kOhm | 10.9 dB at slow_cold, 5 pF and 100 uA |
+| 0.4 pF from stage1 to VDDA beside the fix | 57.0 deg and 11.3 dB at fast_hot and 50 pF, 9.9 dB at 5 pF |
+
+With XCC typed a decade low (w=2.9), the worst phase margin of the four load points is 33.7 deg at
+tt, 38.4 deg at slow_cold and 37.7 deg at fast_hot (100 uA), against the 50 deg row. At tt, 50 pF
+and no load it gives 33.7 deg and 12.2 dB, against 68.1 deg and 14.9 dB for the intended size.
+
 ## Two-device mirror stacks left 4.4 to 4.8 mV
 Stacks of two 80 x 20 um devices (3,200 um2 a branch, W/L of 2 as before) with the larger natives
 and the buffer's own return leg gave a budget of 3.66 mV and 11.8 ppm/C, and 30 samples gave
