@@ -5,6 +5,10 @@
 * filter output lie in their windows, which the corners fill with margin.
 * Needs benches/core_current.inc in the netlist.
 .control
+* widen the transient operating point, ngspice's fallback once gmin and source stepping fail
+* Its default window of 10 us from a supply step ends before the core's bounded start-up has
+* charged the mirror and native gates (40 to 100 us), and returns a core that is half started.
+optran 1 1 1 1u 1m 0
 op
 let core_ua = (v(xref.tap63) - v(xref.tap0)) / (63 * v(runit))
 let vmid = v(xref.tap32)

@@ -125,7 +125,8 @@ def settled_parts():
     windows, of benches/settled_op.inc."""
     _, _, rest = include("benches/settled_op.inc").partition(".control")
     control, _, _ = rest.partition(".endc")
-    if not control.strip().startswith("op"):
+    commands = [line for line in control.splitlines() if line.strip() and not line.startswith("*")]
+    if not commands or commands[0].split()[0] not in ("op", "optran") or "op" not in control.split():
         raise SpiceError("benches/settled_op.inc has no control block that starts with op")
     return include("benches/core_current.inc").strip(), control.strip()
 
