@@ -239,3 +239,35 @@ About half of what remains is wiring capacitance to VSSA of nets that follow VDD
 fringe of pa's gate tracks over the mirror rows (18 fF). With every such wire moved onto VDDA in
 the extracted netlist, tap 32 reached 55.9 dB at tt, so the next gains lie in screening those
 tracks and in the select-line coupling that remains in the mux.
+
+## Core half started in the settled operating points at fast_hot
+With the bounded start-up and the resized matched devices, `untrimmed` at fast_hot stopped with a
+core current of 0.155 uA, and `psrr`, `stability` and `core_loop` at iload=0 failed the same way,
+while tt and slow_cold passed. The state looked like a second operating point, but it is none.
+Its currents do not add up at d1 (0.30 uA from MC1 against 2 nA into MK1) or at vg (71 nA into
+MFS against 0.08 nA from the follower), because the difference charges the bridge and the native
+gates.
+
+In the whole circuit ngspice's op fails gmin stepping at every corner, and source stepping at
+fast_hot and at the hot crossings. It then falls back to a transient operating point, a 10 us
+transient from a step of every supply, and keeps its last state. The cores before the bounded
+start-up and the resizing fail the same two steps and only passed because they started inside
+those 10 us. The start-up now pulls 0.3 to 0.8 uA out of about 35 pF of mirror gates on pa and
+must then lift about 14 pF of native gates through the follower. After a supply step, the core
+current is still zero at 10 us and reaches 90 % of its settled value after about 40 us at
+fast_hot and about 60 us at slow_cold and ss 85 C 3.0 V. The core alone, with no mux or level
+shifters, converges by gmin stepping to 2.78 uA at fast_hot.
+
+A continuation .dc sweep of VDDA from 0 to 3.6 V and back gives one curve at fast_hot. A 1 ms
+ramp up, a 1 ms hold and a 1 ms ramp down give the same current rising and falling at 3.0 V and
+above (within 1 nA) at tt, slow_cold, fast_hot and the five crossings of
+crossings/bulref_crossings.toml, between 1.43 and 2.78 uA. The rising ramp reaches 90 % of the
+settled current at 2.3 to 2.7 V. Below about 2.2 V the rising ramp lags the falling one, because
+the start-up current cannot pull pa down as fast as its gate capacitance follows the ramp.
+
+benches/settled_op.inc now sets the transient operating point to 1 ms in 1 us steps ahead of its
+op, so that the fallback returns the settled core (2.7823 uA and the same VREF as with a 3 ms
+window at fast_hot). The core is unchanged. Sinking XMSK at pb instead of pa let source stepping
+converge for `untrimmed` at fast_hot, but not for `psrr` at iload=0 or at 85 C 3.0 V, so it was
+dropped. Stronger start-ups that would start inside 10 us were not tried, because they bring back
+the overshoot of the unbounded XMSK.
