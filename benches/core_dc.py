@@ -12,13 +12,14 @@ import spice
 SWEEP = (-40, 85, 5)
 
 # devices by model and terminal nets (drain, gate, source), which survive extraction
+# A main of 1 to 3 is the drain-side device of its stack, whose source is the stack's inner node.
 NATIVE = "sky130_fd_pr__nfet_05v0_nvt"
 NMOS = "sky130_fd_pr__nfet_g5v0d10v5"
 PMOS = "sky130_fd_pr__pfet_g5v0d10v5"
 GROUPS = {
     "native": [(NATIVE, None, "vg", "e1"), (NATIVE, None, "vg", "r1top")],
     "mirror": [(NMOS, "pb", "d1", "d2")]
-              + [(PMOS, f"pa{k}", "pa", "vdda") for k in (1, 2, 3, 4)]
+              + [(PMOS, f"pa{k}", "pa", None) for k in (1, 2, 3, 4)]
               + [(PMOS, None, "pb", f"pa{k}") for k in (1, 3, 4)],
 }
 
@@ -46,7 +47,8 @@ def core_instances(netlist):
 def select(devices, pattern):
     model, drain, gate, source = pattern
     return [device for device in devices
-            if device[4] == model and device[2] == gate and device[3] == source
+            if device[4] == model and device[2] == gate
+            and (source is None or device[3] == source)
             and (drain is None or device[1] == drain)]
 
 
