@@ -249,7 +249,7 @@ MFS against 0.08 nA from the follower), because the difference charges the bridg
 gates.
 
 In the whole circuit ngspice's op fails gmin stepping at every corner but ff -40 C 3.6 V, and
-source stepping at fast_hot and at the two ff 85 C and ss 85 C crossings. It then falls back to a transient operating point, a 10 us
+source stepping at fast_hot and at the ff and ss crossings at 85 C and 3.0 V. It then falls back to a transient operating point, a 10 us
 transient from a step of every supply, and keeps its last state. The cores before the bounded
 start-up and the resizing fail the same two steps and only passed because they started inside
 those 10 us. The start-up now pulls 0.3 to 0.8 uA out of about 35 pF of mirror gates on pa and
