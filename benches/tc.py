@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Bulref temperature coefficient after the trim at 27 C, from operating points and one .dc sweep."""
+"""Bulref temperature coefficient after the trim at 27 C, from checked operating points."""
 
 import sys
 from pathlib import Path
@@ -11,7 +11,9 @@ import spice
 import trim_code
 from trim import SAME_SAMPLE_UV, progress, target
 
-SWEEP = (-40, 85, 5)
+# One checked operating point a temperature, not a .dc sweep: the sweep's Newton steps lost the
+# core above 70 C and returned points outside the supply, which no check of its own could catch.
+TEMPERATURES = [-40, -30, -20, -10, 0, 10, 20, 30, 40, 50, 60, 70, 80, 85]
 TRIM_SLACK_V = 0.1e-3
 
 
@@ -38,15 +40,16 @@ def main():
             code = corrected
         progress(f"trimmed to code {code} by operating points, {vcode:.6f} V at 27 C")
 
-        control = "\n".join(spice.op_reads([32, code]) .splitlines() + [
-            "save v(vref)",
-            f"dc temp {SWEEP[0]} {SWEEP[1]} {SWEEP[2]}",
-            "let box = (vecmax(v(vref)) - vecmin(v(vref))) / " f"({SWEEP[1] - SWEEP[0]})",
-            "let vmax = vecmax(v(vref))", "let vmin = vecmin(v(vref))",
-            "echo \"vmax = $&vmax\"", "echo \"vmin = $&vmin\""])
-        figures = spice.run(directory, "sweep", spice.settled_deck("Bulref temperature sweep", control))
+        _, checked_op = spice.settled_parts()
+        lines = spice.op_reads([32, code]).splitlines()
+        for index, temperature in enumerate(TEMPERATURES):
+            lines += [f"option temp={temperature}", checked_op,
+                      f"let vt_{index} = v(vref)", f"echo \"vt_{index} = $&vt_{index}\""]
+        figures = spice.run(directory, "sweep", spice.settled_deck("Bulref temperature sweep", "\n".join(lines)))
         spice.check_started(figures, 2, "sweep")
-        mid_sweep, v27, vmax, vmin = spice.need(figures, "vref_0", "vref_1", "vmax", "vmin", run_name="sweep")
+        mid_sweep, v27 = spice.need(figures, "vref_0", "vref_1", run_name="sweep")
+        curve = spice.need(figures, *[f"vt_{k}" for k in range(len(TEMPERATURES))], run_name="sweep")
+        vmax, vmin = max(curve), min(curve)
         mids.append(mid_sweep)
     except (spice.SpiceError, trim_code.TrimError) as error:
         spice.fail(str(error))
@@ -60,8 +63,12 @@ def main():
     if abs(trim_error) > allowed:
         spice.fail(f"trim left {trim_error * 1e3:.4f} mV at 27 C at code {code}, "
                    f"more than half an LSB plus {TRIM_SLACK_V * 1e3:.1f} mV ({allowed * 1e3:.4f} mV)")
-    tc_ppm = (vmax - vmin) / (v27 * (SWEEP[1] - SWEEP[0])) * 1e6
-    progress(f"VREF from {vmin:.6f} to {vmax:.6f} V over {SWEEP[0]} to {SWEEP[1]} C, {tc_ppm:.2f} ppm/C")
+    span = TEMPERATURES[-1] - TEMPERATURES[0]
+    tc_ppm = (vmax - vmin) / (v27 * span) * 1e6
+    for temperature, value in zip(TEMPERATURES, curve):
+        progress(f"{temperature:4d} C: {value:.6f} V")
+    progress(f"VREF from {vmin:.6f} to {vmax:.6f} V over {TEMPERATURES[0]} to {TEMPERATURES[-1]} C, "
+             f"{tc_ppm:.2f} ppm/C")
     print(f"code = {code}")
     print(f"v27 = {v27:.7f}")
     print(f"trim_error_mv = {(v27 - vtarget) * 1e3:.4f}")
