@@ -71,12 +71,13 @@ XMB vbn vbn VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8
 
 * start-up
 * four long devices in series limit the pull-up to about 0.4 uA
-* XMSK mirrors it from XMSD and draws about 0.8 uA from pa. Pulling pa to ground
-* instead drove every branch far past 2 uA and lifted the taps to 2 V at power-up.
+* XMSK mirrors it 16 to 1 from XMSD and draws at most about 11 uA from pa, which takes the
+* 35 pF of the mirror gates down in a few us. At 2 um it drew 0.8 uA and the core needed 40 to
+* 80 us. Pulling pa to ground with no bound lifted the taps to 2 V at power-up.
 {pullup}
 XMSS sx vbn VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMSD sx sx VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSK pa sx VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSK pa sx VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * pnp array, Q1 in the centre, Q2 in the ring
 XQ1 VSSA VSSA e1 sky130_fd_pr__pnp_05v5_W3p40L3p40
