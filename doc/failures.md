@@ -355,3 +355,76 @@ window at fast_hot). The core is unchanged. Sinking XMSK at pb instead of pa let
 converge for `untrimmed` at fast_hot, but not for `psrr` at iload=0 or at 85 C 3.0 V, so it was
 dropped. Stronger start-ups that would start inside 10 us were not tried, because they bring back
 the overshoot of the unbounded XMSK.
+
+## Core start-up over 100 us at the final device sizes
+With the bounded start-up (XMSK at w=2, l=4, about 0.8 uA) and the resized mirror stacks and
+natives, the core needed 40 to 80 us to start after a supply step. `startup` missed at slow_cold
+with 2.22 % (codes 0 and 63, 5 and 50 pF, error from 100 to 250 us), `startup_without_vddd` gave
+1.64 % and `core_startup` 0.70 %. At slow_cold the mirror gate pa was still 0.6 V above its
+settled value at 20 us and the native gates began to rise only after 30 us.
+
+Two delays add up. XMSK must first pull about 35 pF of mirror gates on pa down by 1 to 1.5 V, which
+takes 50 us at 0.8 uA. Once the core runs, the filter still has to follow the taps, and the string's
+source resistance with the filter's 334 kOhm and 14.8 pF settles with a time constant of about
+12 us. The fuse load at 22.5 us moves the mux away from mid-code, so the filter starts over there
+too. To leave less than 0.5 % at 100 us, the core must therefore run within about 35 us.
+
+XMSK is now w=16, l=4, so it mirrors the 0.4 uA pull-up of XMSD 16 to 1 and draws at most
+10.6 uA (tt) from pa while the core is off. XMSS still turns the start-up off once vbn rises, and
+after start the pull-up chain carries 0.39 uA at 3.3 V, 27 C, typical, with XMSK off (20 fA). The
+core now reaches its settled current about 20 us after a 10 us ramp at slow_cold.
+
+| Row (schematic) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| startup, error 100 to 250 us | 0.034 % | 0.142 % | 0.005 % |
+| startup_overshoot | 0 | 0 | 0 |
+| startup_without_vddd | 0.020 % | 0.087 % | 0.003 % |
+| core_startup | 0.008 % | 0.037 % | 0.001 % |
+
+A 1 ms supply ramp at slow_cold still starts the core (tap 32 reaches 1.1 V at 0.85 ms, 2.55 V
+of VDDA) and gives no overshoot of the tap (0.1 mV over its settled value).
+
+In `core_startup` at slow_cold, XMSK at w=8 gave 0.087 % and w=32 gave 0.025 %. At w=32, pa fell
+0.17 V below its settled value at 10 us while the native gates were still at 0 V, so every branch
+ran above its settled current before the core took over. That is the start of the tap overshoot
+that the unbounded XMSK gave, so w=16 was kept. The layout still draws XMSK at w=2 and must follow.
+
+## VREF overshoot after a return from a brown-out
+With the core's faster start-up in place, `brownout` still gives the following overshoot with
+code 63 (code 0 for the dip to 1.0 V where it is the larger) and 50 pF.
+
+| Dip of VDDA | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| 1.0 V (startup_overshoot_brownout) | 8.9 % | 0.04 % | 36.2 % |
+| 2.0 V (brownout_shallow_overshoot) | 9.6 % | 41.2 % | 0.9 % |
+| 2.5 V (brownout_shallow_overshoot) | 2.3 % | 0.04 % | 2.8 % |
+
+Stage1 of the buffer is held by its capacitance to ground and to VREF (XCD with XRZ, the drain of
+XM6), not by a current, while VDDA returns. During a dip to 2.0 V the loop still holds VREF, with
+stage1 about 1.0 V under VDDA. When VDDA rises 1 V in 1 us, stage1 should follow at 1 V/us, but the
+2 uA first stage can lift it at about half that rate. The gate-source voltage of XM6 grows with
+the edge, so XM6 drives VREF up with 30 uA (limited by XMS) while XMD, whose bias has fallen with
+the core current during the dip (bias 0.75 V against 0.85 V at slow_cold), sinks only a few uA.
+VREF rose 0.5 V/us and peaked at 1.81 V. In the dip to 1.0 V at fast_hot, VREF is 0.13 V under
+its input at the end of the dip, stage1 rests at 0.32 V, and XM6 slews VREF at 1.3 V/us past its
+input within the first 0.3 us of the edge. The hold (XMH) turns on only once VDDA has risen a
+PMOS threshold, about 1 V, above its node XCH, so it never acts on the 0.5 and 1 V returns and
+acts too late on the 2.6 V return.
+
+Three changes were tried in scratch runs, none of which is in the circuit:
+
+- A capacitor from stage1 to VDDA (XCV) of 1 pF gave 32 % at fast_hot (dip to 1.0 V, code 0) and
+  37 % at slow_cold (dip to 2.0 V), and 4 pF gave 25.5 % at slow_cold. Stage1 follows only the
+  fraction of the edge that this capacitor holds against XCD and the other stage1 capacitance.
+- XMH at w=20, l=0.5 gave 18 % at fast_hot and left slow_cold at 41 %, because the threshold of
+  the hold is unchanged.
+- A second hold armed closer to the threshold (a diode XMKR of w=40, l=0.5 with about 50 nA from
+  bias, a chain of four long PMOS devices to a 0.5 pF node and XMHK, w=2, l=0.5, on stage1) gave 35 %
+  and 40 %. The chain, whose gates are at VSSA, cannot pull its node below about 1.4 V in a dip to
+  1.0 V, the diode sat only 0.11 V under VDDA at slow_cold, and its static current moved VREF by
+  0.8 mV at fast_hot.
+
+The remaining fix must make the output stage's pull-up follow a current that is set while the
+first stage has control, for example a limit leg for XMS that falls with bias as fast as XMD's
+current does, or a pull-up on stage1 whose strength follows VDDA's slope rather than a threshold.
+Both rows stay missed until then.
