@@ -411,7 +411,7 @@ input within the first 0.3 us of the edge. The hold (XMH) turns on only once VDD
 PMOS threshold, about 1 V, above its node XCH, so it never acts on the 0.5 and 1 V returns and
 acts too late on the 2.6 V return.
 
-Three changes were tried in scratch runs, none of which is in the circuit:
+Five changes were tried in scratch runs, none of which is in the circuit:
 
 - A capacitor from stage1 to VDDA (XCV) of 1 pF gave 32 % at fast_hot (dip to 1.0 V, code 0) and
   37 % at slow_cold (dip to 2.0 V), and 4 pF gave 25.5 % at slow_cold. Stage1 follows only the
@@ -423,6 +423,12 @@ Three changes were tried in scratch runs, none of which is in the circuit:
   and 40 %. The chain, whose gates are at VSSA, cannot pull its node below about 1.4 V in a dip to
   1.0 V, the diode sat only 0.11 V under VDDA at slow_cold, and its static current moved VREF by
   0.8 mV at fast_hot.
+- An edge detector on the hold node (a 1 pF capacitor from VDDA to the gate of a small NMOS that
+  pulls hold down, the gate held at the voltage of an NMOS diode fed by 0.4 uA through four long
+  devices) fired on every return but gave 31 % at fast_hot and 24 % at slow_cold. VREF had already
+  risen 0.23 V in the first 0.5 us of the edge, before hold was a PMOS threshold under VDDA.
+- A 2 pF capacitor from the limit gate to VDDA, so that XMS keeps its gate voltage through the
+  edge, gave 36 % at fast_hot, 7.2 % at tt (dip to 1.0 V, code 0) and 41 % at slow_cold.
 
 The remaining fix must make the output stage's pull-up follow a current that is set while the
 first stage has control, for example a limit leg for XMS that falls with bias as fast as XMD's
