@@ -24,7 +24,7 @@ DEVICES = {
     "MFS": (2, 20, 1),
     "MB": (4, 20, 1),
     "MSS": (8, 20, 1),
-    "MSK": (2, 4, 1),
+    "MSK": (16, 4, 2),
     "MSD": (1, 4, 1),
     "MSW": (0.42, 20, 4),   # four in series on one diffusion
     "CB": (45, 45, 1),      # cap_mim_m3_1
@@ -692,7 +692,7 @@ def main():
     # start-up kick, nmos cascodes, follower and bias
     # MSK comes first, so the mirror gate's track in this row stays short over the substrate
     nmos = []
-    for name, nets, gate in (("MSK", ["pa", "VSSA"], "sx"), ("MSD", ["sx", "VSSA"], "sx"),
+    for name, nets, gate in (("MSK", ["pa", "VSSA", "pa"], "sx"), ("MSD", ["sx", "VSSA"], "sx"),
                              ("MK", ["d1n", "d1", "d1n"], "d1"),
                              ("MK", ["d2", "pb", "d2"], "d1"), ("MF", ["vg", "VDDA", "vg"], "d1"),
                              ("MFS", ["vg", "VSSA"], "vbn"), ("MB", ["vbn", "VSSA"], "vbn"),
