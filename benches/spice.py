@@ -161,15 +161,17 @@ Xcode 0 c0 c1 c2 c3 c4 c5 cn0 cn1 cn2 cn3 cn4 cn5 hold_code code={{code}} level=
 
 def op_reads(codes):
     """Control lines that take the checked operating point at each code and print VREF and the
-    core current there, as vref_K and core_K (uA)."""
+    core current there, as vref_K and core_K (uA).
+
+    print gives numdgt digits, where echo gives six, which would quantise VREF to 10 uV."""
     _, checked_op = settled_parts()
     lines = []
     for index, code in enumerate(codes):
         lines += [f"alterparam code={code}", "reset", checked_op,
                   f"let vref_{index} = v(vref)",
                   f"let core_{index} = core_ua",
-                  f"echo \"vref_{index} = $&vref_{index}\"",
-                  f"echo \"core_{index} = $&core_{index}\""]
+                  f"print vref_{index}",
+                  f"print core_{index}"]
     return "\n".join(lines)
 
 

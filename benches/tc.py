@@ -44,7 +44,7 @@ def main():
         lines = spice.op_reads([32, code]).splitlines()
         for index, temperature in enumerate(TEMPERATURES):
             lines += [f"option temp={temperature}", checked_op,
-                      f"let vt_{index} = v(vref)", f"echo \"vt_{index} = $&vt_{index}\""]
+                      f"let vt_{index} = v(vref)", f"print vt_{index}"]
         figures = spice.run(directory, "sweep", spice.settled_deck("Bulref temperature sweep", "\n".join(lines)))
         spice.check_started(figures, 2, "sweep")
         mid_sweep, v27 = spice.need(figures, "vref_0", "vref_1", run_name="sweep")

@@ -19,7 +19,9 @@ FUSE_EDGES = [20.5e-6, 21.5e-6, 22.5e-6]
 MID_READ = (140e-6, 150e-6)
 SCAN_START = 152e-6
 CODE_READ = (290e-6, 300e-6)
-SAME_SAMPLE_UV = 1.0
+# ngspice's meas keeps seven digits, so each mid-code read is rounded to 1 uV and two reads of
+# one sample may differ by one step either way; a different sample differs by millivolts
+SAME_SAMPLE_UV = 2.0
 
 
 def progress(message):
@@ -85,7 +87,7 @@ def deck(code):
     read_code = ""
     if code is not None:
         read_code = (f"meas tran vcode avg v(vref) from={CODE_READ[0]:g} to={CODE_READ[1]:g}\n"
-                     "echo \"vcode = $&vcode\"\n")
+                     "print vcode\n")
         for bit in range(6):
             read_code += (f"meas tran pin{bit} find v(c{bit}) at={CODE_READ[1]:g}\n"
                           f"echo \"pin{bit} = $&pin{bit}\"\n")
@@ -130,7 +132,7 @@ tran 50n {stop:g} uic
 meas tran vmid avg v(vref) from={MID_READ[0]:g} to={MID_READ[1]:g}
 let core_ua = (v(xref.tap63) - v(xref.tap0)) / (63 * v(runit))
 meas tran core_current avg core_ua from={MID_READ[0]:g} to={MID_READ[1]:g}
-echo "vmid = $&vmid"
+print vmid
 echo "core_current = $&core_current"
 {read_code}.endc
 .end

@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # Bulref crossings run
 # Runs each block's shortest bench once at every crossing corner of
-# crossings/bulref_crossings.toml, two at a time, and prints each row's verdict.
+# crossings/bulref_crossings.toml, JOBS at a time (two by default), and prints each row's verdict.
 set -uo pipefail
 cd "$(dirname "$0")/.."
 
@@ -21,7 +21,7 @@ run_one() {
 for corner in $corners; do
   for bench in $benches; do
     run_one "$bench" "$corner" &
-    while [ "$(jobs -rp | wc -l)" -ge 2 ]; do wait -n; done
+    while [ "$(jobs -rp | wc -l)" -ge "${JOBS:-2}" ]; do wait -n; done
   done
 done
 wait

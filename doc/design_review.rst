@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by working concrete cases through it. Each
 finding below names the failing case, its severity, the fix that the design carries and the run
 that covers it. A second set of cases (S1 to S4) came from a later reading of the plan and was
-checked by simulation on the first-cut circuits. No limit of the specification was changed by
+checked by simulation on the first-cut circuits. A third set (S5 to S19) came from a review of the
+first-cut circuits and benches that ran cases outside the project's own, and from the work that
+followed it. No limit of the specification was changed by
 any finding.
 
 .. list-table::
@@ -51,7 +53,7 @@ any finding.
      - Mirror threshold mismatch is a constant error at VREF, not a PTAT one, so 100 um2 mirrors
        leave 73 to 86 ppm/C at the worst of 10 samples.
      - serious
-     - Mirror mains as stacks of three 80 x 20 um devices, 100 x 24 um natives, the buffer's
+     - Mirror mains as stacks of three 60 x 20 um devices, 100 x 24 um natives, the buffer's
        1 uA return on a leg of its own, and the W3p40L3p40 PNP unit. The offset budget of each
        matched group is in ``doc/offset_budget.md`` (``make budget``).
      - ``tc`` with 10 samples at tt, slow_cold and fast_hot, own rows ``tc_trimmed_margin``
@@ -110,3 +112,120 @@ any finding.
      - serious
      - The register shifts only while scan_load is low.
      - ``tests/cases/trim_register.cir`` (scan_load held for two edges, six-bit read-back)
+   * - S5
+     - VREF overshot its settled value at power-up (10 us ramp, code 32, 50 pF: 14 % at
+       slow_cold), because the core's start-up pulled the mirror gate to ground with no bound and
+       the buffer's output stage was left on while its input lay below the pair's range. The
+       start-up bench read VREF only at 100 us.
+     - serious
+     - Bounded start-up (XMSD and XMSK mirror the pull-up), and a hold (XMH) that keeps the output
+       stage off while the first stage has lost control. The start-up bench measures the peak over
+       the whole power-up and its error over 100 to 250 us, with 1 and 10 us ramps.
+     - ``startup`` at every corner, own row ``startup_overshoot`` (1 %)
+   * - S6
+     - After VDDA falls to 1.0 V for 10 us and returns in 1 us, VREF peaked at 1.97 V at
+       slow_cold. Stage1 is held by its capacitance, not by a current, while VDDA returns.
+     - serious
+     - Not fixed yet. The hold of S5 cures the case at slow_cold only; tt, fast_hot and dips to
+       2.0 and 2.5 V still overshoot by up to 41 % (schematic). Attempts are in
+       ``doc/failures.md``.
+     - ``brownout`` at every corner, own rows ``startup_overshoot_brownout`` and
+       ``brownout_shallow_overshoot``, both in ``signoff/pending``
+   * - S7
+     - One draw in 30 gave 80 to 83 ppm/C after trim, against 80. The trim turns every constant
+       offset into a slope of about 2.7 ppm/C per mV.
+     - serious
+     - The offset budget of ``doc/offset_budget.md``, then mirror stacks of 3 x 60 x 20 um,
+       100 x 24 um natives and the buffer's return on its own leg. The untrimmed sigma fell from
+       11.4 to 3.1 to 3.4 mV (schematic).
+     - own rows ``tc_trimmed_margin`` (30 samples at tt, 60 ppm/C) and ``untrimmed_sigma``
+       (30 samples at every corner, 4 mV); ``tc`` fails when its own trim misses by more than
+       half an LSB plus 0.1 mV
+   * - S8
+     - The settled benches accepted a core at 0.5 uA, a buffer stuck at a rail or an open
+       filter; the stability bench took only the first 0 dB crossing; the short-circuit row passed
+       0 uA.
+     - serious
+     - Every settled bench stops unless the core current (read from the tap span) lies in 1.0
+       to 4.0 uA, the mid tap in 1.0 to 1.45 V and VREF within 10 mV of the filter output. The loop
+       benches fail on a second 0 dB crossing and print the gain margin and the peak above three
+       times the unity-gain frequency. ``short`` fails under 100 uA and prints the peak of a
+       10 ns hard short.
+     - ``benches/settled_op.inc``, ``benches/loop_figures.inc``, own rows ``gain_margin`` and
+       ``core_loop_gain_margin`` (10 dB), ``tests/test_loop_measure.py``
+   * - S9
+     - ``late_vddd`` ran with blank fuses only, so a trimmed part whose VDDD comes from VREF was
+       never shown to step by its trim when the fuses load.
+     - minor
+     - ``late_vddd`` runs at the fuse words of codes 0 and 63 and with blank fuses, and prints
+       the step at the fuse load (about 80 mV at codes 0 and 63).
+     - own row ``startup_without_vddd`` at codes 0, 32 and 63
+   * - S10
+     - Benches fed VDDA and VDDD from ideal sources.
+     - minor
+     - ``benches/supply.inc``: 2 Ohm and 200 pF at each supply pin, in every bench that ramps or
+       modulates a supply.
+     - ``startup``, ``brownout``, ``late_vddd``, ``iq``, ``trim``, ``psrr``, ``core_dc``,
+       ``core_startup``
+   * - S11
+     - The buffer's gain margin fell to 7.6 dB at tt and 50 pF once its pair and mirror were
+       enlarged for matching (an inner loop through XCC and XMC2 gave a complex pole pair near
+       5 MHz).
+     - serious
+     - 0.8 pF damping capacitor XCD with a 40 kOhm nulling resistor XRZ, which gives 12.3 to
+       16.5 dB and 63 to 85 deg (schematic).
+     - ``stability`` at every corner and load point, own row ``gain_margin``
+   * - S12
+     - The noise bench stopped at ff, -40 C, 3.6 V with high R and C, on 75 negative terms
+       against a fixed count of 64.
+     - minor
+     - A negative term is replaced only for a device that its operating point shows to be a
+       fully-on switch (under 50 mV across it, over 0.5 V of overdrive); any other negative term
+       fails the run.
+     - ``noise``, ``crossings/run.sh`` (``doc/crossings.md``), ``tests/test_noise_math.py``
+   * - S13
+     - The Makefile compared the generated netlists with their generators, a check that
+       sign-off makes itself.
+     - minor
+     - The generators write build/circuit/, and ``[[rebuilt]]`` entries compare it with the
+       committed netlists.
+     - sign-off check ``rebuilt``
+   * - S14
+     - ``python3 -m pip install pytest`` fails under Debian's externally managed Python.
+     - minor
+     - CI installs python3-pytest from the distribution, and ``make setup`` stops with a clear
+       message when no Python has pytest.
+     - ``.ci/run``
+   * - S15
+     - ``trim/trim_code.py`` read full-width digits as a number, and printed a reading of 1e308
+       with 300 digits.
+     - minor
+     - ASCII digits only, and readings outside the window printed with %g.
+     - ``tests/test_trim_code.py``
+   * - S16
+     - The drawn core rejected the supply by only 40.5 dB at slow_cold, because wiring and the
+       mux's PMOS switches coupled VDDA-following nets onto the taps.
+     - serious
+     - NMOS-only tap mux, a shielded routing channel and a cascode bias resistor of 25 long
+       units, which gives 45 to 49 dB on the extracted core.
+     - ``psrr`` at every corner on the extracted core
+   * - S17
+     - The bounded start-up of S5 needed 40 to 100 us to start the resized core, so the start-up
+       row read 2.2 % at slow_cold and the settled benches' operating point, which falls back to
+       a 10 us transient when gmin and source stepping fail, returned a half-started core.
+     - serious
+     - XMSK at 16 um (at most about 10 uA while the core is off, off once it runs), and a 1 ms
+       transient fallback in the settled operating point.
+     - ``startup``, ``late_vddd``, ``core_startup`` at every corner
+   * - S18
+     - The ``tc`` bench's single ``.dc`` temperature sweep lost the core above 70 C on the final
+       sizes and read up to 13,984 ppm/C.
+     - serious
+     - 14 checked operating points, one a temperature.
+     - ``tc`` at every corner
+   * - S19
+     - Nothing was drawn, so no row was judged on an extracted netlist.
+     - serious
+     - ``layout/bulref_core.py`` draws the core; signoff/bulref.toml simulates its extraction
+       with capacitance, and signoff/bulref_core.toml judges DRC, LVS and the core's start-up.
+     - ``signoff run`` of both configurations; planted fault ``q2_emitter_on_q1`` (LVS)

@@ -434,3 +434,15 @@ The remaining fix must make the output stage's pull-up follow a current that is 
 first stage has control, for example a limit leg for XMS that falls with bias as fast as XMD's
 current does, or a pull-up on stage1 whose strength follows VDDA's slope rather than a threshold.
 Both rows stay missed until then.
+
+## Temperature sweep that lost the core above 70 C
+The `tc` bench took its curve from one `.dc temp -40 85 5` sweep after the trim. On the final
+sizes, with the extracted core, its sweep at tt jumped from 1.2267 V at 20 C to 0.25 V at 25 C, gave
+values that wandered by 5 mV from 30 to 65 C and fell to 0.075 V from 70 C on, so sample 4 read
+13,984 ppm/C and 14 of the 30 tc values failed. The schematic core gave points of 6 to 10 V from
+70 or 75 C on. Each failed Newton step between two temperatures fell back to gmin stepping from
+scratch and kept whatever it found, and nothing in the sweep checked the core. Iteration limits of
+500 (itl1, itl2) and a 1 TOhm shunt on every node did not cure it. The sweep is now 14 operating
+points (-40 to 80 C in steps of 10 C, and 85 C), each the checked operating point of every settled
+bench, so a point that loses the core stops the run. At fast_hot on the schematic a sample takes
+36 s, against 150 s for the failing sweep.
