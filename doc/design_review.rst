@@ -68,10 +68,10 @@ any finding.
    * - R7
      - A shorted nulling resistor costs only a few degrees, so it is no useful planted fault.
      - serious
-     - The planted circuit fault is a Miller capacitor typed a decade low. A scratch bench of the
-       buffer alone, which is not in the repository, gave 75.3 deg clean and 18.4 deg faulted at
-       tt, 50 pF; the fault's own run will replace that figure.
-     - the fault entry, not built yet (signoff/pending)
+     - The planted circuit fault is the Miller capacitor XCC typed a decade low (w=2.9 for w=29).
+       On the present buffer a scratch copy gave 68.1 deg clean and 33.7 deg faulted at tt, 50 pF
+       and no load (schematic), and 38.4 deg at slow_cold; sign-off runs the patch itself.
+     - ``tests/faults/miller_decade_low.patch``, a ``[[fault]]`` on the row ``phase_margin``
    * - R8
      - Free-running clocks and one transient per settled figure would take 1 to 3 hours of CI.
      - serious
