@@ -98,11 +98,10 @@ def main():
         deck = spice.settled_deck("Bulref core headroom", control(members))
         figures = spice.run(directory, "core_dc", deck)
         names = ["core_ua", "vmid", "core_psrr_db", "native_margin_v", "mirror_margin_v", "core_min_ua"]
-        values = dict(zip(names, spice.need(figures, *names, run_name="core_dc")))
+        values = spice.need_all(figures, names, run_name="core_dc")
     except spice.SpiceError as error:
         spice.fail(str(error))
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
+    spice.print_figures(values)
 
 
 if __name__ == "__main__":

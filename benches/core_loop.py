@@ -65,11 +65,10 @@ def main():
         deck = deck.replace(".param code=32", ".param code=32 probe_v=1 probe_i=0")
         figures = spice.run(directory, "loop", deck)
         names = ["core_ua", "vmid", "ugf_hz", "dc_gain_db", "pm_deg", "gm_db", "peak_db", "crossings"]
-        values = dict(zip(names, spice.need(figures, *names, run_name="loop")))
+        values = spice.need_all(figures, names, run_name="loop")
     except spice.SpiceError as error:
         spice.fail(str(error))
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
+    spice.print_figures(values)
 
 
 if __name__ == "__main__":

@@ -115,6 +115,16 @@ def need(figures, *names, run_name=""):
     return [figures[name] for name in names]
 
 
+def need_all(figures, names, run_name=""):
+    """Return {name: value} of the named figures, failing on any that the run did not print."""
+    return dict(zip(names, need(figures, *names, run_name=run_name)))
+
+
+def print_figures(values):
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+
+
 def fail(message):
     print(f"error: {message}", file=sys.stderr)
     sys.exit(1)

@@ -54,11 +54,16 @@ def expected(gain, pole1, pole2):
     return low, 180 - phase
 
 
-def run(tmp_path, deck):
+def run_deck(tmp_path, deck):
+    """Run deck in batch mode in tmp_path and return the finished process."""
     (tmp_path / ".spiceinit").write_text(spice.SPICEINIT)
     (tmp_path / "loop.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=tmp_path, capture_output=True, text=True,
-                            timeout=120)
+    return subprocess.run(["ngspice", "-b", "loop.sp"], cwd=tmp_path, capture_output=True, text=True,
+                          timeout=120)
+
+
+def run(tmp_path, deck):
+    result = run_deck(tmp_path, deck)
     figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE))
     return {name: float(value) for name, value in figures.items() if value}
 
@@ -157,10 +162,7 @@ def test_gain_margin_of_three_pole_loop(tmp_path, gain, pole3):
 def test_phase_that_never_lags_180_fails_the_run(tmp_path):
     print("a two-pole loop never lags 180 deg, so it has no gain margin to print and the run fails")
     loop = two_pole_loop(1000, 1e3, 3e6).replace(" y 0 ", " sense 0 ").replace(" x ", " vref ")
-    (tmp_path / ".spiceinit").write_text(spice.SPICEINIT)
-    (tmp_path / "loop.sp").write_text(injection_deck(loop))
-    result = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=tmp_path, capture_output=True, text=True,
-                            timeout=120)
+    result = run_deck(tmp_path, injection_deck(loop))
     assert result.returncode != 0
     assert "never lags 180 deg" in result.stdout
 
@@ -180,10 +182,7 @@ def test_resonance_under_0_db_gives_its_peak(tmp_path):
 def test_second_crossing_fails_the_run(tmp_path):
     print("two-pole loop with a resonance at 20 MHz, Q of 50, rising above 0 dB again")
     deck = injection_deck(resonant_loop(1000, 1e3, 1e8, 20e6, 50))
-    (tmp_path / ".spiceinit").write_text(spice.SPICEINIT)
-    (tmp_path / "loop.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=tmp_path, capture_output=True, text=True,
-                            timeout=120)
+    result = run_deck(tmp_path, deck)
     assert result.returncode != 0
     assert "crosses 0 dB 3 times" in result.stdout
 
@@ -191,10 +190,7 @@ def test_second_crossing_fails_the_run(tmp_path):
 def test_first_crossing_only_is_no_failure(tmp_path):
     print("the same resonance at a Q of 5 stays under 0 dB and passes")
     deck = injection_deck(resonant_loop(1000, 1e3, 1e8, 20e6, 5))
-    (tmp_path / ".spiceinit").write_text(spice.SPICEINIT)
-    (tmp_path / "loop.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=tmp_path, capture_output=True, text=True,
-                            timeout=120)
+    result = run_deck(tmp_path, deck)
     assert result.returncode == 0, result.stdout[-2000:]
 
 
