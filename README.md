@@ -11,7 +11,7 @@ register on the 1.8 V domain and blown into fuses, sets VREF within 3 mV of a fi
             VDDA (3.0 to 3.6 V)                                  VDDD (1.6 to 1.95 V)
               |                                                     |
   +-----------+-------------------------------+          +----------+-----------+
-  | bulref_core           circuit/bulref_core |          | bulref_trim          |
+  | bulref_core    drawn: layout/bulref_core  |          | bulref_trim          |
   |  start-up, cascode PMOS mirror            |          |  rtl/bulref_trim.sv  |
   |  native pair MN1 MN2, follower, cascode   |          |  rst_n  fuse[5:0]    |
   |  Q1 (1 unit) | R1 + Q2 (8 units)          |          |  clk  test_mode      |
@@ -30,58 +30,66 @@ register on the 1.8 V domain and blown into fuses, sets VREF within 3 mV of a fi
   +----------------------+  +----------------------+
 ```
 
-Each block is one hand-written SPICE subcircuit in `circuit/`, except `bulref_mux.spice` and
-`bulref_core.spice`, which are written by `circuit/gen_mux.py` and `circuit/gen_core.py` and say
-so in their first lines. `circuit/bulref.spice` is the top level with each block's estimated wire
-loads in a subcircuit of their own. The trim register is synthesisable SystemVerilog; the
-whole-circuit benches run it under ngspice's d_cosim, built from source with Verilator.
+The core is drawn and every row simulates its extraction (capacitance only); the other analog
+blocks are simulated from their schematics with estimated wire loads. Each block is one
+hand-written SPICE subcircuit in `circuit/`, except `bulref_mux.spice` and `bulref_core.spice`,
+which are written by `circuit/gen_mux.py` and `circuit/gen_core.py` and say so in their first
+lines. `circuit/bulref.spice` is the top level with the undrawn blocks' estimated wire loads in
+subcircuits of their own. The trim register is synthesisable SystemVerilog; the whole-circuit
+benches run it under ngspice's d_cosim, built from source with Verilator.
 
 ## Results
 
-The table below is `spec/table.md` of `signoff run signoff/bulref.toml`, run on 2026-12-25 on
-commit ac32f6b (the circuits and benches of that commit). Every figure is of the schematic: the
-core is drawn now (see Layout), but its extraction does not yet replace the schematic in the rows
-of `signoff/bulref.toml`. Rows marked "not measured" are parts not built yet; they and the
-stretch rows that are missed stand in `signoff/pending` with their reasons.
+The table below is `spec/table.md` of the `signoff run signoff/bulref.toml` that `.ci/run` made
+on a clean clone on 2026-12-25, on commit c1258e4, with a column added for the view. E marks a
+figure simulated with the extracted core and the other blocks as schematics. Sign-off words such
+a status "on the schematic", because the mux, level shifters, filter and buffer are not drawn;
+no row is judged on the schematic core any more. Rows
+marked "not measured" are parts not built yet. They, the missed stretch rows and the two
+brown-out rows stand in `signoff/pending` with their reasons, so that run ended `SIGNOFF OPEN`.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| VREF against the fixed target after the production trim at 27 C | at least -3, at most 3 | 1.044 | mV | tt temp=27 sample 2 | -1.016 | 1.044 | met on the schematic |
-| VREF against the fixed target at mid-code, before trim | at least -64, at most 64 | 19.312 | mV | tt sample 1 | -7.7724 | 19.312 | met on the schematic |
-| box-method temperature coefficient from -40 to 85 C after the trim at 27 C | at most 80 | 39.273 | ppm/C | tt temp=27 sample 1 | 23.129 | 39.273 | met on the schematic |
-| supply rejection at VREF at 10 kHz | at least 40 | 45.021 | dB | slow_cold iload=100u | 45.021 | 47.061 | met on the schematic |
-| settled VREF change for a 0 to 100 uA load step | at most 2 | 0.558 | mV | slow_cold cload=5p | 0.481 | 0.558 | met on the schematic |
-| output current with VREF shorted to ground | at most 1000 | 705.28 | uA | fast_hot | 355.55 | 705.28 | met on the schematic |
-| buffer loop phase margin | at least 50 | 70.632 | deg | fast_hot cload=50p iload=0 | 70.632 | 90.915 | met on the schematic |
-| VREF error against its settled value 100 us after a 10 us supply ramp | at most 1 | 0.064618 | % | slow_cold cload=5p trim_code=63 | 8.8547e-05 | 0.064618 | met on the schematic |
-| supply current with no load, from a transient | at most 60 | 52.461 | uA | tt | 52.461 | 52.461 | met on the schematic |
-| box-method temperature coefficient at the typical corner after trim | at most 30 | 17.773 | ppm/C | tt temp=27 | 17.773 | 17.773 | met on the schematic (stretch) |
-| output noise density at 10 kHz, estimated from .noise | at most 300 | 597.04 | nV/rtHz | fast_hot | 500.49 | 597.04 | missed on the schematic (stretch) |
-| whole circuit, power-up, fuse load, serial trim and read-back at the typical corner | at least -3, at most 3 | -0.906 | mV | tt temp=27 | -0.906 | -0.906 | met on the schematic |
-| whole circuit, power-up, fuse load, serial trim and read-back at every corner | at least -3, at most 3 | -0.906 | mV | tt temp=27 | -0.906 | 0.834 | met on the schematic |
-| largest difference between the fitted model and the transistors over all 64 codes at 27 C | at most 1 |  | mV |  |  |  | not measured |
-| failed checks of the trim register bench around the model | at most 0 |  |  |  |  |  | not measured |
-| unknown outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| worst setup slack at the slow Liberty corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack at the slow Liberty corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst setup slack at the fast Liberty corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack at the fast Liberty corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| detailed-routing DRC markers left in the routed trim register | at most 0 |  |  |  |  |  | not measured |
-| least VDS - Vdsat of the native pair from -40 to 85 C | at least 0.1 | 0.19874 | V | slow_cold | 0.19874 | 0.23319 | met on the schematic (stretch) |
-| least VDS - Vdsat of the core mirrors and cascodes from -40 to 85 C | at least 0.05 | 0.08017 | V | slow_cold | 0.08017 | 0.11311 | met on the schematic (stretch) |
-| supply rejection of the core at the mid tap, 10 kHz | at least 55 | 46.351 | dB | slow_cold | 46.351 | 48.555 | missed on the schematic (stretch) |
-| VREF at 100 us with VDDD still down, against its value once VDDD is up and the fuses are loaded | at most 1 | 0.039348 | % | slow_cold cload=5p | 0.00049019 | 0.039348 | met on the schematic |
-| phase margin of the core loop through the native gates, follower and MN1 | at least 50 | 77.915 | deg | fast_hot | 77.915 | 81.029 | met on the schematic |
-| VREF against the fixed target after the production trim at 27 C, 10 mismatch samples | at least -3, at most 3 | -1.176 | mV | slow_cold temp=27 sample 5 | -1.176 | 1.084 | met on the schematic |
-| VREF against the fixed target at mid-code, before trim, 10 mismatch samples | at least -64, at most 64 | 16.91 | mV | slow_cold sample 1 | -10.385 | 16.91 | met on the schematic |
-| box-method temperature coefficient after the trim at 27 C, 10 mismatch samples | at most 80 | 39.547 | ppm/C | slow_cold temp=27 sample 1 | 18.541 | 39.547 | met on the schematic |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | View |
+|---|---|---|---|---|---|---|---|---|
+| VREF against the fixed target after the production trim at 27 C | at least -3, at most 3 | -1.231 | mV | tt temp=27 sample 5 | -1.231 | 0.951 | met on the schematic | E |
+| VREF against the fixed target at mid-code, before trim | at least -64, at most 64 | -9.1066 | mV | fast_hot sample 7 | -9.1066 | 0.84171 | met on the schematic | E |
+| box-method temperature coefficient from -40 to 85 C after the trim at 27 C | at most 80 | 29.392 | ppm/C | slow_cold temp=27 sample 8 | 18.375 | 29.392 | met on the schematic | E |
+| supply rejection at VREF at 10 kHz | at least 40 | 43.555 | dB | slow_cold iload=100u | 43.555 | 46.117 | met on the schematic | E |
+| settled VREF change for a 0 to 100 uA load step | at most 2 | 0.313 | mV | slow_cold cload=5p | 0.22 | 0.313 | met on the schematic | E |
+| output current with VREF shorted to ground | at most 1000 | 704.4 | uA | fast_hot | 351.67 | 704.4 | met on the schematic | E |
+| buffer loop phase margin | at least 50 | 62.997 | deg | fast_hot cload=50p iload=0 | 62.997 | 84.522 | met on the schematic | E |
+| VREF error against its settled value 100 us after a 10 us supply ramp | at most 1 | 0.14013 | % | slow_cold cload=5p trim_code=63 | 0.0013304 | 0.14013 | met on the schematic | E |
+| supply current with no load, from a transient | at most 60 | 54.201 | uA | tt | 54.201 | 54.201 | met on the schematic | E |
+| box-method temperature coefficient at the typical corner after trim | at most 30 | 17.986 | ppm/C | tt temp=27 | 17.986 | 17.986 | met on the schematic (stretch) | E |
+| output noise density at 10 kHz, estimated from .noise | at most 300 | 550.08 | nV/rtHz | fast_hot | 457.55 | 550.08 | missed on the schematic (stretch) | E |
+| whole circuit, power-up, fuse load, serial trim and read-back at the typical corner | at least -3, at most 3 | -0.319 | mV | tt temp=27 | -0.319 | -0.319 | met on the schematic | E |
+| whole circuit, power-up, fuse load, serial trim and read-back at every corner | at least -3, at most 3 | 1.154 | mV | fast_hot temp=27 | -0.319 | 1.154 | met on the schematic | E |
+| largest difference between the fitted model and the transistors over all 64 codes at 27 C | at most 1 |  | mV |  |  |  | not measured | - |
+| failed checks of the trim register bench around the model | at most 0 |  |  |  |  |  | not measured | - |
+| unknown outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured | - |
+| worst setup slack at the slow Liberty corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured | - |
+| worst hold slack at the slow Liberty corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured | - |
+| worst setup slack at the fast Liberty corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured | - |
+| worst hold slack at the fast Liberty corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured | - |
+| detailed-routing DRC markers left in the routed trim register | at most 0 |  |  |  |  |  | not measured | - |
+| buffer loop gain margin, at the phase margin's load points | at least 10 | 12.277 | dB | slow_cold cload=5p iload=100u | 12.277 | 16.542 | met on the schematic | E |
+| least VDS - Vdsat of the native pair from -40 to 85 C | at least 0.1 | 0.15165 | V | slow_cold | 0.15165 | 0.15271 | met on the schematic | E |
+| least VDS - Vdsat of the core mirrors and cascodes from -40 to 85 C | at least 0.05 | 0.055671 | V | slow_cold | 0.055671 | 0.10243 | met on the schematic | E |
+| supply rejection of the core at the mid tap, 10 kHz | at least 55 | 46.299 | dB | slow_cold | 46.299 | 49.044 | missed on the schematic (stretch) | E |
+| peak of VREF over a power-up with 1 and 10 us supply ramps, above its settled value | at most 1 | 0 | % | tt cload=50p ramp=1u trim_code=0 | 0 | 0 | met on the schematic | E |
+| peak of VREF after VDDA returns from 1.0 V, above its settled value | at most 1 | 35.849 | % | fast_hot cload=50p trim_code=0 | 0.013073 | 35.849 | missed on the schematic | E |
+| peak of VREF after VDDA returns from a dip to 2.0 or 2.5 V, above its settled value | at most 1 | 40.519 | % | slow_cold cload=50p dip=2.0 trim_code=63 | 0.044496 | 40.519 | missed on the schematic | E |
+| box-method temperature coefficient after the trim at 27 C, every one of 30 mismatch samples | at most 60 | 28.944 | ppm/C | tt temp=27 sample 19 | 16.593 | 28.944 | met on the schematic | E |
+| sigma of VREF against the fixed target at mid-code over 30 mismatch samples, mostly constant offset that the trim turns into TC | at most 4 | 1.95 | mV | tt, sigma of 30 samples | 1.95 | 1.95 | met on the schematic | E |
+| VREF at 100 us with VDDD still down, against its mid-code value just before the fuse load | at most 1 | 0.085685 | % | slow_cold cload=5p trim_code=0 | 0.002782 | 0.085685 | met on the schematic | E |
+| phase margin of the core loop through the native gates, follower and MN1 | at least 50 | 67.322 | deg | fast_hot | 67.322 | 74.327 | met on the schematic | E |
+| gain margin of the core loop through the native gates, follower and MN1 | at least 10 | 18.497 | dB | fast_hot | 18.497 | 20.598 | met on the schematic | E |
 
-That run ended `SIGNOFF OPEN` (everything that failed is on the pending list). The drawn core
-has its own configuration, `signoff/bulref_core.toml`, whose results are under Layout.
-Two stretch rows are missed on the schematic: the noise at 10 kHz (500 to 597 nV/rtHz against
-300) and the core's own supply rejection (46.4 to 48.6 dB against the 55 dB design target). The
-project's own rows and the reasons for each fix are in `doc/design_review.rst`; the design
-failures met so far are in `doc/failures.md`.
+The own rows `startup_overshoot_brownout` and `brownout_shallow_overshoot` are missed: after VDDA
+returns from a dip, VREF overshoots by up to 36 % at fast_hot after a dip to 1.0 V and 41 % at slow_cold after a dip to 2.0 V because the buffer's second stage is
+held by charge rather than by a current while its first stage recovers (`doc/failures.md`). The
+stretch rows for noise and for the core's own supply rejection are missed as well. The offset
+budget behind the mismatch rows is in `doc/offset_budget.md`, the runs at the crossings of the
+ranges in `doc/crossings.md`, and each finding with its fix in `doc/design_review.rst`.
 
 ## Layout
 
@@ -135,75 +143,62 @@ two groups, or from a following net to the substrate, costs supply rejection (se
 | VDDA, VSSA, ibias | metal3 | upper end of its channel track |
 | tap63 to tap0 | metal4 | upper edge, in order from left to right, where the mux sits |
 
-`signoff run signoff/bulref_core.toml`, run on 2026-12-25 on commit b3fee8c, ended `SIGNOFF
-PASS`. Its figures are of the extracted layout, with capacitance only.
+`signoff run signoff/bulref_core.toml` in that same CI run ended `SIGNOFF PASS`. Its figures are of
+the extracted layout, with capacitance only.
 
 | Check | Result |
 |---|---|
 | DRC (KLayout deck and Magic's full rules) | no violation |
 | LVS | 332 devices and 67 ports match |
 | Size | 202.5 by 437.5 um, bulref_core.area_um2 = 88598 |
-| Extracted wiring capacitance | 7041 fF, of which 4.5 pF between VDDA and VSSA |
-| core_startup error at 100 us (at most 1 %) | 0.153 % at tt, 0.810 % at slow_cold, 0.017 % at fast_hot |
+| Extracted wiring capacitance | 7050 fF |
+| core_startup error at 100 us (at most 1 %) | 0.0011 to 0.0368 %, worst at slow_cold |
 | Planted fault q2_emitter_on_q1 | caught by LVS (Q1 with 2 units, Q2 with 7) |
 
-The planted fault, `tests/faults/q2_emitter_on_q1.patch`, wires one Q2 emitter to the Q1 net.
-The schematic core gives 0.745 % in core_startup at slow_cold, so the layout costs about 0.07 %
-there.
-
-With the extracted core in the rows, `signoff sim signoff/bulref.toml BENCH --corner X -j 2` on
-commit b3fee8c gives the figures below. psrr_db is the supply rejection at VREF at 10 kHz (at
-least 40 dB), core_psrr_db the core's own at the mid tap (stretch row of 55 dB, judged in
-`core_dc`), error_mv the untrimmed VREF error at mid-code with no mismatch (`untrimmed
---samples 0`), and pm_deg and gm_db the margins of the core loop (at least 50 deg and 10 dB).
-
-| Corner | psrr_db | core_psrr_db | error_mv | pm_deg | gm_db |
-|---|---|---|---|---|---|
-| tt | 48.80 | 49.41 | -0.32 | 70.56 | 19.41 |
-| slow_cold | 47.36 | 47.29 | -1.66 | 74.31 | 20.60 |
-| fast_hot | 49.46 (100 uA load only) | 50.12 | no result | no result | no result |
-
-At fast_hot the operating point of `psrr` without load, of `untrimmed` and of `core_loop` does
-not converge, and ngspice's fallback transient settles with 0.16 uA in the core, which the benches
-refuse (1 to 4 uA). The schematic core does the same with `--schematic`, so the cause lies in how
-these benches find the operating point of the stacked mirror, not in the layout.
-
-The schematic core gives 53.84, 52.17 and 54.96 dB of psrr_db and 56.30, 53.32 and 57.09 dB of
-core_psrr_db (tt, slow_cold, and fast_hot with the 100 uA load), so the drawn core costs 5 to 7 dB
-of supply rejection. In the extracted netlist at tt, the wiring capacitance from the nets that
-follow VDDA to VSSA accounts for about 4 dB of it, and pa's 23 fF alone for about 2 dB.
+The planted fault, `tests/faults/q2_emitter_on_q1.patch`, wires one Q2 emitter to the Q1 net, and
+LVS catches it.
 
 ## Commands
 
     make layout       the core's GDS, build/gds/bulref_core.gds
     make layout-png   doc/layout_core.png from that GDS
+    make netlists     rewrite the committed generated netlists from their generators
     make trim         production trim at 27 C on the typical corner, from blank fuses
-    make test         the trim code's tests, then signoff run on each configuration in signoff/
-
-    make trim     production trim at 27 C on the typical corner, from blank fuses
-    make budget   offset budget of the matched devices at the typical corner (doc/offset_budget.md)
-    make test     the trim code's tests, then signoff run on each configuration in signoff/
+    make budget       offset budget of the matched devices (doc/offset_budget.md)
+    make crossings    each block's shortest bench at the crossings of the ranges (outside CI)
+    make test         the project's tests, then signoff run on each configuration in signoff/
 
 Each command builds what it needs first (the Verilator library of the trim register for d_cosim,
-the generated netlists, and pytest if it is missing). `make target` takes the trim target again
-from the typical corner's zero-TC point and rewrites `trim/target.inc`, which is committed.
+the generated netlists in build/circuit/, which sign-off compares with the committed ones, and
+the core's GDS). `make target` takes the trim target again from the typical corner's zero-TC
+point and rewrites `trim/target.inc`, which is committed.
 
 `make trim` reads VREF at mid-code, computes the code with `trim/trim_code.py`, scans it in
 through the register, reads again, corrects by at most one code, and prints each reading, the
-code, the fuse word to program and the final error. In the `trim` bench of that run, at tt
-without mismatch, it read 1.2268 V at mid-code and 1.2243 V at code 31 (fuse word 63), 0.906 mV
-under the 1.225246 V target (schematic).
+code, the fuse word to program and the final error.
+
+## Power-up and VDDD
+
+VREF comes up from VDDA alone. While VDDD is down, the level shifters rest at mid-code, so a VDDD
+made by an LDO that VREF feeds may come up later. The register holds mid-code while rst_n is low
+and loads the fuses on the third rising clk edge after rst_n rises, so a trimmed part steps by its
+whole trim (about 80 mV at codes 0 and 63, row `startup_without_vddd`) once VDDD is up, rst_n is
+released and three clock edges have passed. The start-up rows assume both supplies ramp in 1 to
+10 us through 2 Ohm and 200 pF (`benches/supply.inc`), rst_n released at 20 us and three 1 MHz
+clock edges after it.
 
 ## Tools
 
-The project needs ngspice 45 with its vlnggen script, Verilator, GNU make, Python 3 with pytest,
-the sky130A kit under `PDK_ROOT`, and `signoff`, the sign-off command of the machine, which
-judges the rows. The last line of a `signoff run` is its verdict: only `SIGNOFF PASS` is signed
-off. `SIGNOFF OPEN` means that everything which failed stands in `signoff/pending`.
+The project needs ngspice 45 with its vlnggen script, Verilator, GNU make, Python 3 with pytest
+(from the distribution's python3-pytest), a Python with KLayout's module (`PYTHON_EXE`), the
+sky130A kit under `PDK_ROOT`, and `signoff`, the sign-off command of the machine, which judges
+the rows. The last line of a `signoff run` is its verdict: only `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything which failed stands in `signoff/pending`.
 
 ## Time
 
-The CPU time of each bench at the typical corner is in `doc/bench_times.md`. The whole CI run
-(`.ci/run` on a clean clone with an empty HOME) took 242 s of wall time on 2026-12-25, on commit
-8ca5082 and an 8-core machine; `make test` took 241 s of it. Its 120 pytest tests passed and both
-`signoff run`s ended `SIGNOFF OPEN` with the figures of the Results.
+The whole CI run (`.ci/run` on a clean clone beside a copy of the shared folder, with an empty
+HOME) took 23 minutes of wall time on 2026-12-25, on commit c1258e4 and an 8-core machine;
+`make test` took 1360 s of it. Its 161 pytest tests passed, `signoff run signoff/bulref.toml`
+ended `SIGNOFF OPEN` with the figures of the Results, and `signoff run signoff/bulref_core.toml`
+ended `SIGNOFF PASS`. The time of each bench in that run is in `doc/bench_times.md`.

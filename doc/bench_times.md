@@ -1,28 +1,31 @@
-# CPU time of each bench at one corner
+# Time of each bench
 
-Each bench was run alone at the typical corner with `signoff sim CONFIG BENCH --corner tt -j 1`,
-three benches at a time on an 8-core Debian 13 machine (2026-12-25). CPU time is user
-plus system time of the command and its simulator runs, as `/usr/bin/time` gave it; wall time is
-the same command's elapsed time. All figures are of the schematic. A whole `signoff run` runs
-each bench at all three corners.
+The figures below come from the `signoff run signoff/bulref.toml` of the CI run on a clean clone
+on 2026-12-25 (commit c1258e4, an 8-core machine, sign-off running 8 simulations at a time). Each
+run's time is the span between the first and the last file written in its own folder, which for
+one single-threaded ngspice process is close to its CPU time, lengthened by the other seven runs
+that shared the machine. All figures are with the extracted core and the other blocks as
+schematics.
 
-| bench | configuration | CPU s | wall s | what one run at tt holds |
-|---|---|---:|---:|---|
-| trim | bulref | 221.4 | 221.1 | nominal and 10 mismatch samples, register under d_cosim |
-| tc | bulref | 160.4 | 160.1 | nominal and 10 mismatch samples |
-| startup | bulref | 139.4 | 138.8 | eight runs: two load capacitors and codes 0 and 63 at a 10 us ramp, and 1 and 10 us ramps at 50 pF, register under d_cosim |
-| brownout | bulref | 34.5 | 34.1 | codes 0 and 63, register under d_cosim |
-| late_vddd | bulref | 20.9 | 20.4 | two load capacitors |
-| core_dc | bulref | 13.4 | 13.1 | one corner |
-| untrimmed | bulref | 12.9 | 13.0 | nominal and 10 mismatch samples |
-| stability | bulref | 8.8 | 8.4 | two load capacitors, two loads |
-| core_startup | bulref_core | 7.6 | 7.1 | one corner |
-| load | bulref | 7.3 | 7.3 | two load capacitors |
-| iq | bulref | 5.5 | 5.0 | register under d_cosim |
-| psrr | bulref | 3.9 | 3.8 | two loads |
-| core_loop | bulref | 3.6 | 3.2 | one corner |
-| noise | bulref | 3.3 | 2.9 | one corner |
-| short | bulref | 2.1 | 1.6 | one corner |
-| all | | 645.1 | | |
+| bench | runs | sum of run times, s | one run at tt, s |
+|---|---:|---:|---:|
+| tc | 51 | 5651 | 106.0 |
+| trim | 33 | 1683 | 50.2 |
+| startup | 24 | 522 | 21.4 |
+| core_dc | 3 | 511 | 165.0 |
+| late_vddd | 18 | 439 | 23.3 |
+| untrimmed | 50 | 325 | 5.8 |
+| short | 3 | 250 | 84.6 |
+| brownout | 12 | 244 | 21.1 |
+| stability | 12 | 175 | 12.6 |
+| load | 6 | 116 | 13.1 |
+| noise | 3 | 83 | 11.1 |
+| psrr | 6 | 78 | 12.6 |
+| core_loop | 3 | 48 | 17.1 |
+| iq | 1 | 11 | 10.7 |
+| all | 225 | 10136 | |
 
-The wall time of the whole CI run is in the README.
+The tc runs dominate: each takes its trim by operating points and then 14 checked operating
+points over temperature, and the own row tc_trimmed_margin adds 30 samples at tt to the locked
+row's 10 at each corner. `signoff run signoff/bulref_core.toml` took under a minute in the same
+CI run. The whole CI run took 23 minutes of wall time (README).
