@@ -188,7 +188,7 @@ The devices below were resized for this budget. Every other device keeps its siz
 | core | XMN1, XMN2 | 100 | 24 | 1 each |
 | core | XMK1, XMK2 | 10 | 0.7 | 1 each |
 | core | XCB (MIM) | 45 | 45 | 1 |
-| core | cascode bias resistor (res_high_po units) | 1.41 | 4 | 112 in series |
+| core | cascode bias resistor (res_high_po units) | 1.41 | 22.12 | 25 in series, the value of 112 units of 4 um |
 | buffer | XM1, XM2 | 80 | 4 | 1 each |
 | buffer | XM3, XM4 | 10 | 8 | 1 each |
 | buffer | XMX, XMY | 120 | 6 | 1 each |
@@ -203,7 +203,7 @@ The sizes add 14,200 um2 of device area to the core and 2,300 um2 to the buffer.
 | core PMOS mirror (XMP1 to XMP5) | 1,764 | 11,340 |
 | core native pair | 1,200 | 4,800 |
 | core follower bridge (MIM) | 900 | 2,025 |
-| core cascode bias resistor bodies | 705 | 632 |
+| core cascode bias resistor bodies | 705 | 780 |
 | buffer MOS gates | 5,081 | 7,413 |
 
 ## Guidance for the layout
