@@ -201,4 +201,6 @@ The whole CI run (`.ci/run` on a clean clone beside a copy of the shared folder,
 HOME) took 23 minutes of wall time on 2026-12-25, on commit c1258e4 and an 8-core machine;
 `make test` took 1360 s of it. Its 161 pytest tests passed, `signoff run signoff/bulref.toml`
 ended `SIGNOFF OPEN` with the figures of the Results, and `signoff run signoff/bulref_core.toml`
-ended `SIGNOFF PASS`. The time of each bench in that run is in `doc/bench_times.md`.
+ended `SIGNOFF PASS`. A second such run on commit ee794ea, after a clean-up of test and bench
+helpers, took 1309 s for `make test` with the same verdicts and figures. The time of each bench in
+the first run is in `doc/bench_times.md`.
