@@ -202,5 +202,5 @@ HOME) took 23 minutes of wall time on 2026-12-25, on commit c1258e4 and an 8-cor
 `make test` took 1360 s of it. Its 161 pytest tests passed, `signoff run signoff/bulref.toml`
 ended `SIGNOFF OPEN` with the figures of the Results, and `signoff run signoff/bulref_core.toml`
 ended `SIGNOFF PASS`. A second such run on commit ee794ea, after a clean-up of test and bench
-helpers, took 1309 s for `make test` with the same verdicts and figures. The time of each bench in
+helpers, took 1309 s for `make test` with the same verdicts and an identical `spec/table.md`. The time of each bench in
 the first run is in `doc/bench_times.md`.
