@@ -7,10 +7,11 @@ import sys
 TAPS = 64
 R1_UNITS = 22
 BASE_UNITS = 181
-CASCODE_UNITS = 25
+CASCODE_UNITS = 20
 UNIT_W = 1.41
 UNIT_L = 4.0
 CASCODE_L = 22.12
+CASCODE_UNIT_KOHM = 5.36  # one 1.41 x 22.12 um res_high_po unit at 27 C
 
 # matched mirror outputs, each a series stack of equal devices
 MAIN_W = 60
@@ -41,8 +42,9 @@ XMC3 tap63 pb pa3 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1.25 ad=2.9 as=2.9 pd
 XMC4 ibias pb pa4 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMC5 vbn pb pa5 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* cascode bias resistor, {cascode_units} units of {cascode_l} um, 134 kOhm at 27 C
-* its PTAT drop of 0.2 to 0.4 V holds the main devices just out of triode
+* cascode bias resistor, {cascode_units} units of {cascode_l} um, {cascode_kohm:.0f} kOhm at 27 C
+* its PTAT drop, about 0.2 V at 27 C, holds the main devices just out of triode
+* 20 units share the headroom at ss, -40 C, 3.0 V with low R: 0.055 V of VDS - Vdsat on the mains and MK2
 * drawn over an n-well at VDDA, so its body capacitance does not pull the gates away from VDDA
 * long units, because each head adds capacitance to the substrate on a node that follows VDDA
 {cascode}
@@ -53,9 +55,10 @@ XMC5 vbn pb pa5 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1.25 ad=1.45 as=1.45 pd=
 * nmos cascodes
 * weak inversion, so the follower's larger gate drive is left across both natives
 * MK1 as a diode gives MN1 the same drain voltage as MN2
-* L=0.7 lowers MN2's drain, so MK2 keeps its margin under the stacked mains
-XMK1 d1 d1 d1n VSSA sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.7 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMK2 pb d1 d2 VSSA sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.7 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* L=0.85 lowers MN2's drain, so MK2 keeps its margin under the stacked mains when cold
+* longer would take it from the natives, whose margin is least at ff, 85 C (0.12 V)
+XMK1 d1 d1 d1n VSSA sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.85 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMK2 pb d1 d2 VSSA sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.85 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * level shift follower
 * moderate inversion at 0.5 uA, 0.1 to 0.3 V more gate drive than the cascodes
@@ -154,7 +157,7 @@ def main():
     text = TEMPLATE.format(
         taps=taps, pullup=pullup, q2=q2, mains=mains_block(), natives=natives_block(),
         cascode="\n".join(chain("C", "pa", "pb", CASCODE_UNITS, "VDDA", CASCODE_L)),
-        cascode_units=CASCODE_UNITS, cascode_l=CASCODE_L,
+        cascode_units=CASCODE_UNITS, cascode_l=CASCODE_L, cascode_kohm=CASCODE_UNITS * CASCODE_UNIT_KOHM,
         r1="\n".join(chain("R", "r1top", "e2", R1_UNITS)), r1_units=R1_UNITS,
         string="\n".join(string), base_units=BASE_UNITS)
     sys.stdout.write(HEADER + text)

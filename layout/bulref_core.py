@@ -19,7 +19,7 @@ DEVICES = {
     "MC": (10, 1.25, 2),    # MC1 to MC4
     "MC5": (5, 1.25, 1),
     "MN": (100, 24, 8),     # MN1 and MN2, four pairs each
-    "MK": (10, 0.7, 2),     # MK1 and MK2
+    "MK": (10, 0.85, 2),     # MK1 and MK2
     "MF": (10, 2, 2),
     "MFS": (2, 20, 1),
     "MB": (4, 20, 1),
@@ -34,7 +34,7 @@ DEVICES = {
 # every row but the last must hold an odd count of each chain, so each row ends on its lower heads
 STRING_COLUMNS = 70
 R1_PER_ROW = (6, 5, 5, 6)
-CASCODE_COLUMNS = 25
+CASCODE_COLUMNS = gen_core.CASCODE_UNITS  # one row, a dummy stripe at each end
 
 PNP_GDS = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/pymacros/cells/fixed_devices/bjt/pnp",
                        "sky130_fd_pr__pnp_05v5_W3p40L3p40.gds")
@@ -603,8 +603,11 @@ def main():
         top, 0.0, sy1 - 3.0, cascode_rows(), CASCODE_COLUMNS,
         {"cascode": ("m2", gen_core.CASCODE_UNITS)}, "VDDA", gen_core.CASCODE_L)
     units, sides = placed["cascode"]
-    stubs.append(end_stub(top, head, gap_track, units[0], sides[0], True, "pa"))
-    stubs.append(end_stub(top, head, gap_track, units[-1], FLIP[sides[len(units) - 1]], False, "pb"))
+    # an even count ends on the upper heads as well: pb, further from the channel, takes the outer
+    # track so that its run to the channel passes beyond the end of pa's stub
+    even = len(units) % 2 == 0
+    stubs.append(end_stub(top, head, gap_track, units[0], sides[0], not even, "pa"))
+    stubs.append(end_stub(top, head, gap_track, units[-1], FLIP[sides[len(units) - 1]], even, "pb"))
     ring_y = gap_track(len(cascode_rows()) - 1, "bottom", True)
     via(top, cx1 + RING / 2, ring_y, "m1", "m2")
     stubs.append(("VDDA", ring_y, cx1 + RING / 2, cx1 + RING / 2))

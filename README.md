@@ -107,7 +107,7 @@ From the top down, the core contains:
   res_high_po stripes (4 rows of 70, in serpentine order), with R1 spread evenly through every row,
   a dummy stripe at both ends of each row and 14 more dummies that fill the last row (the centroid
   of R1 lies within 1 um of the string's in both directions);
-- the cascode bias resistor, 25 units of 22.12 um in one row over an n-well tied to VDDA;
+- the cascode bias resistor, 20 units of 22.12 um in one row over an n-well tied to VDDA;
 - the PNP array of the kit's cell sky130_fd_pr__pnp_05v5_W3p40L3p40, 5 by 5 with Q1 in the centre,
   the eight Q2 around it and a ring of 16 dummies, then Q3 inside its own ring of 8 dummies, and
   the 45 by 45 um bridge capacitor XCB beside Q3 and the cascode bias resistor;

@@ -212,6 +212,19 @@ drain. With stacks of 80 um wide devices the worst margins were 0.092 V on the m
 0.14 V on the natives, and with the present 60 um devices they are 0.075 V (slow_cold) and
 0.14 V. L=1 um gave only 0.11 V on the natives at fast_hot.
 
+## MK2 headroom at ss, -40 C, 3.0 V with low R and C
+The crossing runs (doc/crossings.md) left the NMOS cascode MK2 with 7 mV of VDS - Vdsat at ss,
+-40 C, 3.0 V with low R and C, against the 0.05 V of the own row mirror_headroom (`core_dc` on the
+extracted core). Low R raises the PTAT current and every VGS in the core with it, and MK2's drain
+sits at the cascode bias pb, below the mirror gate by the cascode bias resistor's drop. MK2 is
+least at -40 C and the natives at 85 C, and both share pb - VEB. Lengthening MK1 and MK2 moves
+headroom from the natives to MK2, but costs the natives twice as much when hot as it gives MK2
+when cold: L = 1 um gave MK2 0.052 V and left the natives 0.0996 V at ff, 85 C, 3.0 V (missed).
+Shortening the cascode bias resistor moves headroom from the mains to MK2 one for one. The core
+now has MK1 and MK2 at 0.85 um and the resistor at 20 units (107 kOhm). Extracted core, `core_dc`:
+0.055 V (mains) and 0.134 V (natives) at ss_cold_low_rc, 0.065 V and 0.116 V at
+ff_hot_low_supply, 0.068 V and 0.133 V at slow_cold, 0.068 V and 0.119 V at fast_hot.
+
 ## Buffer bias copy off the stacked mains
 XMP4, the buffer's bias copy, stayed at 28 x 14 um while the mains became stacks with a lower
 W/L. At the stacks' gate voltage it carried 1.5 times the branch current, and the buffer's

@@ -186,9 +186,9 @@ The devices below were resized for this budget. Every other device keeps its siz
 | core | XMP4 | 18 | 20 | 1 |
 | core | XMP5 | 9 | 20 | 1 |
 | core | XMN1, XMN2 | 100 | 24 | 1 each |
-| core | XMK1, XMK2 | 10 | 0.7 | 1 each |
+| core | XMK1, XMK2 | 10 | 0.85 | 1 each |
 | core | XCB (MIM) | 45 | 45 | 1 |
-| core | cascode bias resistor (res_high_po units) | 1.41 | 22.12 | 25 in series, the value of 112 units of 4 um |
+| core | cascode bias resistor (res_high_po units) | 1.41 | 22.12 | 20 in series, the value of 90 units of 4 um |
 | buffer | XM1, XM2 | 80 | 4 | 1 each |
 | buffer | XM3, XM4 | 10 | 8 | 1 each |
 | buffer | XMX, XMY | 120 | 6 | 1 each |
