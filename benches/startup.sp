@@ -36,12 +36,15 @@ Xreg vddd 0 rst_n clk test_mode scan_in scan_load fuse0 fuse1 fuse2 fuse3 fuse4 
 Xref vdda 0 vref vref c0 c1 c2 c3 c4 c5 cn0 cn1 cn2 cn3 cn4 cn5 bulref
 
 .control
-save v(vref) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(expected_code)
+save v(vref) v(xref.tap32) v(xref.vtap) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(expected_code)
 tran 50n 250u uic
 meas tran vpeak max v(vref) from=0 to=250u
+meas tran vpeak_late max v(vref) from=60u to=250u
 meas tran vhigh max v(vref) from=100u to=250u
 meas tran vlow min v(vref) from=100u to=250u
 meas tran vsettled avg v(vref) from=240u to=250u
+meas tran tap_mid find v(xref.tap32) at=240u
+meas tran tap_code find v(xref.vtap) at=240u
 meas tran c0 find v(c0) at=240u
 meas tran c1 find v(c1) at=240u
 meas tran c2 find v(c2) at=240u
@@ -65,12 +68,15 @@ end
 let error_pct = 100 * max(vhigh - vsettled, vsettled - vlow) / vsettled
 
 * overshoot over the whole power-up
-* A low code rests at mid-code until the fuse load, so VREF reaching the mid-code
-* level before 22.5 us counts as overshoot too. The end of the run is settled, so a
-* peak under vsettled is no overshoot.
-let overshoot_pct = 100 * max(vpeak - vsettled, 0) / vsettled
+* The part runs at mid-code until the fuse load at 22.5 us, so the peak is taken against the
+* higher of the mid-code and the loaded code's settled levels, and from 60 us on, once a step
+* down from mid-code has settled, against the loaded code's level alone.
+let vmid_settled = vsettled + tap_mid - tap_code
+let vlevel = max(vsettled, vmid_settled)
+let overshoot_pct = 100 * max(max(vpeak - vlevel, vpeak_late - vsettled), 0) / vsettled
 echo "vref_peak = $&vpeak"
 echo "vref_settled = $&vsettled"
+echo "vref_mid_settled = $&vmid_settled"
 echo "overshoot_pct = $&overshoot_pct"
 echo "error_pct = $&error_pct"
 .endc
