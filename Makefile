@@ -108,3 +108,14 @@ crossings: all
 
 clean:
 	rm -rf $(BUILD) spec
+
+# trim register benches
+# The logic bench builds the register and model/bulref_model.sv with Verilator,
+# and the reset test builds the register alone with Icarus.
+.PHONY: logic reset
+
+logic:
+	bash tb/logic.sh
+
+reset:
+	bash tb/reset.sh
