@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BUILD := build
 
-.PHONY: all circuit netlists cosim layout layout-png setup test pytest signoff trim target budget crossings clean
+.PHONY: all circuit netlists cosim layout layout-png setup test pytest signoff trim target budget crossings plots clean
 
 all: circuit cosim layout
 
@@ -101,6 +101,12 @@ signoff: all
 test: pytest signoff
 	@echo "test: open items in signoff/pending"
 	@cat signoff/pending
+
+# datasheet curves, from signoff sim runs without mismatch; needs matplotlib (python3-matplotlib)
+PLOT_PYTHON ?= /usr/bin/python3
+
+plots: all
+	$(PLOT_PYTHON) doc/plot_curves.py
 
 # each block's shortest bench at the crossings of the ranges, run once outside CI
 crossings: all

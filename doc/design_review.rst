@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by working concrete cases through it. Each
 finding below names the failing case, its severity, the fix that the design carries and the run
 that covers it. A second set of cases (S1 to S4) came from a later reading of the plan and was
-checked by simulation on the first-cut circuits. A third set (S5 to S19) came from a review of the
+checked by simulation on the first-cut circuits. A third set (S5 to S21) came from a review of the
 first-cut circuits and benches that ran cases outside the project's own, and from the work that
 followed it. No limit of the specification was changed by
 any finding.
@@ -206,7 +206,7 @@ any finding.
      - The drawn core rejected the supply by only 40.5 dB at slow_cold, because wiring and the
        mux's PMOS switches coupled VDDA-following nets onto the taps.
      - serious
-     - NMOS-only tap mux, a shielded routing channel and a cascode bias resistor of 25 long
+     - NMOS-only tap mux, a shielded routing channel and a cascode bias resistor of long
        units, which gives 45 to 49 dB on the extracted core.
      - ``psrr`` at every corner on the extracted core
    * - S17
@@ -229,3 +229,19 @@ any finding.
      - ``layout/bulref_core.py`` draws the core; signoff/bulref.toml simulates its extraction
        with capacitance, and signoff/bulref_core.toml judges DRC, LVS and the core's start-up.
      - ``signoff run`` of both configurations; planted fault ``q2_emitter_on_q1`` (LVS)
+   * - S20
+     - At ss, -40 C, 3.0 V with low R and C, a crossing of the ranges outside the sign-off
+       corners, the NMOS cascode MK2 kept 7 mV of VDS - Vdsat against the 0.05 V design target.
+     - minor
+     - MK1 and MK2 at 0.85 um and a cascode bias resistor of 20 units, which share the headroom
+       between MK2, the mains and the natives: 0.055 V and 0.134 V there, and 0.116 V on the
+       natives at ff, 85 C, 3.0 V (extracted core, ``core_dc``).
+     - ``core_dc`` at every corner, ``make crossings`` (``doc/crossings.md``)
+   * - S21
+     - The start-up bench took the peak of VREF over the whole power-up against the loaded
+       code's settled value, so at code 0 a core that reached the mid-code level before the
+       fuse load would read about 7 % of overshoot that is none.
+     - minor
+     - The peak is taken against the higher of the mid-code and loaded-code levels (both from
+       the settled taps), and from 60 us on against the loaded code's level alone.
+     - ``startup`` at every corner, own row ``startup_overshoot``

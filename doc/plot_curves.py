@@ -1,0 +1,150 @@
+#!/usr/bin/env python3
+"""Bulref datasheet curves"""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build" / "plots"
+PLOTS = ROOT / "doc" / "plots"
+CONFIG = "signoff/bulref.toml"
+CORNERS = ["tt", "slow_cold", "fast_hot"]
+TEMPERATURES = [-40, -30, -20, -10, 0, 10, 20, 30, 40, 50, 60, 70, 80, 85]
+
+
+def progress(message):
+    print(f"plot_curves: {message}", flush=True)
+
+
+def fail(message):
+    print(f"plot_curves: error: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def simulate(bench, corner):
+    """Run one bench at one corner without mismatch and return its run folder."""
+    out = BUILD / f"{bench}_{corner}"
+    progress(f"signoff sim {bench} at {corner}")
+    result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
+                             "-j", "2", "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        fail(f"signoff sim {bench} at {corner} failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    return out / "spec" / bench
+
+
+def rerun(folder, deck, control, name):
+    """Run a copy of a bench deck with a new last control block, and return the data it writes."""
+    # keep the checked operating point, which comes in a control block of its own before the bench's
+    text = (folder / deck).read_text()
+    start = text.rfind(".control")
+    end = text.find(".endc", start)
+    if start < 0 or end < 0:
+        fail(f"no control block in {folder / deck}")
+    copy = folder / f"{name}.sp"
+    copy.write_text(text[:start] + ".control\n" + control + "\n" + text[end:])
+    for init in (folder / ".spiceinit", folder.parent.parent.parent / "spice" / ".spiceinit"):
+        if init.exists() and not (folder / ".spiceinit").exists():
+            shutil.copy(init, folder / ".spiceinit")
+    result = subprocess.run(["ngspice", "-b", copy.name], cwd=folder, capture_output=True, text=True)
+    data = folder / f"{name}.txt"
+    if result.returncode != 0 or not data.exists():
+        fail(f"ngspice {copy} failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    rows = []
+    for line in data.read_text().splitlines():
+        fields = line.split()
+        if fields:
+            rows.append([float(value) for value in fields])
+    if not rows:
+        fail(f"{data} is empty")
+    return rows
+
+
+# VREF against temperature after the trim at 27 C
+def temperature_curve():
+    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
+    for corner in CORNERS:
+        runs = list(simulate("tc", corner).iterdir())
+        if len(runs) != 1:
+            fail(f"expected one tc run at {corner}, found {len(runs)}")
+        log = (runs[0] / "sweep.log").read_text()
+        values = []
+        for index in range(len(TEMPERATURES)):
+            match = re.search(rf"^vt_{index} = (\S+)", log, re.M)
+            if not match:
+                fail(f"vt_{index} missing in {runs[0] / 'sweep.log'}")
+            values.append(float(match.group(1)))
+        axis.plot(TEMPERATURES, [value * 1000 for value in values], marker="o", markersize=3, label=corner)
+    axis.set_xlabel("temperature (C)")
+    axis.set_ylabel("VREF (mV)")
+    axis.set_title("VREF after the trim at 27 C, no mismatch")
+    axis.grid(True, alpha=0.3)
+    axis.legend()
+    figure.tight_layout()
+    figure.savefig(PLOTS / "vref_temperature.png")
+    plt.close(figure)
+
+
+# power-up with a 10 us ramp at codes 0 and 63
+def startup_curve():
+    folder = simulate("startup", "tt")
+    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
+    control = "\n".join(["tran 50n 250u uic", "wrdata startup_curve.txt v(vref) v(vdda)"])
+    for code in (0, 63):
+        run = folder / f"tt_cload_50p_ramp_10u_trim_code_{code}"
+        rows = rerun(run, "run.sp", control, "startup_curve")
+        times = [row[0] * 1e6 for row in rows]
+        axis.plot(times, [row[1] for row in rows], label=f"VREF, code {code}")
+        if code == 63:
+            axis.plot(times, [row[3] for row in rows], "k--", linewidth=0.8, label="VDDA")
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("voltage (V)")
+    axis.set_title("Power-up, 10 us supply ramp, fuse load at 22.5 us, 50 pF, tt")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(PLOTS / "startup.png")
+    plt.close(figure)
+
+
+# supply rejection against frequency
+def psrr_curve():
+    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
+    for corner in CORNERS:
+        runs = [run for run in simulate("psrr", corner).iterdir() if run.name.endswith("iload_0")]
+        if len(runs) != 1:
+            fail(f"expected one psrr run at no load at {corner}, found {len(runs)}")
+        control = "\n".join(["ac dec 10 10 10meg", "let psrr_db = -20 * log10(abs(v(vref)))",
+                             "wrdata psrr_curve.txt psrr_db"])
+        rows = rerun(runs[0], "run.sp", control, "psrr_curve")
+        axis.semilogx([row[0] for row in rows], [row[1] for row in rows], label=corner)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("PSRR (dB)")
+    axis.set_title("Supply rejection at VREF, mid-code, 5 pF")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend()
+    figure.tight_layout()
+    figure.savefig(PLOTS / "psrr.png")
+    plt.close(figure)
+
+
+def main():
+    os.chdir(ROOT)
+    PLOTS.mkdir(parents=True, exist_ok=True)
+    BUILD.mkdir(parents=True, exist_ok=True)
+    temperature_curve()
+    startup_curve()
+    psrr_curve()
+    progress(f"wrote {', '.join(sorted(path.name for path in PLOTS.glob('*.png')))}")
+
+
+if __name__ == "__main__":
+    main()
