@@ -108,3 +108,23 @@ crossings: all
 
 clean:
 	rm -rf $(BUILD) spec
+
+# trim register through the stock OpenROAD flow on sky130hd
+# run.sh runs the whole flow in build/flow and prints the slack at both corners.
+FLOW_SOURCES := flow/run.sh flow/config.mk flow/constraint.sdc flow/post_cts.tcl flow/padding.tcl \
+	flow/sta.tcl rtl/bulref_trim.sv
+FLOW_GDS := $(BUILD)/flow/results/sky130hd/bulref_trim/base/6_final.gds
+
+.PHONY: flow flow-png
+
+flow:
+	bash flow/run.sh
+
+$(FLOW_GDS): $(FLOW_SOURCES)
+	bash flow/run.sh
+
+# picture of the routed register
+flow-png: doc/flow_trim.png
+
+doc/flow_trim.png: $(FLOW_GDS) flow/render.py
+	$(PYTHON_EXE) flow/render.py $(FLOW_GDS) $@
