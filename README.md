@@ -166,6 +166,11 @@ LVS catches it.
     make trim         production trim at 27 C on the typical corner, from blank fuses
     make budget       offset budget of the matched devices (doc/offset_budget.md)
     make crossings    each block's shortest bench at the crossings of the ranges (outside CI)
+    make logic        the trim register's self-checking bench around the model, under Verilator
+    make reset        the trim register's reset test under Icarus
+    make flow         the trim register through OpenROAD-flow-scripts on sky130hd (flow/README.md)
+    make flow-png     doc/flow_trim.png from the routed register's GDS
+    make plots        the datasheet's curves in doc/plots/ from signoff sim runs (outside CI)
     make test         the project's tests, then signoff run on each configuration in signoff/
 
 Each command builds what it needs first (the Verilator library of the trim register for d_cosim,
@@ -189,10 +194,12 @@ clock edges after it.
 
 ## Tools
 
-The project needs ngspice 45 with its vlnggen script, Verilator, GNU make, Python 3 with pytest
-(from the distribution's python3-pytest), a Python with KLayout's module (`PYTHON_EXE`), the
-sky130A kit under `PDK_ROOT`, and `signoff`, the sign-off command of the machine, which judges
-the rows. The last line of a `signoff run` is its verdict: only `SIGNOFF PASS` is signed off.
+The project needs ngspice 45 with its vlnggen script, Verilator 5, Icarus Verilog, GNU make,
+Python 3 with pytest (from the distribution's python3-pytest), a Python with KLayout's module
+(`PYTHON_EXE`), Yosys with its built-in slang front end, OpenROAD with OpenSTA and
+OpenROAD-flow-scripts (`FLOW_HOME`), the sky130A kit under `PDK_ROOT`, and `signoff`, the sign-off
+command of the machine, which judges the rows. `make plots` alone needs matplotlib (the
+distribution's python3-matplotlib), and CI does not run it. The last line of a `signoff run` is its verdict: only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything which failed stands in `signoff/pending`.
 
 ## Time
