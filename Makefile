@@ -108,3 +108,27 @@ crossings: all
 
 clean:
 	rm -rf $(BUILD) spec
+
+# model records
+# Records too long for CI: the model bench is run once at each corner, and its fitted
+# parameters drive the model over temperature at every code, and over supply and load.
+RECORD_CORNERS := tt slow_cold fast_hot
+RECORD_DIR := $(BUILD)/records
+
+.PHONY: model-lint records records-fit records-model
+
+model-lint:
+	verilator --lint-only --timing -Wall model/bulref_model.sv
+
+records-fit: all
+	@for corner in $(RECORD_CORNERS); do \
+		echo "records: model bench at $$corner"; \
+		rm -rf $(RECORD_DIR)/$$corner; \
+		$(SIGNOFF) sim signoff/bulref.toml model --corner $$corner --samples 0 --out $(RECORD_DIR)/$$corner || exit 1; \
+	done
+
+records-model:
+	$(PYTHON) model/records.py $(RECORD_DIR) $(RECORD_CORNERS)
+
+records: records-fit
+	$(MAKE) records-model

@@ -4,35 +4,38 @@
 `timescale 1ns / 1ps
 
 module bulref_model #(
+    // defaults are the fit of the typical corner (extracted core, 27 C, 3.3 V)
+
     // Q3 emitter-base voltage against temperature
-    parameter real veb3_27_v              = 0.6984,    // VEB of Q3 at 27 C
-    parameter real vg0_v                  = 1.1580,    // extrapolated bandgap at 0 K
-    parameter real eta                    = 3.20,      // curvature, XTI less the current's exponent
+    parameter real veb3_27_v                = 0.698568,     // VEB of Q3 at 27 C
+    parameter real vg0_v                    = 1.10354,      // extrapolated to 0 K
+    parameter real eta                      = 4.96476,      // curvature, XTI less the current's exponent
 
     // PTAT current, delta VBE over R1
-    parameter real ptat_gain              = 1.0045,    // mirror and area ratio errors
-    parameter real dvbe_offset_v          = 0.0,       // constant error in delta VBE
-    parameter real r_unit_27_ohm          = 12.2e3,    // one res_high_po string unit at 27 C
-    parameter real res_tc1_per_k          = -1.0e-3,
-    parameter real res_tc2_per_k2         = 1.0e-6,
-    parameter real r1_units               = 22.0,
-    parameter real base_units             = 181.0,     // string units below tap 0
+    parameter real ptat_gain                = 1.01887,      // mirror and emitter ratio errors
+    parameter real dvbe_offset_v            = -0.000348331, // constant error in delta VBE
+    parameter real r_unit_27_ohm            = 1199.13,      // one res_high_po string unit at 27 C
+    parameter real res_tc1_per_k            = 0.000413735,
+    parameter real res_tc2_per_k2           = 8.57994e-07,
+    parameter real r1_units                 = 22.0,
+    parameter real base_units               = 181.0,        // string units below tap 0
 
-    // supply rejection of the core
-    parameter real core_supply_v_per_v    = 0.0,
+    // supply sensitivity of the core
+    parameter real core_supply_v_per_v      = 0.000303405,
 
     // buffer in unity gain
-    parameter real buffer_offset_v        = 0.0,       // at 27 C and 1.2 V input
-    parameter real buffer_offset_tc_v_per_k = 0.0,
-    parameter real buffer_offset_cm_v_per_v = 0.0,     // against the input level
-    parameter real buffer_supply_v_per_v  = 0.0,
-    parameter real buffer_rout_ohm        = 1.0,
+    parameter real buffer_offset_v          = 9.29399e-06,  // at 27 C and 1.2 V input
+    parameter real buffer_offset_tc_v_per_k = -4.37337e-07,
+    parameter real buffer_offset_cm_v_per_v = -3.12402e-05, // against the input level
+    parameter real buffer_supply_v_per_v    = -0.000496191,
+    parameter real buffer_rout_ohm          = 2.44384,
 
     // start-up
-    parameter real vdda_start_v           = 2.0,       // supply level that starts the core
-    parameter real startup_delay_ns       = 30.0e3,
-    parameter real settle_tau_ns          = 10.0e3,
-    parameter real step_ns                = 50.0       // update interval while settling
+    // The threshold is a set value, not fitted; the delay counts from the supply crossing it.
+    parameter real vdda_start_v             = 2.5,
+    parameter real startup_delay_ns         = 18225.0,
+    parameter real settle_tau_ns            = 5229.41,
+    parameter real step_ns                  = 50.0          // envelope update while settling
 ) (
     input  real        vdda,    // analog supply, V
     input  real        temp,    // junction temperature, degC
