@@ -459,3 +459,22 @@ scratch and kept whatever it found, and nothing in the sweep checked the core. I
 points (-40 to 80 C in steps of 10 C, and 85 C), each the checked operating point of every settled
 bench, so a point that loses the core stops the run. At fast_hot on the schematic a sample takes
 36 s, against 150 s for the failing sweep.
+
+## Whole-circuit operating points 0.13 mV apart by solver path
+On the schematic at tt, the `model` bench first read the 64 codes from one `.dc` sweep of a code
+source, so that each point would start from the last one's solution. Newton did not converge from a
+neighbouring point, nor from the same point again (itl2 of 500 and 2000 did not help), and every point fell
+back to gmin stepping, source stepping and the 1 ms transient op of benches/settled_op.inc, at
+about 4 s a point. The codes are now fresh checked operating points, as in `tc`.
+
+The same runs showed two answers at one code. On the schematic at tt, code 33 read 1.2280184 V
+after failed gmin and source stepping and the transient op, and 1.2281564 V from the transient op
+alone (`.options gminsteps=0 srcsteps=0`). Code 32, whose op converged by true gmin stepping, read
+1.2256819 V, on the line of the second set. Every tap moved by 0.134 mV while e3 moved by 9 uV,
+so the Q3 branch current differed by about 0.5 nA. The cause was not pinned down. With the
+extracted core at tt, source stepping converges for 72 of the bench's 79 operating points, and
+the same run with gmin and source stepping switched off gave every code's VREF to 0.1 uV, in the
+same time. The bench therefore keeps the path of benches/settled_op.inc. The schematic runs of the
+settled benches may still read up to 0.14 mV low at a code whose op ends in the transient op. A
+transient op of 200 or 300 us instead of 1 ms left code 32 8 to 11 mV off on the schematic, so the
+1 ms window stays.

@@ -1,0 +1,61 @@
+# Model records
+
+The real-valued model (model/bulref_model.sv) is fitted at each corner by the `model` bench,
+from runs of the extracted core and the schematic buffer, and then stands in for the transistors
+in records that would take too long in CI. You make them with
+
+```
+make records
+```
+
+which runs `signoff sim signoff/bulref.toml model --corner C --samples 0 --out build/records/C`
+for C in tt, slow_cold and fast_hot (`make records-fit`), and then `make records-model`, which
+reads each corner's model_parameters.json from its run folder and runs the model under Icarus. The
+results are written to build/records/: C_temperature.csv (VREF at every code from -40 to 85 C in
+5 C steps and at 27 C), C_supply.csv (codes 0, 32 and 63 at 27 C from 3.0 to 3.6 V),
+C_load.csv (the same codes at 27 C and the corner's supply, 0 to 100 uA) and summary.csv.
+
+## Agreement of the fit with the transistors
+
+Run on 2026-12-25 with `signoff sim signoff/bulref.toml model --corner C --samples 0`, at 27 C
+and the corner's supply. The circuit figures come from the extracted core with the other blocks as
+schematics, and every error is the model minus the circuit. The row model_agreement allows 1 mV
+on the 64 codes. The other columns take codes 0, 32 and 63 away from the corner's own point and
+gate nothing.
+
+| corner | 64 codes, mV | -40 C, mV | 85 C, mV | 3.0 V, mV | 3.6 V, mV | 100 uA, mV | run time |
+|---|---:|---:|---:|---:|---:|---:|---:|
+| tt | 0.085 | 0.224 | 0.056 | 0.109 | 0.092 | 0.081 | 7 min 6 s |
+| slow_cold | 0.118 | 0.133 | 0.031 | 0.118 | 0.232 | 0.113 | 7 min 2 s |
+| fast_hot | 0.099 | 0.285 | 0.259 | 0.099 | 0.085 | 0.088 | 6 min 28 s |
+
+The run times are wall-clock times with two of these runs sharing the machine. Almost all of each
+run is the 79 checked operating points of the whole circuit, about 5 s each, because ngspice's op
+of the whole circuit fails gmin stepping at every code and ends in source stepping or the
+transient op. The bench therefore misses its aim of 60 s a run.
+
+The fitted start-up is a delay of 18.2 us (tt), 23.7 us (slow_cold) and 14.7 us (fast_hot) from
+VDDA crossing 2.5 V, followed by a time constant of 5.2, 6.5 and 4.2 us.
+
+## VREF over temperature, supply and load
+
+From the model with each corner's fit, `make records-model`, run on 2026-12-25. The temperature
+coefficient is the box method from -40 to 85 C, as in the `tc` bench. Supply and load figures are
+at 27 C.
+
+| corner | VREF at code 32, 27 C | TC at code 32 | lowest TC, code | TC at code 0 | TC at code 63 | code 32, 3.0 to 3.6 V | code 32, 0 to 100 uA |
+|---|---:|---:|---:|---:|---:|---:|---:|
+| tt | 1.225762 V | 18.7 ppm/C | 32 | 231.8 ppm/C | 197.4 ppm/C | -0.19 mV/V | -0.24 mV |
+| slow_cold | 1.226937 V | 18.8 ppm/C | 32 | 231.7 ppm/C | 196.7 ppm/C | -0.35 mV/V | -0.29 mV |
+| fast_hot | 1.224785 V | 19.1 ppm/C | 32 | 231.1 ppm/C | 198.7 ppm/C | -0.05 mV/V | -0.20 mV |
+
+The lowest TC falls at code 32 at every corner without mismatch, and each code away from it adds
+about 6 to 7 ppm/C. These runs have no mismatch, so they say nothing of the spread of the
+trimmed TC, which the `tc` bench judges on the transistors.
+
+## Known limits
+
+The model's supply and load terms are single slopes, and its temperature terms hold one curvature
+for VEB3 and a constant error in delta VBE. The -40 and 85 C errors of up to 0.29 mV above come
+from those terms. The start-up threshold of 2.5 V is set, not fitted, and the start-up is fitted
+from one supply ramp at mid-code.
