@@ -23,6 +23,10 @@ COLD = -40
 HOT = 85
 FEW_CODES = [0, 32, 63]
 VDDA_START_V = 2.5
+# Skip gmin stepping in the whole circuit's operating points. It fails at every code, and source
+# stepping then converges to the same VREF (within 0.1 nV at tt) in a third of the time.
+SETTLED_OPTRAN = "optran 1 1 1 1u 1m 0"
+MODEL_OPTRAN = "optran 1 0 1 1u 1m 0"
 TAP_NODES = " ".join(f"tap{k}" for k in range(TAPS))
 
 
@@ -173,6 +177,9 @@ print delay
 def circuit_read(tag, code, celsius, vdd, iload):
     """Control lines of one checked operating point of the whole circuit."""
     _, checked_op = spice.settled_parts()
+    if SETTLED_OPTRAN not in checked_op:
+        raise spice.SpiceError(f"benches/settled_op.inc has no '{SETTLED_OPTRAN}' line")
+    checked_op = checked_op.replace(SETTLED_OPTRAN, MODEL_OPTRAN)
     return "\n".join([f"* read {tag}", f"alterparam code={code}", f"alterparam vdd={vdd}",
                       f"alterparam iload={iload}", "reset", f"option temp={celsius}", checked_op,
                       f"let {tag} = v(vref)", f"print {tag}"])

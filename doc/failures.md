@@ -471,10 +471,12 @@ The same runs showed two answers at one code. On the schematic at tt, code 33 re
 after failed gmin and source stepping and the transient op, and 1.2281564 V from the transient op
 alone (`.options gminsteps=0 srcsteps=0`). Code 32, whose op converged by true gmin stepping, read
 1.2256819 V, on the line of the second set. Every tap moved by 0.134 mV while e3 moved by 9 uV,
-so the Q3 branch current differed by about 0.5 nA. The cause was not pinned down. With the
-extracted core at tt, source stepping converges for 72 of the bench's 79 operating points, and
-the same run with gmin and source stepping switched off gave every code's VREF to 0.1 uV, in the
-same time. The bench therefore keeps the path of benches/settled_op.inc. The schematic runs of the
-settled benches may still read up to 0.14 mV low at a code whose op ends in the transient op. A
-transient op of 200 or 300 us instead of 1 ms left code 32 8 to 11 mV off on the schematic, so the
-1 ms window stays.
+so the Q3 branch current differed by about 0.5 nA. The cause was not pinned down. Note that the
+`optran 1 1 1` line of benches/settled_op.inc, which each read runs after its reset, switches gmin
+and source stepping back on over any .options line. With the extracted core at tt, gmin stepping fails at every code and source
+stepping then converges for 72 of the bench's 79 operating points. The bench now runs its
+whole-circuit operating points with `optran 1 0 1`, which skips gmin stepping and gave the same
+VREF to 0.1 nV at codes 0 to 2 in a third of the time. The windows are those of
+benches/settled_op.inc. The schematic runs of the settled benches may still read up to 0.14 mV
+low at a code whose op ends in the transient op. A transient op of 200 or 300 us instead of 1 ms
+left code 32 8 to 11 mV off on the schematic, so the 1 ms window stays.
