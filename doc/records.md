@@ -25,14 +25,14 @@ gate nothing.
 
 | corner | 64 codes, mV | -40 C, mV | 85 C, mV | 3.0 V, mV | 3.6 V, mV | 100 uA, mV | run time |
 |---|---:|---:|---:|---:|---:|---:|---:|
-| tt | 0.085 | 0.224 | 0.056 | 0.109 | 0.092 | 0.081 | 7 min 6 s |
-| slow_cold | 0.118 | 0.133 | 0.031 | 0.118 | 0.232 | 0.113 | 7 min 2 s |
-| fast_hot | 0.099 | 0.285 | 0.259 | 0.099 | 0.085 | 0.088 | 6 min 28 s |
+| tt | 0.085 | 0.224 | 0.056 | 0.109 | 0.092 | 0.081 | 2 min 25 s |
+| slow_cold | 0.118 | 0.133 | 0.031 | 0.118 | 0.232 | 0.113 | 2 min 25 s |
+| fast_hot | 0.085 | 0.285 | 0.152 | 0.099 | 0.085 | 0.088 | 2 min 10 s |
 
-The run times are wall-clock times with two of these runs sharing the machine. Almost all of each
-run is the 79 checked operating points of the whole circuit, about 5 s each, because ngspice's op
-of the whole circuit fails gmin stepping at every code and ends in source stepping or the
-transient op. The bench therefore misses its aim of 60 s a run.
+The run times are wall-clock times with two of these runs sharing the machine. About 90 % of each
+run is the 79 checked operating points of the whole circuit, about 1.6 s each, because ngspice's
+op of the whole circuit fails its first Newton iteration at every code and needs source stepping
+or the transient op. The bench therefore misses its aim of 60 s a run.
 
 The fitted start-up is a delay of 18.2 us (tt), 23.7 us (slow_cold) and 14.7 us (fast_hot) from
 VDDA crossing 2.5 V, followed by a time constant of 5.2, 6.5 and 4.2 us.
@@ -59,3 +59,8 @@ The model's supply and load terms are single slopes, and its temperature terms h
 for VEB3 and a constant error in delta VBE. The -40 and 85 C errors of up to 0.29 mV above come
 from those terms. The start-up threshold of 2.5 V is set, not fitted, and the start-up is fitted
 from one supply ramp at mid-code.
+
+## Failures
+
+None of the record runs failed. The `model` bench misses its own aim of 60 s a run, as given
+above, and the records inherit the model's limits listed here.
