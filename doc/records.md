@@ -63,4 +63,4 @@ from one supply ramp at mid-code.
 ## Failures
 
 None of the record runs failed. The `model` bench misses its own aim of 60 s a run, as given
-above, and the records inherit the model's limits listed here.
+above, and the records carry the limits of the model listed above.
