@@ -29,7 +29,8 @@ gate nothing.
 | slow_cold | 0.118 | 0.133 | 0.031 | 0.118 | 0.232 | 0.113 | 2 min 25 s |
 | fast_hot | 0.085 | 0.285 | 0.152 | 0.099 | 0.085 | 0.088 | 2 min 10 s |
 
-The run times are wall-clock times with two of these runs sharing the machine. About 90 % of each
+The run times are wall-clock times with two of these runs sharing the machine. Alone, the tt run
+took 2 min 15 s (`time signoff sim signoff/bulref.toml model --corner tt --samples 0`). About 90 % of each
 run is the 79 checked operating points of the whole circuit, about 1.6 s each, because ngspice's
 op of the whole circuit fails its first Newton iteration at every code and needs source stepping
 or the transient op. The bench therefore misses its aim of 60 s a run.
