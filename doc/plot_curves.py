@@ -136,6 +136,35 @@ def psrr_curve():
     plt.close(figure)
 
 
+# VREF and the model's error against the trim code
+def code_curve():
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.6), dpi=100, sharex=True,
+                                         gridspec_kw={"height_ratios": [2, 1]})
+    for corner in CORNERS:
+        runs = list(simulate("model", corner).iterdir())
+        if len(runs) != 1:
+            fail(f"expected one model run at {corner}, found {len(runs)}")
+        table = runs[0] / "agreement.csv"
+        if not table.exists():
+            fail(f"{table} is missing")
+        lines = table.read_text().splitlines()
+        if lines[0] != "code,circuit_v,model_v,error_mv" or len(lines) != 65:
+            fail(f"{table} does not hold 64 codes")
+        rows = [[float(value) for value in line.split(",")] for line in lines[1:]]
+        top.plot([row[0] for row in rows], [row[1] for row in rows], marker=".", markersize=3, label=corner)
+        bottom.plot([row[0] for row in rows], [row[3] for row in rows], marker=".", markersize=3, label=corner)
+    top.set_ylabel("VREF (V)")
+    top.set_title("VREF against the trim code at 27 C, and the fitted model's error")
+    top.grid(True, alpha=0.3)
+    top.legend(fontsize=8)
+    bottom.set_xlabel("code")
+    bottom.set_ylabel("model error (mV)")
+    bottom.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(PLOTS / "vref_code.png")
+    plt.close(figure)
+
+
 def main():
     os.chdir(ROOT)
     PLOTS.mkdir(parents=True, exist_ok=True)
@@ -143,6 +172,7 @@ def main():
     temperature_curve()
     startup_curve()
     psrr_curve()
+    code_curve()
     progress(f"wrote {', '.join(sorted(path.name for path in PLOTS.glob('*.png')))}")
 
 

@@ -17,7 +17,7 @@ C_load.csv (the same codes at 27 C and the corner's supply, 0 to 100 uA) and sum
 
 ## Agreement of the fit with the transistors
 
-Run on 2026-12-25 with `signoff sim signoff/bulref.toml model --corner C --samples 0`, at 27 C
+Run on 2026-12-25, on the circuits of commit 84054f1, with `signoff sim signoff/bulref.toml model --corner C --samples 0`, at 27 C
 and the corner's supply. The circuit figures come from the extracted core with the other blocks as
 schematics, and every error is the model minus the circuit. The row model_agreement allows 1 mV
 on the 64 codes. The other columns take codes 0, 32 and 63 away from the corner's own point and
@@ -40,7 +40,7 @@ VDDA crossing 2.5 V, followed by a time constant of 5.2, 6.5 and 4.2 us.
 
 ## VREF over temperature, supply and load
 
-From the model with each corner's fit, `make records-model`, run on 2026-12-25. The temperature
+From the model with each corner's fit, `make records-model`, run on 2026-12-25 on the fits above. The temperature
 coefficient is the box method from -40 to 85 C, as in the `tc` bench. Supply and load figures are
 at 27 C.
 
