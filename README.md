@@ -11,7 +11,7 @@ register on the 1.8 V domain and blown into fuses, sets VREF within 3 mV of a fi
             VDDA (3.0 to 3.6 V)                                  VDDD (1.6 to 1.95 V)
               |                                                     |
   +-----------+-------------------------------+          +----------+-----------+
-  | bulref_core    drawn: layout/bulref_core  |          | bulref_trim          |
+  | bulref_core    drawn: layout/bulref_core  |          | bulref_trim  routed  |
   |  start-up, cascode PMOS mirror            |          |  rtl/bulref_trim.sv  |
   |  native pair MN1 MN2, follower, cascode   |          |  rst_n  fuse[5:0]    |
   |  Q1 (1 unit) | R1 + Q2 (8 units)          |          |  clk  test_mode      |
@@ -36,60 +36,65 @@ hand-written SPICE subcircuit in `circuit/`, except `bulref_mux.spice` and `bulr
 which are written by `circuit/gen_mux.py` and `circuit/gen_core.py` and say so in their first
 lines. `circuit/bulref.spice` is the top level with the undrawn blocks' estimated wire loads in
 subcircuits of their own. The trim register is synthesisable SystemVerilog; the whole-circuit
-benches run it under ngspice's d_cosim, built from source with Verilator.
+benches run it under ngspice's d_cosim, built from source with Verilator, and `flow/` places and
+routes it on sky130hd. `model/bulref_model.sv` is a real-valued model of VREF, fitted at each
+corner from block runs of the transistors. The datasheet is `doc/datasheet.md`.
 
 ## Results
 
-The table below is `spec/table.md` of the `signoff run signoff/bulref.toml` that `.ci/run` made
-on a clean clone on 2026-12-25, on commit c1258e4, with a column added for the view. E marks a
-figure simulated with the extracted core and the other blocks as schematics. Sign-off words such
-a status "on the schematic", because the mux, level shifters, filter and buffer are not drawn;
-no row is judged on the schematic core any more. Rows
-marked "not measured" are parts not built yet. They, the missed stretch rows and the two
-brown-out rows stand in `signoff/pending` with their reasons, so that run ended `SIGNOFF OPEN`.
+The table below is `spec/table.md` of a `signoff run signoff/bulref.toml` made on 2026-12-25 on
+commit e8fb9f2, outside CI, with a column added for the view. E marks a figure simulated with the
+extracted core and the other blocks as schematics; sign-off words such a status "on the
+schematic", because the mux, level shifters, filter and buffer are not drawn. RTL marks a run of
+the trim register's SystemVerilog, routed the trim register after the flow, and model the fitted
+real-valued model. The run ended `SIGNOFF OPEN`: the two brown-out rows are missed and stand in
+`signoff/pending` with their reasons, and the two missed stretch rows gate nothing.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | View |
 |---|---|---|---|---|---|---|---|---|
-| VREF against the fixed target after the production trim at 27 C | at least -3, at most 3 | -1.231 | mV | tt temp=27 sample 5 | -1.231 | 0.951 | met on the schematic | E |
-| VREF against the fixed target at mid-code, before trim | at least -64, at most 64 | -9.1066 | mV | fast_hot sample 7 | -9.1066 | 0.84171 | met on the schematic | E |
-| box-method temperature coefficient from -40 to 85 C after the trim at 27 C | at most 80 | 29.392 | ppm/C | slow_cold temp=27 sample 8 | 18.375 | 29.392 | met on the schematic | E |
-| supply rejection at VREF at 10 kHz | at least 40 | 43.555 | dB | slow_cold iload=100u | 43.555 | 46.117 | met on the schematic | E |
-| settled VREF change for a 0 to 100 uA load step | at most 2 | 0.313 | mV | slow_cold cload=5p | 0.22 | 0.313 | met on the schematic | E |
-| output current with VREF shorted to ground | at most 1000 | 704.4 | uA | fast_hot | 351.67 | 704.4 | met on the schematic | E |
-| buffer loop phase margin | at least 50 | 62.997 | deg | fast_hot cload=50p iload=0 | 62.997 | 84.522 | met on the schematic | E |
-| VREF error against its settled value 100 us after a 10 us supply ramp | at most 1 | 0.14013 | % | slow_cold cload=5p trim_code=63 | 0.0013304 | 0.14013 | met on the schematic | E |
-| supply current with no load, from a transient | at most 60 | 54.201 | uA | tt | 54.201 | 54.201 | met on the schematic | E |
-| box-method temperature coefficient at the typical corner after trim | at most 30 | 17.986 | ppm/C | tt temp=27 | 17.986 | 17.986 | met on the schematic (stretch) | E |
-| output noise density at 10 kHz, estimated from .noise | at most 300 | 550.08 | nV/rtHz | fast_hot | 457.55 | 550.08 | missed on the schematic (stretch) | E |
-| whole circuit, power-up, fuse load, serial trim and read-back at the typical corner | at least -3, at most 3 | -0.319 | mV | tt temp=27 | -0.319 | -0.319 | met on the schematic | E |
-| whole circuit, power-up, fuse load, serial trim and read-back at every corner | at least -3, at most 3 | 1.154 | mV | fast_hot temp=27 | -0.319 | 1.154 | met on the schematic | E |
-| largest difference between the fitted model and the transistors over all 64 codes at 27 C | at most 1 |  | mV |  |  |  | not measured | - |
-| failed checks of the trim register bench around the model | at most 0 |  |  |  |  |  | not measured | - |
-| unknown outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured | - |
-| worst setup slack at the slow Liberty corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured | - |
-| worst hold slack at the slow Liberty corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured | - |
-| worst setup slack at the fast Liberty corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured | - |
-| worst hold slack at the fast Liberty corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured | - |
-| detailed-routing DRC markers left in the routed trim register | at most 0 |  |  |  |  |  | not measured | - |
-| buffer loop gain margin, at the phase margin's load points | at least 10 | 12.277 | dB | slow_cold cload=5p iload=100u | 12.277 | 16.542 | met on the schematic | E |
-| least VDS - Vdsat of the native pair from -40 to 85 C | at least 0.1 | 0.15165 | V | slow_cold | 0.15165 | 0.15271 | met on the schematic | E |
-| least VDS - Vdsat of the core mirrors and cascodes from -40 to 85 C | at least 0.05 | 0.055671 | V | slow_cold | 0.055671 | 0.10243 | met on the schematic | E |
-| supply rejection of the core at the mid tap, 10 kHz | at least 55 | 46.299 | dB | slow_cold | 46.299 | 49.044 | missed on the schematic (stretch) | E |
-| peak of VREF over a power-up with 1 and 10 us supply ramps, above its settled value | at most 1 | 0 | % | tt cload=50p ramp=1u trim_code=0 | 0 | 0 | met on the schematic | E |
-| peak of VREF after VDDA returns from 1.0 V, above its settled value | at most 1 | 35.849 | % | fast_hot cload=50p trim_code=0 | 0.013073 | 35.849 | missed on the schematic | E |
-| peak of VREF after VDDA returns from a dip to 2.0 or 2.5 V, above its settled value | at most 1 | 40.519 | % | slow_cold cload=50p dip=2.0 trim_code=63 | 0.044496 | 40.519 | missed on the schematic | E |
-| box-method temperature coefficient after the trim at 27 C, every one of 30 mismatch samples | at most 60 | 28.944 | ppm/C | tt temp=27 sample 19 | 16.593 | 28.944 | met on the schematic | E |
-| sigma of VREF against the fixed target at mid-code over 30 mismatch samples, mostly constant offset that the trim turns into TC | at most 4 | 1.95 | mV | tt, sigma of 30 samples | 1.95 | 1.95 | met on the schematic | E |
-| VREF at 100 us with VDDD still down, against its mid-code value just before the fuse load | at most 1 | 0.085685 | % | slow_cold cload=5p trim_code=0 | 0.002782 | 0.085685 | met on the schematic | E |
-| phase margin of the core loop through the native gates, follower and MN1 | at least 50 | 67.322 | deg | fast_hot | 67.322 | 74.327 | met on the schematic | E |
-| gain margin of the core loop through the native gates, follower and MN1 | at least 10 | 18.497 | dB | fast_hot | 18.497 | 20.598 | met on the schematic | E |
+| VREF against the fixed target after the production trim at 27 C | at least -3, at most 3 | 1.271 | mV | fast_hot temp=27 sample 5 | -1.024 | 1.271 | met on the schematic | E |
+| VREF against the fixed target at mid-code, before trim | at least -64, at most 64 | -8.7357 | mV | fast_hot sample 8 | -8.7357 | 1.8262 | met on the schematic | E |
+| box-method temperature coefficient from -40 to 85 C after the trim at 27 C | at most 80 | 29.049 | ppm/C | fast_hot temp=27 sample 4 | 17.483 | 29.049 | met on the schematic | E |
+| supply rejection at VREF at 10 kHz | at least 40 | 43.934 | dB | slow_cold iload=100u | 43.934 | 46.315 | met on the schematic | E |
+| settled VREF change for a 0 to 100 uA load step | at most 2 | 0.287 | mV | slow_cold cload=5p | 0.221 | 0.287 | met on the schematic | E |
+| output current with VREF shorted to ground | at most 1000 | 703 | uA | fast_hot | 350.73 | 703 | met on the schematic | E |
+| buffer loop phase margin | at least 50 | 62.998 | deg | fast_hot cload=50p iload=0 | 62.998 | 84.519 | met on the schematic | E |
+| VREF error against its settled value 100 us after a 10 us supply ramp | at most 1 | 0.14106 | % | slow_cold cload=5p trim_code=63 | 0.001419 | 0.14106 | met on the schematic | E |
+| supply current with no load, from a transient | at most 60 | 54.096 | uA | tt | 54.096 | 54.096 | met on the schematic | E |
+| box-method temperature coefficient at the typical corner after trim | at most 30 | 17.901 | ppm/C | tt temp=27 | 17.901 | 17.901 | met on the schematic (stretch) | E |
+| output noise density at 10 kHz, estimated from .noise | at most 300 | 549.2 | nV/rtHz | fast_hot | 457.63 | 549.2 | missed on the schematic (stretch) | E |
+| whole circuit, power-up, fuse load, serial trim and read-back at the typical corner | at least -3, at most 3 | -0.288 | mV | tt temp=27 | -0.288 | -0.288 | met on the schematic | E |
+| whole circuit, power-up, fuse load, serial trim and read-back at every corner | at least -3, at most 3 | 1.211 | mV | fast_hot temp=27 | -0.288 | 1.211 | met on the schematic | E |
+| largest difference between the fitted model and the transistors over all 64 codes at 27 C | at most 1 | 0.11754 | mV | slow_cold temp=27 | 0.084675 | 0.11754 | met on the schematic | E and model |
+| failed checks of the trim register bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met | RTL and model |
+| unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met | RTL |
+| worst setup slack at the slow Liberty corner with a 5% derate | at least 0 | 9.3394 | ns | tt | 9.3394 | 9.3394 | met | routed |
+| worst hold slack at the slow Liberty corner with a 5% derate | at least 0 | 1.2307 | ns | tt | 1.2307 | 1.2307 | met | routed |
+| worst setup slack at the fast Liberty corner with a 5% derate | at least 0 | 9.7288 | ns | tt | 9.7288 | 9.7288 | met | routed |
+| worst hold slack at the fast Liberty corner with a 5% derate | at least 0 | 0.2864 | ns | tt | 0.2864 | 0.2864 | met | routed |
+| detailed-routing DRC markers left in the routed trim register | at most 0 | 0 |  | tt | 0 | 0 | met | routed |
+| buffer loop gain margin, at the phase margin's load points | at least 10 | 12.282 | dB | slow_cold cload=5p iload=100u | 12.282 | 16.545 | met on the schematic | E |
+| least VDS - Vdsat of the native pair from -40 to 85 C | at least 0.1 | 0.11919 | V | fast_hot | 0.11919 | 0.13309 | met on the schematic | E |
+| least VDS - Vdsat of the core mirrors and cascodes from -40 to 85 C | at least 0.05 | 0.068174 | V | fast_hot | 0.068174 | 0.069417 | met on the schematic | E |
+| supply rejection of the core at the mid tap, 10 kHz | at least 55 | 46.971 | dB | slow_cold | 46.971 | 49.322 | missed on the schematic (stretch) | E |
+| peak of VREF over a power-up with 1 and 10 us supply ramps, above the settled level of the code in force (mid-code until the fuse load) | at most 1 | 0 | % | tt cload=50p ramp=1u trim_code=0 | 0 | 0 | met on the schematic | E |
+| peak of VREF after VDDA returns from 1.0 V, above its settled value | at most 1 | 35.941 | % | fast_hot cload=50p trim_code=0 | 0.013246 | 35.941 | missed on the schematic | E |
+| peak of VREF after VDDA returns from a dip to 2.0 or 2.5 V, above its settled value | at most 1 | 40.561 | % | slow_cold cload=50p dip=2.0 trim_code=63 | 0.044809 | 40.561 | missed on the schematic | E |
+| box-method temperature coefficient after the trim at 27 C, every one of 30 mismatch samples | at most 60 | 31.34 | ppm/C | tt temp=27 sample 30 | 16.96 | 31.34 | met on the schematic | E |
+| sigma of VREF against the fixed target at mid-code over 30 mismatch samples, mostly constant offset that the trim turns into TC | at most 4 | 3.1771 | mV | tt, sigma of 30 samples | 3.1771 | 3.1771 | met on the schematic | E |
+| VREF at 100 us with VDDD still down, against its mid-code value just before the fuse load | at most 1 | 0.086422 | % | slow_cold cload=5p trim_code=0 | 0.0029454 | 0.086422 | met on the schematic | E |
+| phase margin of the core loop through the native gates, follower and MN1 | at least 50 | 67.217 | deg | fast_hot | 67.217 | 73.996 | met on the schematic | E |
+| gain margin of the core loop through the native gates, follower and MN1 | at least 10 | 18.752 | dB | fast_hot | 18.752 | 20.577 | met on the schematic | E |
 
 The own rows `startup_overshoot_brownout` and `brownout_shallow_overshoot` are missed: after VDDA
-returns from a dip, VREF overshoots by up to 36 % at fast_hot after a dip to 1.0 V and 41 % at slow_cold after a dip to 2.0 V because the buffer's second stage is
-held by charge rather than by a current while its first stage recovers (`doc/failures.md`). The
-stretch rows for noise and for the core's own supply rejection are missed as well. The offset
-budget behind the mismatch rows is in `doc/offset_budget.md`, the runs at the crossings of the
-ranges in `doc/crossings.md`, and each finding with its fix in `doc/design_review.rst`.
+returns from a dip, VREF overshoots by up to 36 % at fast_hot after a dip to 1.0 V and 41 % at
+slow_cold after a dip to 2.0 V, because the buffer's second stage is held by charge rather than by
+a current while its first stage recovers (`doc/failures.md`). The stretch rows for noise and for
+the core's own supply rejection are missed as well. The sigma of the untrimmed error over 30
+samples reads 3.18 mV against 1.95 mV in the run before the core's last resize: the change of
+the cascode bias resistor's unit count redraws every mismatch sample, and the offset budget
+(`doc/offset_budget.md`) gives 3.1 mV. The runs at the crossings of the ranges are in
+`doc/crossings.md`, and each finding with its fix in `doc/design_review.rst`.
 
 ## Layout
 
@@ -143,20 +148,69 @@ two groups, or from a following net to the substrate, costs supply rejection (se
 | VDDA, VSSA, ibias | metal3 | upper end of its channel track |
 | tap63 to tap0 | metal4 | upper edge, in order from left to right, where the mux sits |
 
-`signoff run signoff/bulref_core.toml` in that same CI run ended `SIGNOFF PASS`. Its figures are of
-the extracted layout, with capacitance only.
+`signoff run signoff/bulref_core.toml`, run on 2026-12-25 on commit e8fb9f2, ended `SIGNOFF PASS`.
+Its figures are of the extracted layout, with capacitance only.
 
 | Check | Result |
 |---|---|
 | DRC (KLayout deck and Magic's full rules) | no violation |
-| LVS | 332 devices and 67 ports match |
+| LVS | 327 devices and 67 ports match |
 | Size | 202.5 by 437.5 um, bulref_core.area_um2 = 88598 |
-| Extracted wiring capacitance | 7050 fF |
-| core_startup error at 100 us (at most 1 %) | 0.0011 to 0.0368 %, worst at slow_cold |
+| Extracted wiring capacitance | 7011 fF |
+| core_startup error at 100 us (at most 1 %) | 0.0011 to 0.0371 %, worst at slow_cold |
 | Planted fault q2_emitter_on_q1 | caught by LVS (Q1 with 2 units, Q2 with 7) |
 
 The planted fault, `tests/faults/q2_emitter_on_q1.patch`, wires one Q2 emitter to the Q1 net, and
 LVS catches it.
+
+## Trim register
+
+The register (`rtl/bulref_trim.sv`) loads the fuse word on the third rising clk edge after rst_n
+rises and takes a serial code MSB first in test mode (`doc/datasheet.md`). Three benches judge
+it, each with no analog corner:
+
+| Bench | Tool | What it does |
+|---|---|---|
+| logic | Verilator (`tb/bulref_trim_tb.sv`) | the register around the VREF model: blank fuses, the third-edge fuse load, MSB-first scan, load and read-back, reset in test mode, and one LSB a code at all 64 codes; prints the count of failed checks |
+| reset | Icarus (`tb/bulref_trim_reset_tb.sv`) | rst_n falls after time zero, and every output is checked for x and z in reset and after the fuse load |
+| flow | OpenROAD-flow-scripts (`flow/`) | synthesis, placement and routing on sky130hd at 10 MHz, repaired at both corners, then OpenSTA at the slow and the fast Liberty corner with a 5 % derate |
+
+The figures of the trim register's rows in the Results come from that run. The flow bench
+(`signoff sim signoff/bulref.toml flow`, 57 s on two threads) also prints the routed block's size:
+
+| Figure | Slow (ss, 100 C, 1.60 V) | Fast (ff, -40 C, 1.95 V) |
+|---|---|---|
+| worst setup or max-delay slack, 5 % derate | 9.34 ns | 9.73 ns |
+| worst hold slack, 5 % derate | 1.23 ns | 0.29 ns |
+
+| Figure | Value |
+|---|---|
+| detailed-routing violations | 0 |
+| die area (flow.area_um2) | 60 x 60 um, 3600 um2 |
+| standard cells (flow.cells) | 111, of which 61 hold and delay cells at the ports |
+| logic bench (logic.failures) | 0 failed checks |
+| reset test (reset.unknown_outputs) | 0 |
+
+The worst max-delay slack is that of the reset, whose delay to the clear pins is bounded at 10
+ns. The clk path group alone keeps 54 ns of setup slack at the slow corner. `flow/README.md`
+gives the settings and their reasons.
+
+The planted fault `tests/faults/scan_lsb_first.patch` makes the register shift LSB first, and
+the logic bench catches it.
+
+## Model
+
+`model/bulref_model.sv` gives VREF against temperature, supply, code, load and start-up time, as
+the equations of the core (VEB of Q3, the PTAT current through R1 and the string up to the
+selected tap) and of the buffer (offset, output resistance, supply sensitivity), with a start-up
+delay and time constant after VDDA crosses its threshold. It runs under Icarus and Verilator.
+The `model` bench fits its parameters at each corner from block runs of the extracted core and
+the schematic buffer, runs the fitted model at all 64 codes at 27 C and compares it with 64
+checked operating points of the whole circuit (`model.max_error_mv`, at most 1 mV). The fitted
+parameters stay in the run's folder. The planted fault `tests/faults/mux_taps_swapped.patch`
+swaps taps 12 and 45 in the mux generator, and the model agreement row catches it. Records too
+long for CI, VREF over temperature at every code and over supply and load at every corner, come
+from the fitted model through `make records` and are kept in `doc/records.md`.
 
 ## Commands
 
@@ -171,6 +225,7 @@ LVS catches it.
     make flow         the trim register through OpenROAD-flow-scripts on sky130hd (flow/README.md)
     make flow-png     doc/flow_trim.png from the routed register's GDS
     make plots        the datasheet's curves in doc/plots/ from signoff sim runs (outside CI)
+    make records      the model bench at each corner, then the model's long records (outside CI)
     make test         the project's tests, then signoff run on each configuration in signoff/
 
 Each command builds what it needs first (the Verilator library of the trim register for d_cosim,

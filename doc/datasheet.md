@@ -1,0 +1,166 @@
+# Bulref datasheet
+
+Bulref is a trimmed bandgap voltage reference for SKY130. It runs from a 3.0 to 3.6 V analog
+supply and gives a buffered reference of about 1.2 V that you can load with up to 100 uA and 5 to
+50 pF. A single trim at 27 C, stored as a 6-bit fuse word, sets VREF within 3 mV of its target.
+The core is an amplifier-less bandgap: a cascoded PMOS mirror and a native NMOS pair force equal
+currents and equal emitter voltages in two PNP branches at an 8:1 emitter ratio, and a mirrored
+PTAT current flows through a tapped resistor string into a third PNP. A 6-bit switch tree picks
+the tap, and a two-stage buffer drives VREF.
+
+## Pins
+
+| Signal | Direction | Domain | Description |
+|---|---|---|---|
+| VDDA | supply | 3.0 to 3.6 V | analog supply |
+| VSSA | ground | 0 V | analog ground and substrate |
+| VDDD | supply | 1.6 to 1.95 V | trim register supply |
+| VREF | output | VDDA | reference output, 0 to 100 uA into 5 to 50 pF |
+| VSENSE | input | VDDA | buffer feedback, tie to VREF at the load |
+| rst_n | input | VDDD | asynchronous reset, active low |
+| clk | input | VDDD | register and scan clock, 10 MHz at most |
+| fuse[5:0] | input | VDDD | fuse word, loaded after reset |
+| test_mode | input | VDDD | enables the serial port |
+| scan_in | input | VDDD | serial code, MSB first |
+| scan_load | input | VDDD | copies the shift register into the trim code |
+| scan_out | output | VDDD | last bit of the shift register, for read-back |
+
+## Key parameters
+
+Limits are the specification's. Unless a row says otherwise, the figures are the least and
+greatest over the tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V,
+85 C) corners and the mismatch samples that each row draws, from the `signoff run
+signoff/bulref.toml` made on 2026-12-25 on commit e8fb9f2, with the extracted core and the other
+blocks as schematics. Typical is the tt figure where the row has one.
+
+| Parameter | Conditions | Min | Typ | Max | Limit | Unit |
+|---|---|---:|---:|---:|---|---|
+| VDDA | | 3.0 | 3.3 | 3.6 | | V |
+| VDDD | | 1.6 | 1.8 | 1.95 | | V |
+| Temperature | junction | -40 | 27 | 85 | | C |
+| Trim target | fixed, `trim/target.inc` | | 1.225971 | | | V |
+| Trim step (LSB) | nominal, tt | | 2.475 | | | mV |
+| Trim range | codes 0 to 63 about mid-code | -79 | | +77 | | mV |
+| Error after the production trim | 27 C, 10 samples a corner | -1.02 | | 1.27 | +-3 | mV |
+| Error before trim | mid-code, 10 samples a corner | -8.74 | | 1.83 | +-64 | mV |
+| Sigma of the error before trim | tt, 30 samples | | 3.18 | | 4 (design target) | mV |
+| Temperature coefficient after trim | box, -40 to 85 C, 10 samples a corner | 17.5 | 17.9 | 29.0 | 80 | ppm/C |
+| Temperature coefficient after trim | tt, 30 samples | 17.0 | | 31.3 | 60 (design target) | ppm/C |
+| Supply rejection | 10 kHz, 0 and 100 uA | 43.9 | | 46.3 | at least 40 | dB |
+| Load step | 0 to 100 uA, settled, 5 and 50 pF | 0.22 | | 0.29 | 2 | mV |
+| Output current, VREF shorted | | 351 | | 703 | 1000 | uA |
+| Load | | 0 | | 100 | | uA |
+| Load capacitance | | 5 | | 50 | | pF |
+| Buffer phase margin | 0 and 100 uA, 5 and 50 pF | 63.0 | | 84.5 | at least 50 | deg |
+| Buffer gain margin | same points | 12.3 | | 16.5 | at least 10 (design target) | dB |
+| Error 100 us after power-up | 10 us ramp, codes 0 and 63 | 0.001 | | 0.141 | 1 | % |
+| Overshoot at power-up | 1 and 10 us ramps, codes 0 and 63 | | 0 | 0 | 1 (design target) | % |
+| Supply current | no load, tt | | 54.1 | | 60 | uA |
+| Output noise | 10 kHz, estimated from .noise | 458 | | 549 | 300 (stretch, missed) | nV/rtHz |
+| Whole-circuit trim and read-back | 27 C, every corner | -0.29 | | 1.21 | +-3 | mV |
+| Model agreement | 64 codes, 27 C | 0.085 | | 0.118 | 1 | mV |
+
+The trim range is taken from the code-0 and code-63 levels of the `startup` bench at tt (1.1465
+and 1.3024 V against 1.2257 V at mid-code).
+
+## Power-up and sequencing
+
+VREF comes up from VDDA alone. The core has a zero-current state, which a start-up branch leaves
+within a few microseconds of the supply ramp and then turns off. While VDDD is down, the level
+shifters rest at mid-code, so VREF settles at its untrimmed value even when VDDD is made by an LDO
+that VREF itself feeds.
+
+The trim code takes effect in this order:
+
+1. VDDA and VDDD are up (either order). The register holds mid-code while rst_n is low.
+2. rst_n rises. It is released through a two-stage synchroniser on clk.
+3. On the third rising clk edge after rst_n rises, the code loads from the fuses (code = fuse XOR
+   100000). VREF then moves from its mid-code value to its trimmed value, by up to about 80 mV at
+   codes 0 and 63, and settles with the filter's time constant of about 10 us.
+
+The start-up figures assume supply ramps of 1 to 10 us through 2 Ohm with 200 pF of bypass, rst_n
+released 20 us after the ramp starts, and three 1 MHz clock edges after it. If you keep the clock
+stopped, the code stays at mid-code. A reset at any time returns the code to mid-code, also in
+test mode.
+
+## Trim register
+
+| Event | Action |
+|---|---|
+| rst_n low | code = 100000, shift register cleared, fuses marked not loaded |
+| third rising clk edge after rst_n rises | code = fuse[5:0] XOR 100000 |
+| rising clk edge, test_mode high, scan_load low | scan_in shifts in, MSB first |
+| rising clk edge, test_mode and scan_load high | code = shift register, which holds its contents |
+
+Blank fuses (000000) give code 100000, so an untrimmed part sits at mid-code. scan_out shows the
+last bit of the shift register, so six more clock edges with scan_load low read a scanned code
+back. code_n is the complement of code, taken from the same flops.
+
+## Trim procedure
+
+The production trim is a single correction at 27 C, simulated by `make trim`:
+
+1. Power up with blank fuses and read VREF (mid-code).
+2. Compute code = 32 + round((Vtarget - VREF) / LSB) with `trim/trim_code.py`, which refuses a
+   reading that is missing, not a number, outside 0.9 to 1.5 V, or whose code falls outside 0 to 63.
+3. Scan the code in (test_mode high, six bits MSB first, then one edge with scan_load high) and
+   read VREF again.
+4. If the error still exceeds half an LSB, move the code by one step towards the target.
+5. Program the fuse word code XOR 100000.
+
+Vtarget and the nominal LSB are fixed constants in `trim/target.inc`, taken once from the
+zero-TC point of the typical corner by `make target`.
+
+## Curves
+
+The curves are written by `make plots` (`doc/plot_curves.py`) from `signoff sim` runs without
+mismatch, with the extracted core and the other blocks as schematics. Each corner runs at its own
+supply: 3.3 V at tt, 3.0 V at slow_cold (ss) and 3.6 V at fast_hot (ff).
+
+![VREF against temperature after the trim](plots/vref_temperature.png)
+
+VREF after the production trim at 27 C, from the `tc` bench's 14 checked operating points. The
+curvature left after trim is the bandgap's own (VEB is not linear in temperature), 2.7 to 3.2 mV
+from -40 to 85 C. The trim sets the level and leaves the curvature.
+
+![VREF against the trim code](plots/vref_code.png)
+
+VREF at every code at 27 C, from the `model` bench's operating points of the whole circuit, and the
+error of the model fitted at the same corner (at most 1 mV is allowed).
+
+![Power-up](plots/startup.png)
+
+Power-up at tt with both supplies ramped in 10 us, rst_n released at 20 us, and the fuse load at
+the third clock edge (22.5 us), for fuse words that give codes 0 and 63. The buffer's output stage
+is held off until its input is inside the input pair's range, so VREF does not overshoot.
+
+![Supply rejection](plots/psrr.png)
+
+Rejection of a small signal on VDDA at VREF, mid-code, no load, 5 pF. The rows hold it at 10 kHz.
+
+## Area
+
+| Block | View | Size |
+|---|---|---|
+| bulref_core | drawn, `layout/bulref_core.py` | 202.5 x 437.5 um, 88,598 um2 |
+| bulref_trim | placed and routed on sky130hd, `flow/` | 60 x 60 um die, 3,600 um2, 111 cells |
+
+The mux, level shifters, filter and buffer are not drawn yet, so the macro's total area is not
+known. The core's size is set by the matching of its mirror stacks, native pair and PNP array
+(`doc/offset_budget.md`).
+
+## Limitations
+
+- Brown-out: when VDDA dips and returns while VDDD stays up, VREF overshoots before it settles,
+  by up to 36 % at fast_hot after a dip to 1.0 V and up to 41 % at slow_cold after a dip to
+  2.0 V (own rows `startup_overshoot_brownout` and `brownout_shallow_overshoot`, missed). The
+  buffer's second stage is held by charge while its first stage recovers. If a load cannot
+  stand this, hold it off with the supply supervisor until VREF has settled, about 100 us after
+  VDDA returns.
+- Noise: 458 to 549 nV/rtHz at 10 kHz against the 300 nV/rtHz stretch target, set by the 2 uA
+  core's devices and the string's gain of about 10.
+- Only the core and the trim register are laid out. The mux, level shifters, filter and buffer
+  are simulated as schematics with estimated wire loads.
+- The model (`model/bulref_model.sv`) agrees with the transistors within 0.12 mV over the codes at
+  27 C, and within 0.29 mV at -40 and 85 C, 3.0 and 3.6 V and 100 uA (`doc/records.md`). Its
+  start-up threshold is a set value, not a fit.
