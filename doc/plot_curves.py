@@ -154,7 +154,7 @@ def code_curve():
         top.plot([row[0] for row in rows], [row[1] for row in rows], marker=".", markersize=3, label=corner)
         bottom.plot([row[0] for row in rows], [row[3] for row in rows], marker=".", markersize=3, label=corner)
     top.set_ylabel("VREF (V)")
-    top.set_title("VREF against the trim code at 27 C, and the fitted model's error")
+    top.set_title("VREF against the trim code at 27 C, and the model error", fontsize=11)
     top.grid(True, alpha=0.3)
     top.legend(fontsize=8)
     bottom.set_xlabel("code")

@@ -448,6 +448,27 @@ first stage has control, for example a limit leg for XMS that falls with bias as
 current does, or a pull-up on stage1 whose strength follows VDDA's slope rather than a threshold.
 Both rows stay missed until then.
 
+## Output noise above the 300 nV/rtHz stretch target
+The `noise` bench gives 458 to 549 nV/rtHz at 10 kHz over the corners (extracted core, sign-off
+run on e8fb9f2), against the specification's stretch target of 300. At tt (511 nV/rtHz) Q1's shot
+noise alone is 26 % of the power, the eight Q2 units 16 %, the native fingers 11 % and the mirror
+stacks most of the rest. The PTAT core's noise at the taps falls only as the square root of its
+current, and the string's gain of about 10 carries it to VREF. The tap filter (334 kOhm, 14.8 pF)
+has its corner near 24 kHz with the tap's own resistance, so it barely attenuates at 10 kHz.
+Three changes were run at tt on scratch copies, none of which is in the circuit:
+
+- Filter capacitor 59 pF (4 times): 236 nV/rtHz, but VREF is 12.1 % from its settled value 100 us
+  after the supply ramp (startup row, 1 %), because the filter's time constant grows to about
+  40 us.
+- Filter capacitor 29.8 pF (twice): 380 nV/rtHz, and the startup row reads 3.5 % at slow_cold.
+- Twice the core current (R1 and the string's units at half their length, schematic core): 442
+  nV/rtHz, and the supply current rises to 86 uA (iq row, 60 uA), because the buffer's bias
+  follows the core's branch current.
+
+Reaching 300 nV/rtHz needs a filter corner near 3 kHz, which cannot settle within the 100 us of
+the startup row, or about three times the core current, which the 60 uA supply budget cannot
+carry. The stretch row stays missed.
+
 ## Temperature sweep that lost the core above 70 C
 The `tc` bench took its curve from one `.dc temp -40 85 5` sweep after the trim. On the final
 sizes, with the extracted core, its sweep at tt jumped from 1.2267 V at 20 C to 0.25 V at 25 C, gave
