@@ -143,7 +143,7 @@ $(FLOW_GDS): $(FLOW_SOURCES)
 # picture of the routed register
 flow-png: doc/flow_trim.png
 
-doc/flow_trim.png: $(FLOW_GDS) flow/render.py
+doc/flow_trim.png: $(FLOW_GDS) flow/render.py layout/render.py
 	$(PYTHON_EXE) flow/render.py $(FLOW_GDS) $@
 
 # model records

@@ -127,7 +127,7 @@ any finding.
        slow_cold. Stage1 is held by its capacitance, not by a current, while VDDA returns.
      - serious
      - Not fixed yet. The hold of S5 cures the case at slow_cold only; tt, fast_hot and dips to
-       2.0 and 2.5 V still overshoot by up to 41 % (extracted core, CI run on c1258e4). Attempts are in
+       2.0 and 2.5 V still overshoot by up to 41 % (extracted core, sign-off run on e8fb9f2). Attempts are in
        ``doc/failures.md``.
      - ``brownout`` at every corner, own rows ``startup_overshoot_brownout`` and
        ``brownout_shallow_overshoot``, both in ``signoff/pending``

@@ -18,6 +18,7 @@ BUILD = ROOT / "build" / "plots"
 PLOTS = ROOT / "doc" / "plots"
 CONFIG = "signoff/bulref.toml"
 CORNERS = ["tt", "slow_cold", "fast_hot"]
+JOBS = os.environ.get("JOBS", "2")
 TEMPERATURES = [-40, -30, -20, -10, 0, 10, 20, 30, 40, 50, 60, 70, 80, 85]
 
 
@@ -35,7 +36,7 @@ def simulate(bench, corner):
     out = BUILD / f"{bench}_{corner}"
     progress(f"signoff sim {bench} at {corner}")
     result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
-                             "-j", "2", "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
+                             "-j", JOBS, "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
         fail(f"signoff sim {bench} at {corner} failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
     return out / "spec" / bench
@@ -93,25 +94,50 @@ def temperature_curve():
     plt.close(figure)
 
 
-# power-up with a 10 us ramp at codes 0 and 63
+# power-up with 1 and 10 us ramps at codes 0 and 63
 def startup_curve():
     folder = simulate("startup", "tt")
     figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
     control = "\n".join(["tran 50n 250u uic", "wrdata startup_curve.txt v(vref) v(vdda)"])
-    for code in (0, 63):
-        run = folder / f"tt_cload_50p_ramp_10u_trim_code_{code}"
-        rows = rerun(run, "run.sp", control, "startup_curve")
-        times = [row[0] * 1e6 for row in rows]
-        axis.plot(times, [row[1] for row in rows], label=f"VREF, code {code}")
-        if code == 63:
-            axis.plot(times, [row[3] for row in rows], "k--", linewidth=0.8, label="VDDA")
+    for ramp, style in (("1u", "-"), ("10u", "--")):
+        for code in (0, 63):
+            run = folder / f"tt_cload_50p_ramp_{ramp}_trim_code_{code}"
+            rows = rerun(run, "run.sp", control, "startup_curve")
+            times = [row[0] * 1e6 for row in rows]
+            axis.plot(times, [row[1] for row in rows], style, label=f"VREF, code {code}, {ramp[:-1]} us ramp")
     axis.set_xlabel("time (us)")
-    axis.set_ylabel("voltage (V)")
-    axis.set_title("Power-up, 10 us supply ramp, fuse load at 22.5 us, 50 pF, tt")
+    axis.set_ylabel("VREF (V)")
+    axis.set_title("Power-up, fuse load at 22.5 us, 50 pF, tt")
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(PLOTS / "startup.png")
+    plt.close(figure)
+
+
+# buffer loop gain and phase at no load
+def loop_curve():
+    folder = simulate("stability", "tt")
+    figure, (gain, phase) = plt.subplots(2, 1, figsize=(6, 4.6), dpi=100, sharex=True)
+    control = "\n".join(["let loop_db = db(loop)", "let loop_phase = 180 / pi * cph(loop)",
+                         "wrdata loop_curve.txt loop_db loop_phase"])
+    for cload in ("5p", "50p"):
+        run = folder / f"tt_cload_{cload}_iload_0"
+        if not run.exists():
+            fail(f"{run} is missing")
+        rows = rerun(run, "run.sp", control, "loop_curve")
+        frequencies = [row[0] for row in rows]
+        gain.semilogx(frequencies, [row[1] for row in rows], label=f"{cload[:-1]} pF")
+        phase.semilogx(frequencies, [row[3] for row in rows], label=f"{cload[:-1]} pF")
+    gain.set_ylabel("loop gain (dB)")
+    gain.set_title("Buffer loop at mid-code, no load, tt")
+    gain.grid(True, which="both", alpha=0.3)
+    gain.legend(fontsize=8)
+    phase.set_xlabel("frequency (Hz)")
+    phase.set_ylabel("phase (deg)")
+    phase.grid(True, which="both", alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(PLOTS / "loop.png")
     plt.close(figure)
 
 
@@ -151,7 +177,10 @@ def code_curve():
         if lines[0] != "code,circuit_v,model_v,error_mv" or len(lines) != 65:
             fail(f"{table} does not hold 64 codes")
         rows = [[float(value) for value in line.split(",")] for line in lines[1:]]
-        top.plot([row[0] for row in rows], [row[1] for row in rows], marker=".", markersize=3, label=corner)
+        top.plot([row[0] for row in rows], [row[1] for row in rows], marker=".", markersize=3,
+                 label=f"{corner}, transistors")
+        top.plot([row[0] for row in rows], [row[2] for row in rows], "k--", linewidth=0.7,
+                 label="fitted model" if corner == CORNERS[-1] else None)
         bottom.plot([row[0] for row in rows], [row[3] for row in rows], marker=".", markersize=3, label=corner)
     top.set_ylabel("VREF (V)")
     top.set_title("VREF against the trim code at 27 C, and the model error", fontsize=11)
@@ -172,6 +201,7 @@ def main():
     temperature_curve()
     startup_curve()
     psrr_curve()
+    loop_curve()
     code_curve()
     progress(f"wrote {', '.join(sorted(path.name for path in PLOTS.glob('*.png')))}")
 

@@ -14,26 +14,31 @@ SHOWN = [
 ]
 
 
-def main():
-    gds, png = sys.argv[1], sys.argv[2]
+def render(gds, png, shown, hatched, width, height):
+    """Write a picture of gds with the layers shown, the hatched ones dithered."""
     view = lay.LayoutView()
     view.set_config("background-color", "#000000")
     view.set_config("text-visible", "false")
     view.set_config("grid-visible", "false")
     index = view.load_layout(gds, False)
     view.clear_layers()
-    for (layer, datatype), colour, name in SHOWN:
+    for (layer, datatype), colour, name in shown:
         props = lay.LayerPropertiesNode()
         props.source = "%d/%d@%d" % (layer, datatype, index + 1)
         props.name = name
         props.fill_color = colour
         props.frame_color = colour
-        props.dither_pattern = 5 if layer in (64, 86) else 1
+        props.dither_pattern = 5 if layer in hatched else 1
         props.transparent = True
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
     view.zoom_fit()
-    view.save_image(png, 700, 940)
+    view.save_image(png, width, height)
+
+
+def main():
+    gds, png = sys.argv[1], sys.argv[2]
+    render(gds, png, SHOWN, (64, 86), 700, 940)
     print("layout-png: wrote %s" % png)
 
 

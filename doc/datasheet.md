@@ -8,6 +8,44 @@ currents and equal emitter voltages in two PNP branches at an 8:1 emitter ratio,
 PTAT current flows through a tapped resistor string into a third PNP. A 6-bit switch tree picks
 the tap, and a two-stage buffer drives VREF.
 
+```
+            VDDA (3.0 to 3.6 V)                                  VDDD (1.6 to 1.95 V)
+              |                                                     |
+  +-----------+-------------------------------+          +----------+-----------+
+  | bulref_core    drawn: layout/bulref_core  |          | bulref_trim  routed  |
+  |  start-up, cascode PMOS mirror            |          |  rtl/bulref_trim.sv  |
+  |  native pair MN1 MN2, follower, cascode   |          |  rst_n  fuse[5:0]    |
+  |  Q1 (1 unit) | R1 + Q2 (8 units)          |          |  clk  test_mode      |
+  |  PTAT copy -> res_high_po string -> Q3    |          |  scan_in  scan_load  |
+  +---+------------------------+--------------+          +----------+-----------+
+      | tap[63:0]              | ibias (PTAT)                       | code[5:0], code_n[5:0]
+      v                        |                         +----------v-----------+
+  +---+------------------+     |                         | bulref_level_shifter |
+  | bulref_mux           |<----------- sel[5:0], sel_n[5:0] (VDDA) | x6          |
+  | 6-level NMOS tree    |     |                         +----------------------+
+  +---+------------------+     |
+      | vtap                   |
+  +---v------------------+  +--v-------------------+
+  | bulref_filter        |->| bulref_buffer        |---> VREF, VSENSE
+  | res_high_po, MIM     |  | two-stage Miller     |
+  +----------------------+  +----------------------+
+```
+
+A 6-bit trim register on the 1.8 V domain (VDDD) holds the code. It loads the fuse word after
+reset and can take a code over a serial port in test mode. Six level shifters bring the code to
+the VDDA domain.
+
+## Operating conditions
+
+| Condition | Min | Typ | Max | Unit |
+|---|---:|---:|---:|---|
+| VDDA | 3.0 | 3.3 | 3.6 | V |
+| VDDD | 1.6 | 1.8 | 1.95 | V |
+| Junction temperature | -40 | 27 | 85 | C |
+| VREF load current, sourced | 0 | | 100 | uA |
+| VREF load capacitance | 5 | | 50 | pF |
+| clk frequency | | | 10 | MHz |
+
 ## Pins
 
 | Signal | Direction | Domain | Description |
@@ -25,6 +63,17 @@ the tap, and a two-stage buffer drives VREF.
 | scan_load | input | VDDD | copies the shift register into the trim code |
 | scan_out | output | VDDD | last bit of the shift register, for read-back |
 
+## Supplies
+
+| Supply | Range | Current | Notes |
+|---|---|---|---|
+| VDDA | 3.0 to 3.6 V | 54.1 uA at 3.3 V, tt, no load (60 uA at most), plus the load | core, mux, level shifters and buffer |
+| VDDD | 1.6 to 1.95 V | about 4 nA static at tt (register leakage in the `iq` run) | trim register only; it may come up after VDDA |
+| VSSA | 0 V | | analog ground and substrate |
+
+The VDDA figure is from the `iq` bench of the sign-off run named under Key parameters. The
+register's clock current is not simulated, because the bench clocks it only in bursts.
+
 ## Key parameters
 
 Limits are the specification's. Unless a row says otherwise, the figures are the least and
@@ -33,34 +82,42 @@ greatest over the tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (f
 signoff/bulref.toml` made on 2026-12-25 on commit e8fb9f2, with the extracted core and the other
 blocks as schematics. Typical is the tt figure where the row has one.
 
-| Parameter | Conditions | Min | Typ | Max | Limit | Unit |
-|---|---|---:|---:|---:|---|---|
-| VDDA | | 3.0 | 3.3 | 3.6 | | V |
-| VDDD | | 1.6 | 1.8 | 1.95 | | V |
-| Temperature | junction | -40 | 27 | 85 | | C |
-| Trim target | fixed, `trim/target.inc` | | 1.225971 | | | V |
-| Trim step (LSB) | nominal, tt | | 2.475 | | | mV |
-| Trim range | codes 0 to 63 about mid-code | -79 | | +77 | | mV |
-| Error after the production trim | 27 C, 10 samples a corner | -1.02 | | 1.27 | +-3 | mV |
-| Error before trim | mid-code, 10 samples a corner | -8.74 | | 1.83 | +-64 | mV |
-| Sigma of the error before trim | tt, 30 samples | | 3.18 | | 4 (design target) | mV |
-| Temperature coefficient after trim | box, -40 to 85 C, 10 samples a corner | 17.5 | 17.9 | 29.0 | 80 | ppm/C |
-| Temperature coefficient after trim | tt, 30 samples | 17.0 | | 31.3 | 60 (design target) | ppm/C |
-| Supply rejection | 10 kHz, 0 and 100 uA | 43.9 | | 46.3 | at least 40 | dB |
-| Load step | 0 to 100 uA, settled, 5 and 50 pF | 0.22 | | 0.29 | 2 | mV |
-| Output current, VREF shorted | | 351 | | 703 | 1000 | uA |
-| Load | | 0 | | 100 | | uA |
-| Load capacitance | | 5 | | 50 | | pF |
-| Buffer phase margin | 0 and 100 uA, 5 and 50 pF | 63.0 | | 84.5 | at least 50 | deg |
-| Buffer gain margin | same points | 12.3 | | 16.5 | at least 10 (design target) | dB |
-| Error 100 us after power-up | 10 us ramp, codes 0 and 63 | 0.001 | | 0.141 | 1 | % |
-| Overshoot at power-up | 1 and 10 us ramps, codes 0 and 63 | | 0 | 0 | 1 (design target) | % |
-| Supply current | no load, tt | | 54.1 | | 60 | uA |
-| Output noise | 10 kHz, estimated from .noise | 458 | | 549 | 300 (stretch, missed) | nV/rtHz |
-| Whole-circuit trim and read-back | 27 C, every corner | -0.29 | | 1.21 | +-3 | mV |
-| Model agreement | 64 codes, 27 C | 0.085 | | 0.118 | 1 | mV |
+| Parameter | Conditions | Min | Typ | Max | Limit | Unit | View |
+|---|---|---:|---:|---:|---|---|---|
+| Trim target | fixed, `trim/target.inc` | | 1.225971 | | | V | constant |
+| Trim step (LSB) | nominal, `trim/target.inc` | | 2.475 | | | mV | constant |
+| Trim range | codes 0 to 63 about mid-code | -79 | | +77 | | mV | E |
+| Error after the production trim | 27 C, 10 samples a corner | -1.02 | | 1.27 | +-3 | mV | E |
+| Error before trim | mid-code, 10 samples a corner | -8.74 | | 1.83 | +-64 | mV | E |
+| Sigma of the error before trim | tt, 30 samples | | 3.18 | | 4 (design target) | mV | E |
+| Temperature coefficient after trim | box, -40 to 85 C, 10 samples a corner | 17.5 | 17.9 | 29.0 | 80 | ppm/C | E |
+| Temperature coefficient after trim | tt, 30 samples | 17.0 | | 31.3 | 60 (design target) | ppm/C | E |
+| Supply rejection | 10 kHz, 0 and 100 uA | 43.9 | | 46.3 | at least 40 | dB | E |
+| Load step | 0 to 100 uA, settled, 5 and 50 pF | 0.22 | | 0.29 | 2 | mV | E |
+| Output current, VREF shorted | | 351 | | 703 | 1000 | uA | E |
+| Buffer phase margin | 0 and 100 uA, 5 and 50 pF | 63.0 | | 84.5 | at least 50 | deg | E |
+| Buffer gain margin | same points | 12.3 | | 16.5 | at least 10 (design target) | dB | E |
+| Error 100 us after power-up | 10 us ramp, codes 0 and 63 | 0.001 | | 0.141 | 1 | % | E |
+| Overshoot at power-up | 1 and 10 us ramps, codes 0 and 63 | | 0 | 0 | 1 (design target) | % | E |
+| Supply current | no load, tt | | 54.1 | | 60 | uA | E |
+| Output noise | 10 kHz, estimated from .noise | 458 | | 549 | 300 (stretch, missed) | nV/rtHz | E |
+| Whole-circuit trim and read-back | 27 C, every corner | -0.29 | | 1.21 | +-3 | mV | E |
+| Model agreement | 64 codes, 27 C | 0.085 | | 0.118 | 1 | mV | E and model |
+| Core supply rejection | mid tap, 10 kHz | 47.0 | | 49.3 | 55 (design target, stretch, missed) | dB | E |
+| Overshoot after a VDDA dip to 1.0 V | 1 us edges, 10 us at 1.0 V, codes 0 and 63 | 0.01 | | 35.9 | 1 (design target, missed) | % | E |
+| Overshoot after a VDDA dip to 2.0 or 2.5 V | code 63 | 0.04 | | 40.6 | 1 (design target, missed) | % | E |
+| Register bench failures | 907 checks, Verilator | | 0 | | 0 | | RTL and model |
+| Unknown outputs after reset | Icarus | | 0 | | 0 | | RTL |
+| Register setup slack | slow / fast Liberty, 5 % derate | 9.34 | | 9.73 | at least 0 | ns | routed |
+| Register hold slack | slow / fast Liberty, 5 % derate | 0.29 | | 1.23 | at least 0 | ns | routed |
+| Routing violations | | | 0 | | 0 | | routed |
 
-The trim range is taken from the code-0 and code-63 levels of the `startup` bench at tt (1.1465
+View E is the extracted core with the other blocks as schematics, constant a committed value,
+RTL a run of the register's SystemVerilog, model the fitted real-valued model, and routed the
+register after the flow. Two stretch rows are missed: the output
+noise (458 to 549 nV/rtHz against 300) and the core's own supply rejection (47.0 to 49.3 dB
+against the 55 dB design target). The stretch row on the typical temperature coefficient (at
+most 30 ppm/C at tt) is met with 17.9 ppm/C. The trim range is taken from the code-0 and code-63 levels of the `startup` bench at tt (1.1465
 and 1.3024 V against 1.2257 V at mid-code).
 
 ## Power-up and sequencing
@@ -80,8 +137,14 @@ The trim code takes effect in this order:
 
 The start-up figures assume supply ramps of 1 to 10 us through 2 Ohm with 200 pF of bypass, rst_n
 released 20 us after the ramp starts, and three 1 MHz clock edges after it. If you keep the clock
-stopped, the code stays at mid-code. A reset at any time returns the code to mid-code, also in
-test mode.
+stopped, the code stays at mid-code.
+
+A reset of the 1.8 V domain at any time, also in test mode, returns the code to mid-code at once.
+VREF then moves to its untrimmed value (by up to about 80 mV at codes 0 and 63) with the filter's
+time constant, and back to its trimmed value when the fuses load again, on the third rising clk
+edge after rst_n rises. If your system resets the register while VREF is in use, keep the clock
+running through the release, or expect VREF at its untrimmed value until the clock returns. The
+row `startup_without_vddd` holds VREF within 0.09 % of its mid-code value while VDDD is down.
 
 ## Trim register
 
@@ -109,13 +172,22 @@ The production trim is a single correction at 27 C, simulated by `make trim`:
 5. Program the fuse word code XOR 100000.
 
 Vtarget and the nominal LSB are fixed constants in `trim/target.inc`, taken once from the
-zero-TC point of the typical corner by `make target`.
+zero-TC point of the typical corner by `make target`: Vtarget = 1.225971 V and LSB = 2.4751 mV.
+
+As an example, mismatch sample 1 at tt in the sign-off run reads 1.219647 V at mid-code, 6.324 mV
+under the target. The code is 32 + round(6.324 / 2.4751) = 32 + 3 = 35. After the scan, VREF
+is 1.019 mV above the target, within half an LSB (1.24 mV), so no correction follows. The fuse
+word to program is 35 XOR 32 = 100011 XOR 100000 = 000011. A part that reads within half an LSB
+at mid-code keeps code 32 and blank fuses.
 
 ## Curves
 
-The curves are written by `make plots` (`doc/plot_curves.py`) from `signoff sim` runs without
-mismatch, with the extracted core and the other blocks as schematics. Each corner runs at its own
-supply: 3.3 V at tt, 3.0 V at slow_cold (ss) and 3.6 V at fast_hot (ff).
+The curves are written by `make plots` (`doc/plot_curves.py`), which runs `signoff sim` on each
+bench without mismatch and plots what those runs printed or, for the swept curves, what a copy of
+the bench's own deck writes with its last control block replaced by a sweep. They are of the
+extracted core with the other blocks as schematics, made on 2026-12-25 on the circuits of commit
+e8fb9f2. Each corner runs at its own supply: 3.3 V at tt, 3.0 V at slow_cold (ss) and 3.6 V at
+fast_hot (ff).
 
 ![VREF against temperature after the trim](plots/vref_temperature.png)
 
@@ -125,18 +197,31 @@ from -40 to 85 C. The trim sets the level and leaves the curvature.
 
 ![VREF against the trim code](plots/vref_code.png)
 
-VREF at every code at 27 C, from the `model` bench's operating points of the whole circuit, and the
-error of the model fitted at the same corner (at most 1 mV is allowed).
+VREF at every code at 27 C from the `model` bench's operating points of the whole circuit, the
+model fitted at the same corner (dashed), and the model's error (at most 1 mV is allowed).
 
 ![Power-up](plots/startup.png)
 
-Power-up at tt with both supplies ramped in 10 us, rst_n released at 20 us, and the fuse load at
-the third clock edge (22.5 us), for fuse words that give codes 0 and 63. The buffer's output stage
-is held off until its input is inside the input pair's range, so VREF does not overshoot.
+Power-up at tt with both supplies ramped in 1 and 10 us, rst_n released at 20 us, and the fuse
+load at the third clock edge (22.5 us), for fuse words that give codes 0 and 63. The buffer's
+output stage is held off until its input is inside the input pair's range, so VREF does not
+overshoot.
 
 ![Supply rejection](plots/psrr.png)
 
 Rejection of a small signal on VDDA at VREF, mid-code, no load, 5 pF. The rows hold it at 10 kHz.
+
+![Buffer loop](plots/loop.png)
+
+Loop gain and phase of the buffer, broken at its sense input, at mid-code and no load with 5 and
+50 pF at tt. The phase margin is 63 to 85 deg and the gain margin 12 to 17 dB over the corners
+and the four load points of the rows.
+
+![Core layout](layout_core.png)
+
+The drawn core (`make layout-png`), 202.5 by 437.5 um: the tap string and R1 on top, the cascode
+bias resistor, the PNP arrays and the bridge capacitor, the PMOS mirror rows, and the NMOS rows at
+the bottom, with the routing channel on the left. The README describes it part by part.
 
 ## Area
 
