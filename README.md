@@ -260,9 +260,11 @@ distribution's python3-matplotlib), and CI does not run it. The last line of a `
 ## Time
 
 The whole CI run (`.ci/run` on a clean clone beside a copy of the shared folder, with an empty
-HOME) took 23 minutes of wall time on 2026-12-25, on commit c1258e4 and an 8-core machine;
-`make test` took 1360 s of it. Its 161 pytest tests passed, `signoff run signoff/bulref.toml`
-ended `SIGNOFF OPEN` with the figures of the Results, and `signoff run signoff/bulref_core.toml`
-ended `SIGNOFF PASS`. A second such run on commit ee794ea, after a clean-up of test and bench
-helpers, took 1309 s for `make test` with the same verdicts and an identical `spec/table.md`. The time of each bench in
-the first run is in `doc/bench_times.md`.
+HOME) took 25 minutes of wall time on 2026-12-25, on commit a13cbde and an 8-core machine;
+`make test` took 1492 s of it. Its 165 pytest tests passed, `signoff run signoff/bulref.toml`
+ended `SIGNOFF OPEN` (spec 1175 s, three planted faults caught in 283 s) with a `spec/table.md`
+identical to that of the run on e8fb9f2 in the Results, and `signoff run
+signoff/bulref_core.toml` ended `SIGNOFF PASS`. The commits between e8fb9f2 and a13cbde changed
+documents, plots, the plot and picture scripts with their make targets, and the reasons in
+`signoff/pending`, and no circuit, bench or configuration. The time of each bench
+is in `doc/bench_times.md`.
