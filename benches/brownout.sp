@@ -2,7 +2,7 @@ Bulref brown-out of VDDA
 .include benches/supply.inc
 .include benches/trim_register.inc
 .include circuit/bulref.spice
-.param cload=50p trim_code=32 dip=1.0
+.param cload=50p iload=0 trim_code=32 dip=1.0
 .param fuse_word={trim_code < 32 ? trim_code + 32 : trim_code - 32}
 .param f0={floor(fuse_word/1)-2*floor(fuse_word/2)} f1={floor(fuse_word/2)-2*floor(fuse_word/4)}
 .param f2={floor(fuse_word/4)-2*floor(fuse_word/8)} f3={floor(fuse_word/8)-2*floor(fuse_word/16)}
@@ -14,6 +14,7 @@ Xsupply_vdda vdda_source vdda 0 supply_network
 VDDD vddd_source 0 pwl(0 0 10u {vdd_dig})
 Xsupply_vddd vddd_source vddd 0 supply_network
 Cload vref 0 {cload}
+Iload vref 0 {iload}
 Vexpect expected_code 0 {trim_code}
 
 * reset released at 20 us, exactly three clock edges, the third loads the fuses

@@ -13,7 +13,7 @@ XMT tail bias VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 m=2 mult=2 ad=5.8 
 XMX drain_inp bias VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=120 l=6 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ 1 uA more in XMC2 lowers the compensation node impedance, 720 um2 because its error against XMY is an input offset
 XMY return_gate bias VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=120 l=6 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ matches XMX, feeds the return diode
 XMPD return_gate return_gate VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=10 l=16 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ diode of the return, long for low gm/Id, 160 um2
-XMD out bias VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 m=36 mult=36 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 36 uA pull-down
+XMD out sink_gate VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 m=36 mult=36 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 36 uA pull-down
 XML limit_source bias VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 m=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1 uA limit leg
 XMLC limit_gate ibias limit_source VSSA sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit size, holds XML at the diode's drain voltage
 
@@ -29,6 +29,11 @@ XM4 stage1 mirror VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=2.9 as=2.9 
 * XMP mirrors a diode of its own (XMPD), because the 8 um2 limit unit that it once copied gave 2.4 mV
 * at VREF and must keep its size for XMS.
 XMP stage1 return_gate VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=10 l=16 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches XMPD
+
+* Follow a rising VDDA at stage1
+* XCR makes XMPD carry C*dV/dt while VDDA rises, and XMP copies that into stage1, so stage1 keeps
+* pace with VDDA. A capacitor on stage1 itself would load the second stage and cost phase margin.
+XCR return_gate VSSA sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.25 pF, about the capacitance of stage1 to ground; more starves XMP for microseconds after a falling edge
 
 * Limit the output current
 XMLD limit_gate limit_gate VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ limit unit at 1 uA
@@ -48,19 +53,31 @@ XCD out damping sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, no larger because
 XRZ damping stage1 VSSA sky130_fd_pr__res_high_po w=0.35 l=40 $ about 40 kOhm
 
 * Hold the output stage off
-* XMH lifts stage1 to VDDA, so XM6 stays off, while the first stage cannot hold stage1
-* up itself: the tail is starved (input below the pair's range, XMHS conducts), the limit
-* leg that feeds XMP and XMS lags the bias (XMHB outweighs XMHC), or VDDA rises faster
-* than XCH follows through XMHP0-3. Stage1 would otherwise rest low and the output would
-* slew at the current limit far past its input.
+* XMH lifts stage1 to VDDA, so XM6 stays off, while the first stage cannot hold stage1 up
+* itself: the tail is starved (input below the pair's range, XMHS conducts), the limit leg that
+* feeds XMP and XMS lags the bias (XMHB outweighs XMHC), or VDDA has too little headroom over
+* VREF for the output stage (XMHU, from the detector below). XCH keeps hold low through a dip
+* to 1.0 V, where no device conducts enough to set it, so XMH turns on harder as VDDA returns.
 XMHS hold bias tail VSSA sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ two bias units, off once the tail rises 0.2 V
 XMHC hold limit_gate VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one limit unit, wins once the limit leg carries half its current
 XMHB hold bias VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half a bias unit, 0.5 uA from the supply in operation
-XMHP0 hold1 VSSA VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ four in series, about 0.4 uA at most
-XMHP1 hold2 VSSA hold1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMHP2 hold3 VSSA hold2 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMHP3 hold VSSA hold3 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XCH hold VSSA sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, about 2 us with the chain
+XMHU hold bad VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ several uA at 2 V, empties XCH while VDDA falls
+XCH hold VSSA sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, releases about 2 us after the last condition clears
 XMH stage1 hold VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, adds little to stage1
+
+* Detect the output stage's headroom
+* ok falls once VDDA - VREF drops below about one PMOS VSG, where XM6 can no longer regulate.
+* XMDT tracks XM6 over the corners because both are PMOS at a similar current density.
+XMDT ok out VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.13 uA per square at the trip, XM6 carries 0.1 to 0.3
+XMDS ok bias VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ quarter bias unit, 0.25 uA from the supply in operation
+XMIP bad ok VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter, no static current
+XMIN bad ok VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Switch off the pull-down during the hold
+* Otherwise XMD empties CLOAD while XM6 is held off, and the loop then slews VREF back up at the
+* current limit on release.
+XMDG bias ok sink_gate VSSA sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pass to XMD's gate, about 10 kOhm when on
+XMDP sink_gate bad VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties XMD's gate
+XMDK out bias VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.1 uA left on, so a held output with VREF above the trip is no operating point
 
 .ends bulref_buffer
