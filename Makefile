@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BUILD := build
 
-.PHONY: all circuit netlists cosim layout layout-png setup test pytest signoff trim target budget crossings plots clean
+.PHONY: all circuit netlists cosim layout layout-png setup test pytest signoff trim target budget crossings plots plots-setup clean
 
 all: circuit cosim layout
 
@@ -105,7 +105,11 @@ test: pytest signoff
 # datasheet curves, from signoff sim runs without mismatch; needs matplotlib (python3-matplotlib)
 PLOT_PYTHON ?= /usr/bin/python3
 
-plots: all
+plots-setup:
+	@$(PLOT_PYTHON) -c "import matplotlib" 2>/dev/null || { echo "plots: matplotlib is missing under $(PLOT_PYTHON); install it with apt-get install python3-matplotlib"; exit 1; }
+	@echo "plots: matplotlib under $(PLOT_PYTHON)"
+
+plots: plots-setup all
 	$(PLOT_PYTHON) doc/plot_curves.py
 
 # each block's shortest bench at the crossings of the ranges, run once outside CI

@@ -2,6 +2,7 @@
 """Bulref model fit from block runs and its agreement with the transistors."""
 
 import json
+import math
 import sys
 from pathlib import Path
 
@@ -22,12 +23,17 @@ LOAD_A = 100e-6
 COLD = -40
 HOT = 85
 FEW_CODES = [0, 32, 63]
+OFF_FIT = ["load", "vmin", "vmax", "cold", "hot"]
 VDDA_START_V = 2.5
 # Skip gmin stepping in the whole circuit's operating points. It fails at every code, and source
 # stepping then converges to the same VREF (within 0.1 nV at tt) in a third of the time.
 SETTLED_OPTRAN = "optran 1 1 1 1u 1m 0"
 MODEL_OPTRAN = "optran 1 0 1 1u 1m 0"
 TAP_NODES = " ".join(f"tap{k}" for k in range(TAPS))
+
+
+class AgreementError(RuntimeError):
+    pass
 
 
 def progress(message):
@@ -215,6 +221,30 @@ def model_points(celsius, vdd):
     return points
 
 
+def errors_mv(circuit, predicted, counts):
+    """Model minus circuit in mV for each tag of counts, which gives the tag's number of reads."""
+    errors = {}
+    for tag, count in counts.items():
+        measured = circuit.get(tag) or []
+        modelled = predicted.get(tag) or []
+        if len(measured) != count or len(modelled) != count:
+            raise AgreementError(f"{tag}: {len(measured)} circuit and {len(modelled)} model reads, "
+                                 f"where {count} are needed")
+        difference = [(model - spice_value) * 1e3 for model, spice_value in zip(modelled, measured)]
+        if not all(math.isfinite(value) for value in difference):
+            raise AgreementError(f"{tag}: a read is not a finite voltage")
+        errors[tag] = difference
+    return errors
+
+
+def largest_mv(errors, tags):
+    """Largest |model - circuit| over the reads of tags."""
+    missing = [tag for tag in tags if not errors.get(tag)]
+    if missing:
+        raise AgreementError(f"no reads for {', '.join(missing)}")
+    return max(abs(value) for tag in tags for value in errors[tag])
+
+
 def main():
     directory = spice.work_dir("build/model")
     celsius = spice.corner_value("temp", 27)
@@ -236,31 +266,33 @@ def main():
         points = model_points(celsius, vdd)
         flat = [point for tag in circuit for point in points[tag]]
         modelled = run_model.run(directory, "model", parameters, flat, VDDA_START_V)
-    except (spice.SpiceError, fit_model.FitError, run_model.ModelError) as error:
+
+        # split the model's values by condition and compare
+        predicted, position = {}, 0
+        for tag in circuit:
+            predicted[tag] = modelled[position:position + len(points[tag])]
+            position += len(points[tag])
+        errors = errors_mv(circuit, predicted, {tag: len(points[tag]) for tag in points})
+        figures = {"max_error_mv": largest_mv(errors, ["codes"]),
+                   "away_error_mv": largest_mv(errors, OFF_FIT),
+                   **{f"error_{tag}_mv": largest_mv(errors, [tag]) for tag in OFF_FIT},
+                   "startup_delay_us": parameters["startup_delay_ns"] / 1e3,
+                   "settle_tau_us": parameters["settle_tau_ns"] / 1e3}
+    except (spice.SpiceError, fit_model.FitError, run_model.ModelError, AgreementError) as error:
         spice.fail(str(error))
 
-    errors = {}
-    position = 0
-    for tag, measured in circuit.items():
-        predicted = modelled[position:position + len(measured)]
-        position += len(measured)
-        errors[tag] = [(model - spice_value) * 1e3 for model, spice_value in zip(predicted, measured)]
     worst_code = max(range(TAPS), key=lambda code: abs(errors["codes"][code]))
-    progress(f"largest difference at code {worst_code}: model {modelled[worst_code]:.6f} V, "
+    progress(f"largest difference at code {worst_code}: model {predicted['codes'][worst_code]:.6f} V, "
              f"circuit {circuit['codes'][worst_code]:.6f} V")
+    worst_tag, worst_index = max(((tag, index) for tag in OFF_FIT for index in range(len(FEW_CODES))),
+                                 key=lambda read: abs(errors[read[0]][read[1]]))
+    progress(f"largest difference off the fit at {worst_tag}, code {FEW_CODES[worst_index]}: "
+             f"model {predicted[worst_tag][worst_index]:.6f} V, circuit {circuit[worst_tag][worst_index]:.6f} V")
     with (directory / "agreement.csv").open("w") as table:
         table.write("code,circuit_v,model_v,error_mv\n")
         for code in range(TAPS):
-            table.write(f"{code},{circuit['codes'][code]:.7f},{modelled[code]:.7f},{errors['codes'][code]:.4f}\n")
-
-    figures = {"max_error_mv": max(abs(value) for value in errors["codes"]),
-               "error_cold_mv": max(abs(value) for value in errors["cold"]),
-               "error_hot_mv": max(abs(value) for value in errors["hot"]),
-               "error_vmin_mv": max(abs(value) for value in errors["vmin"]),
-               "error_vmax_mv": max(abs(value) for value in errors["vmax"]),
-               "error_load_mv": max(abs(value) for value in errors["load"]),
-               "startup_delay_us": parameters["startup_delay_ns"] / 1e3,
-               "settle_tau_us": parameters["settle_tau_ns"] / 1e3}
+            table.write(f"{code},{circuit['codes'][code]:.7f},{predicted['codes'][code]:.7f},"
+                        f"{errors['codes'][code]:.4f}\n")
     spice.print_figures(figures)
 
 

@@ -126,7 +126,14 @@ def test_full_width_digits_are_not_a_number():
 def test_huge_reading_message_is_short():
     with pytest.raises(TrimError) as caught:
         first_code("1e308", TARGET, LSB)
-    assert "1e+308 V is outside" in str(caught.value)
+    assert "reading '1e308' is outside" in str(caught.value)
+    assert len(str(caught.value)) < 80
+
+
+def test_long_typed_value_is_cut_short():
+    with pytest.raises(TrimError) as caught:
+        first_code("1" * 5000, TARGET, LSB)
+    assert "'111111111111'... (5000 characters)" in str(caught.value)
     assert len(str(caught.value)) < 80
 
 
@@ -156,6 +163,23 @@ def test_corrected_code_out_of_range_fails():
 @pytest.mark.parametrize("code", [-1, 64, "x", 36.0, None, True])
 def test_bad_code_fails(code):
     with pytest.raises(TrimError):
+        fuse_word(code)
+
+
+def test_code_with_leading_zeros():
+    assert fuse_word("063") == 0b011111
+    assert fuse_word("-0") == 0b100000
+    assert fuse_word("0" * 5000 + "7") == 0b100111
+
+
+def test_huge_integer_code_refused():
+    with pytest.raises(TrimError, match="^code of 16610 bits is outside 0 to 63$"):
+        fuse_word(10 ** 5000)
+
+
+@pytest.mark.parametrize("code", [None, "", "  "])
+def test_missing_code_is_missing(code):
+    with pytest.raises(TrimError, match="^code is missing$"):
         fuse_word(code)
 
 
@@ -196,3 +220,53 @@ def test_cli_bad_reading_fails(reading):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "error" in result.stderr
+
+
+def check_refusal(result, *quoted):
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "Traceback" not in result.stderr
+    assert result.stderr.startswith("trim_code: error: ")
+    assert len(result.stderr.splitlines()) == 1
+    for text in quoted:
+        assert text in result.stderr
+
+
+# refusals quote what was typed
+def test_cli_code_of_5000_digits_refused():
+    code = "1" * 5000
+    result = run_script("fuse", "--code", code)
+    check_refusal(result, "code '111111111111'... (5000 characters) is outside 0 to 63")
+
+
+def test_cli_negative_code_of_5000_digits_refused():
+    result = run_script("correct", "--code", "-" + "9" * 5000, "--reading", "1.2",
+                        "--target", "1.2", "--lsb", "0.0025")
+    check_refusal(result, "(5001 characters) is outside 0 to 63")
+
+
+@pytest.mark.parametrize("step", ["fuse", "correct"])
+def test_cli_missing_code_refused(step):
+    arguments = [step]
+    if step == "correct":
+        arguments += ["--reading", "1.2", "--target", "1.2", "--lsb", "0.0025"]
+    result = run_script(*arguments)
+    check_refusal(result, "code is missing")
+    assert "None" not in result.stderr
+
+
+@pytest.mark.parametrize("arguments, quoted", [
+    (["first", "--reading", "1e400", "--target", "1.2", "--lsb", "0.0025"],
+     "reading '1e400' is not a finite number"),
+    (["first", "--reading", "1" * 400, "--target", "1.2", "--lsb", "0.0025"],
+     "reading '111111111111'... (400 characters) is not a finite number"),
+    (["first", "--reading", "1.2", "--target", "1.2", "--lsb", "0e3"],
+     "lsb '0e3' is outside"),
+    (["first", "--reading", "0.00", "--target", "1.2", "--lsb", "0.0025"],
+     "reading '0.00' is outside"),
+    (["first", "--reading", "1.2", "--target", "1.5e0001", "--lsb", "0.0025"],
+     "target '1.5e0001' is outside"),
+    (["fuse", "--code", "0064"], "code '0064' is outside 0 to 63"),
+])
+def test_cli_refusal_quotes_what_was_typed(arguments, quoted):
+    check_refusal(run_script(*arguments), quoted)

@@ -24,23 +24,38 @@ class TrimError(ValueError):
     pass
 
 
+def as_given(value):
+    """Return value as it was given, quoted, and cut short when long."""
+    if isinstance(value, str) and len(value) > 24:
+        return f"{value[:12]!r}... ({len(value)} characters)"
+
+    # Give a long integer by its size, because repr() refuses more than 4300 digits.
+    if isinstance(value, int) and value.bit_length() > 80:
+        return f"of {value.bit_length()} bits"
+    return repr(value)
+
+
+def is_blank(value):
+    return value is None or (isinstance(value, str) and not value.strip())
+
+
 def parse_voltage(value, name="reading"):
     """Return value as a finite float, or raise TrimError."""
-    if value is None or (isinstance(value, str) and not value.strip()):
+    if is_blank(value):
         raise TrimError(f"{name} is missing")
     if isinstance(value, bool):
-        raise TrimError(f"{name} {value!r} is not a number")
+        raise TrimError(f"{name} {as_given(value)} is not a number")
     if isinstance(value, str):
         if not NUMBER.fullmatch(value.strip()):
-            raise TrimError(f"{name} {value!r} is not a number")
-        value = float(value)
+            raise TrimError(f"{name} {as_given(value)} is not a number")
+        number = float(value)
     elif isinstance(value, (int, float)):
-        value = float(value)
+        number = float(value)
     else:
-        raise TrimError(f"{name} {value!r} is not a number")
-    if not math.isfinite(value):
-        raise TrimError(f"{name} {value!r} is not a finite number")
-    return value
+        raise TrimError(f"{name} {as_given(value)} is not a number")
+    if not math.isfinite(number):
+        raise TrimError(f"{name} {as_given(value)} is not a finite number")
+    return number
 
 
 def check_reading(value, name="reading"):
@@ -48,7 +63,7 @@ def check_reading(value, name="reading"):
     voltage = parse_voltage(value, name)
     if not READING_MIN <= voltage <= READING_MAX:
         raise TrimError(
-            f"{name} {voltage:g} V is outside {READING_MIN} to {READING_MAX} V")
+            f"{name} {as_given(value)} is outside {READING_MIN} to {READING_MAX} V")
     return voltage
 
 
@@ -58,23 +73,36 @@ def check_lsb(value):
     lsb = parse_voltage(value, "lsb")
     if not LSB_MIN <= lsb <= LSB_MAX:
         raise TrimError(
-            f"lsb {lsb:g} V is outside {LSB_MIN} to {LSB_MAX} V (give it in volts)")
+            f"lsb {as_given(value)} is outside {LSB_MIN} to {LSB_MAX} V (give it in volts)")
     return lsb
 
 
 def check_code(value, name="code"):
     """Return a code that lies in 0 to 63."""
+    if is_blank(value):
+        raise TrimError(f"{name} is missing")
     if isinstance(value, bool):
-        raise TrimError(f"{name} {value!r} is not an integer")
+        raise TrimError(f"{name} {as_given(value)} is not an integer")
+    outside = TrimError(f"{name} {as_given(value)} is outside {CODE_MIN} to {CODE_MAX}")
     if isinstance(value, str):
-        if not INTEGER.fullmatch(value.strip()):
-            raise TrimError(f"{name} {value!r} is not an integer")
-        value = int(value)
-    if not isinstance(value, int):
-        raise TrimError(f"{name} {value!r} is not an integer")
-    if not CODE_MIN <= value <= CODE_MAX:
-        raise TrimError(f"{name} {value} is outside {CODE_MIN} to {CODE_MAX}")
-    return value
+        text = value.strip()
+        if not INTEGER.fullmatch(text):
+            raise TrimError(f"{name} {as_given(value)} is not an integer")
+
+        # Judge a long code by its digits, because int() refuses more than 4300 of them.
+        digits = text.lstrip("+-").lstrip("0")
+        if len(digits) > 2:
+            raise outside
+        code = int(digits or "0")
+        if text.startswith("-"):
+            code = -code
+    elif isinstance(value, int):
+        code = value
+    else:
+        raise TrimError(f"{name} {as_given(value)} is not an integer")
+    if not CODE_MIN <= code <= CODE_MAX:
+        raise outside
+    return code
 
 
 def round_half_away(value):

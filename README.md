@@ -206,7 +206,11 @@ selected tap) and of the buffer (offset, output resistance, supply sensitivity),
 delay and time constant after VDDA crosses its threshold. It runs under Icarus and Verilator.
 The `model` bench fits its parameters at each corner from block runs of the extracted core and
 the schematic buffer, runs the fitted model at all 64 codes at 27 C and compares it with 64
-checked operating points of the whole circuit (`model.max_error_mv`, at most 1 mV). The fitted
+checked operating points of the whole circuit (`model.max_error_mv`, at most 1 mV). At 27 C the
+fit pins VEB3 and the PTAT gain to the same core run, so that row cannot see the model's
+temperature, supply or load terms. The own row `model_away` judges them on codes 0, 32 and 63 of
+the whole circuit at -40 and 85 C, 3.0 and 3.6 V and 100 uA of load (`model.away_error_mv`, at
+most 1 mV at every corner), and a read that is missing fails the bench. The fitted
 parameters stay in the run's folder. The planted fault `tests/faults/mux_taps_swapped.patch`
 swaps taps 12 and 45 in the mux generator, and the model agreement row catches it. Records too
 long for CI, VREF over temperature at every code and over supply and load at every corner, come
@@ -254,7 +258,7 @@ Python 3 with pytest (from the distribution's python3-pytest), a Python with KLa
 (`PYTHON_EXE`), Yosys with its built-in slang front end, OpenROAD with OpenSTA and
 OpenROAD-flow-scripts (`FLOW_HOME`), the sky130A kit under `PDK_ROOT`, and `signoff`, the sign-off
 command of the machine, which judges the rows. `make plots` alone needs matplotlib (the
-distribution's python3-matplotlib), and CI does not run it. The last line of a `signoff run` is its verdict: only `SIGNOFF PASS` is signed off.
+distribution's python3-matplotlib), checks for it before anything else runs, and is not run by CI. The last line of a `signoff run` is its verdict: only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything which failed stands in `signoff/pending`.
 
 ## Time

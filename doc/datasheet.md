@@ -103,6 +103,7 @@ blocks as schematics. Typical is the tt figure where the row has one.
 | Output noise | 10 kHz, estimated from .noise | 458 | | 549 | 300 (stretch, missed) | nV/rtHz | E |
 | Whole-circuit trim and read-back | 27 C, every corner | -0.29 | | 1.21 | +-3 | mV | E |
 | Model agreement | 64 codes, 27 C | 0.085 | | 0.118 | 1 | mV | E and model |
+| Model away from its fit | codes 0, 32, 63 at -40 and 85 C, 3.0 and 3.6 V, 100 uA | 0.224 | | 0.285 | 1 (design target) | mV | E and model |
 | Core supply rejection | mid tap, 10 kHz | 47.0 | | 49.3 | 55 (design target, stretch, missed) | dB | E |
 | Overshoot after a VDDA dip to 1.0 V | 1 us edges, 10 us at 1.0 V, codes 0 and 63 | 0.01 | | 35.9 | 1 (design target, missed) | % | E |
 | Overshoot after a VDDA dip to 2.0 or 2.5 V | code 63 | 0.04 | | 40.6 | 1 (design target, missed) | % | E |
@@ -114,7 +115,9 @@ blocks as schematics. Typical is the tt figure where the row has one.
 
 View E is the extracted core with the other blocks as schematics, constant a committed value,
 RTL a run of the register's SystemVerilog, model the fitted real-valued model, and routed the
-register after the flow. Two stretch rows are missed: the output
+register after the flow. The row of the model away from its fit comes from `signoff sim
+signoff/bulref.toml model --corner C` at each corner on the circuits of commit 62e76b9, not from
+the sign-off run. Two stretch rows are missed: the output
 noise (458 to 549 nV/rtHz against 300) and the core's own supply rejection (47.0 to 49.3 dB
 against the 55 dB design target). The stretch row on the typical temperature coefficient (at
 most 30 ppm/C at tt) is met with 17.9 ppm/C. The trim range is taken from the code-0 and code-63 levels of the `startup` bench at tt (1.1465
@@ -247,5 +250,12 @@ known. The core's size is set by the matching of its mirror stacks, native pair 
 - Only the core and the trim register are laid out. The mux, level shifters, filter and buffer
   are simulated as schematics with estimated wire loads.
 - The model (`model/bulref_model.sv`) agrees with the transistors within 0.12 mV over the codes at
-  27 C, and within 0.29 mV at -40 and 85 C, 3.0 and 3.6 V and 100 uA (`doc/records.md`). Its
+  27 C, and within 0.29 mV at -40 and 85 C, 3.0 and 3.6 V and 100 uA (`doc/records.md`). At
+  27 C the fit takes VEB3 and the PTAT gain from the same core run that the 64 codes are compared
+  with, so only the row `model_away` judges the model's temperature, supply and load terms. It
+  allows 1 mV at codes 0, 32 and 63 at those five points, at every corner. The model's
   start-up threshold is a set value, not a fit.
+- The model does not cover supply dips. Its start-up envelope describes a power-up from zero
+  only: a dip below 2.5 V takes VREF to zero at once and repeats the fitted start-up, and a
+  shallower dip moves VREF only by the supply slope. Neither shows the overshoot of the
+  brown-out rows above, so judge a dip on the transistors (`brownout` bench).

@@ -20,8 +20,11 @@ C_load.csv (the same codes at 27 C and the corner's supply, 0 to 100 uA) and sum
 Run on 2026-12-25, on the circuits of commit 84054f1, with `signoff sim signoff/bulref.toml model --corner C --samples 0`, at 27 C
 and the corner's supply. The circuit figures come from the extracted core with the other blocks as
 schematics, and every error is the model minus the circuit. The row model_agreement allows 1 mV
-on the 64 codes. The other columns take codes 0, 32 and 63 away from the corner's own point and
-gate nothing.
+on the 64 codes. The other columns take codes 0, 32 and 63 away from the corner's own point, and
+the own row model_away allows 1 mV on the largest of them (`model.away_error_mv`). The runs
+`signoff sim signoff/bulref.toml model --corner C` on the circuits of commit 62e76b9 gave the same
+figures to the digits given, and model_away read 0.2235 mV at tt, 0.2321 mV at slow_cold and
+0.2849 mV at fast_hot.
 
 | corner | 64 codes, mV | -40 C, mV | 85 C, mV | 3.0 V, mV | 3.6 V, mV | 100 uA, mV | run time |
 |---|---:|---:|---:|---:|---:|---:|---:|
