@@ -13,7 +13,7 @@ XMT tail bias VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 m=2 mult=2 ad=5.8 
 XMX drain_inp bias VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=120 l=6 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ 1 uA more in XMC2 lowers the compensation node impedance, 720 um2 because its error against XMY is an input offset
 XMY return_gate bias VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=120 l=6 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ matches XMX, feeds the return diode
 XMPD return_gate return_gate VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=10 l=16 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ diode of the return, long for low gm/Id, 160 um2
-XMD out sink_gate VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 m=36 mult=36 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 36 uA pull-down
+XMD out sink_gate VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 m=24 mult=24 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 24 uA pull-down, fewer units cost phase margin at 50 pF
 XML limit_source bias VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 m=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1 uA limit leg
 XMLC limit_gate ibias limit_source VSSA sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit size, holds XML at the diode's drain voltage
 
@@ -30,10 +30,11 @@ XM4 stage1 mirror VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=2.9 as=2.9 
 * at VREF and must keep its size for XMS.
 XMP stage1 return_gate VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=10 l=16 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches XMPD
 
-* Follow a rising VDDA at stage1
-* XCR makes XMPD carry C*dV/dt while VDDA rises, and XMP copies that into stage1, so stage1 keeps
-* pace with VDDA. A capacitor on stage1 itself would load the second stage and cost phase margin.
-XCR return_gate VSSA sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.25 pF, about the capacitance of stage1 to ground; more starves XMP for microseconds after a falling edge
+* Follow VDDA at stage1
+* XCV draws C*dV/dt from the cascode's source while VDDA moves, so XMC2 sinks that much less from
+* stage1 and stage1 keeps pace with VDDA. A capacitor on stage1 itself loads the second stage and
+* costs phase margin, and a copy through the return mirror lagged the edge by 0.2 us.
+XCV drain_inp VDDA sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, matches the ground capacitance of stage1 within 10 %
 
 * Limit the output current
 XMLD limit_gate limit_gate VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ limit unit at 1 uA
@@ -75,9 +76,21 @@ XMIN bad ok VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.
 
 * Switch off the pull-down during the hold
 * Otherwise XMD empties CLOAD while XM6 is held off, and the loop then slews VREF back up at the
-* current limit on release.
-XMDG bias ok sink_gate VSSA sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pass to XMD's gate, about 10 kOhm when on
-XMDP sink_gate bad VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties XMD's gate
+* current limit on release. held rises only once XMH is off, and run follows it slowly, so XMD
+* comes back after stage1 is released.
+XMJP held hold VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong against XMJN, so held falls only with hold near VDDA
+XMJN held hold VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMKP run held VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, delays run
+XMKN run held VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCK run VSSA sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 72 fF
+XMDG bias run sink_gate VSSA sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pass to XMD's gate, about 10 kOhm when on
+XMDP sink_gate held VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties XMD's gate
 XMDK out bias VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.1 uA left on, so a held output with VREF above the trip is no operating point
+
+* Return the charge of the hold
+* Holding stage1 at VDDA instead of a VSG below it lifts VREF through XCD, by about 15 mV at 50 pF,
+* and the cascode's source lifts it through XCC. XCQ takes the same charge back, because hold falls
+* from VDDA to 0 V as stage1 rises, and gives it back when both return.
+XCQ out hold sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5 $ 0.55 pF, set by the peak after a dip to 1.0 V at tt and fast_hot
 
 .ends bulref_buffer
