@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BUILD := build
 
-.PHONY: all circuit netlists cosim layout layout-png setup test pytest signoff trim target budget crossings plots clean
+.PHONY: all circuit netlists cosim layout layout-png setup test pytest signoff trim target budget crossings transients plots clean
 
 all: circuit cosim layout
 
@@ -111,6 +111,10 @@ plots: all
 # each block's shortest bench at the crossings of the ranges, run once outside CI
 crossings: all
 	bash crossings/run.sh | tee $(BUILD)/crossings.txt
+
+# load and line transients at three corners, written into doc/records.md, outside CI
+transients: all
+	$(PYTHON) benches/transients.py
 
 clean:
 	rm -rf $(BUILD) spec

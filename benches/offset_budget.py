@@ -37,20 +37,22 @@ GROUPS = [
 # resistor groups: first unit, the node where the step goes in, unit count
 RESISTORS = [("R1", "XRR0", "r1top", "R1_UNITS"), ("string under tap 32", "XRB0", "tap0", None)]
 
-CONTROL = """\
-op
-let vref_27 = v(vref)
-let step_27 = v(xref.tap33) - v(xref.tap32)
-let core_27 = @r.xref.xcore.xrr0.rbody[i]
-print vref_27 step_27 core_27
-save v(vref) v(xref.tap32) v(xref.tap33)
-dc temp -40 85 125
-let vref_cold = v(vref)[0]
-let vref_hot = v(vref)[1]
-let step_cold = v(xref.tap33)[0] - v(xref.tap32)[0]
-let step_hot = v(xref.tap33)[1] - v(xref.tap32)[1]
-print vref_cold vref_hot step_cold step_hot
-"""
+# checked operating points at 27, -40 and 85 C
+# A .dc sweep from -40 to 85 C landed on VREF of 20 uV at 85 C in every run, which nothing checked.
+TEMPERATURE_C = {"27": 27, "cold": -40, "hot": 85}
+
+
+def control():
+    _, checked_op = spice.settled_parts()
+    lines = []
+    for label, celsius in TEMPERATURE_C.items():
+        lines += [f"option temp={celsius}", checked_op,
+                  f"let vref_{label} = v(vref)",
+                  f"let step_{label} = v(xref.tap33) - v(xref.tap32)",
+                  f"print vref_{label} step_{label}"]
+        if label == "27":
+            lines += ["let core_27 = @r.xref.xcore.xrr0.rbody[i]", "print core_27"]
+    return "\n".join(lines)
 
 
 def progress(message):
@@ -91,7 +93,12 @@ def pnp_sigmas(bjt):
 
 
 def mos_devices(cells):
-    """Return every MOS of the core and buffer with its cell, model, W, L and mult."""
+    """Return {(cell, device): (model, W, L, mult, instances)} of every MOS of the core and buffer.
+
+    The fingers of one device, NAME_0, NAME_1 and on, are folded into NAME with their widths added.
+    Each finger draws its own mismatch, and one step on all of them with the sigma of the whole
+    width gives the same share at VREF as the fingers' own draws.
+    """
     devices = {}
     for cell in ("bulref_core", "bulref_buffer"):
         for line in cells[cell].splitlines():
@@ -99,8 +106,16 @@ def mos_devices(cells):
             if not match:
                 continue
             values = dict(re.findall(r"(\w+)=([0-9.eE+-]+)", match.group(3)))
-            devices[(cell, match.group(1))] = (match.group(2), float(values["w"]), float(values["l"]),
-                                               float(values.get("mult", 1)))
+            instance, model = match.group(1), match.group(2)
+            width, length, mult = float(values["w"]), float(values["l"]), float(values.get("mult", 1))
+            key = (cell, re.sub(r"_\d+$", "", instance))
+            if key in devices:
+                known_model, known_width, known_length, known_mult, instances = devices[key]
+                if (known_model, known_length, known_mult) != (model, length, mult):
+                    raise ValueError(f"{instance} differs from the other fingers of {key[1]} in {cell}")
+                devices[key] = (model, known_width + width, length, mult, instances + [instance])
+            else:
+                devices[key] = (model, width, length, mult, [instance])
     return devices
 
 
@@ -111,15 +126,16 @@ def edit(cells, cell, change):
     return "\n".join(text[name] for name in spice.CELLS)
 
 
-def gate_step(name, value):
-    """Put a source of value in series with the gate of name."""
+def gate_step(instances, value):
+    """Put one source of value in series with the gates of instances, the fingers of one device."""
     def change(line):
         words = line.split()
-        if not words or words[0] != name:
+        if not words or words[0] not in instances:
             return line
         gate = words[2]
         words[2] = f"{gate}_step"
-        return " ".join(words) + f"\nVstep {gate}_step {gate} {value}"
+        source = f"\nVstep {gate}_step {gate} {value}" if words[0] == instances[0] else ""
+        return " ".join(words) + source
     return change
 
 
@@ -161,7 +177,7 @@ def run_case(directory, label, netlist):
     (folder / ".spiceinit").write_text(spice.SPICEINIT)
     path = folder / "cells.spice"
     path.write_text(netlist)
-    figures = spice.run(folder, "run", spice.settled_deck(f"Bulref offset budget, {label}", CONTROL,
+    figures = spice.run(folder, "run", spice.settled_deck(f"Bulref offset budget, {label}", control(),
                                                           netlist=str(path.resolve())))
     names = [f"{kind}_{t}" for kind in ("vref", "step") for t in TEMPERATURES]
     values = spice.need(figures, *names, "core_27", run_name=label)
@@ -196,7 +212,10 @@ def main():
     constants = {model: kit_constant(global_text, f"sw_mm_vth0_sky130_fd_pr__{model}")
                  for model in ("pfet_g5v0d10v5", "nfet_g5v0d10v5")}
     constants["nfet_05v0_nvt"] = kit_constant(global_text, "sw_mm_vth0_sky130_fd_pr__nfet_01v8_nat")
-    devices = mos_devices(cells)
+    try:
+        devices = mos_devices(cells)
+    except ValueError as error:
+        spice.fail(str(error))
     unit_ohms, unit_sigma = unit_resistor(cells)
     generator = (spice.ROOT / "circuit" / "gen_core.py").read_text()
     r1_units = int(re.search(r"^R1_UNITS = (\d+)", generator, re.MULTILINE).group(1))
@@ -225,11 +244,11 @@ def main():
                                     pnp_sigma[kind] * math.sqrt(units) / STEP_RELATIVE,
                                     f"{pnp_sigma[kind] * 100:.3f} % a unit"))
             continue
-        for (device_cell, name), (model, width, length, mult) in devices.items():
+        for (device_cell, name), (model, width, length, mult, instances) in devices.items():
             if device_cell != cell or not re.fullmatch(pattern, name):
                 continue
             sigma = constants[model] / math.sqrt(width * length * mult)
-            cases.append((f"{cell}_{name}", edit(cells, cell, gate_step(name, STEP_V)) + probe))
+            cases.append((f"{cell}_{name}", edit(cells, cell, gate_step(instances, STEP_V)) + probe))
             count = f" x {mult:g}" if mult > 1 else ""
             entries.append((group, name, f"{cell}_{name}", sigma / STEP_V,
                             f"W={width:g} L={length:g}{count}, {sigma * 1e3:.3f} mV"))

@@ -17,10 +17,12 @@ CASCODE_UNIT_KOHM = 5.36  # one 1.41 x 22.12 um res_high_po unit at 27 C
 MAIN_W = 60
 MAIN_L = 20
 MAIN_STACK = 3
+MAIN_FINGERS = 4
 SPARE_W = 18
 SPARE_L = 20
 NATIVE_W = 100
 NATIVE_L = 24
+NATIVE_FINGERS = 8
 
 HEADER = """\
 * bulref core
@@ -36,11 +38,8 @@ TEMPLATE = """\
 * pmos cascodes
 * W/L of 8 keeps Vdsat near 0.1 V, so two devices fit above MN1 at 3.0 V, ss, -40 C
 * small drains, because their coupling from VDDA into MN1's drain sets the core's supply rejection
-XMC2 pa pb pa2 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMC1 d1 pb pa1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMC3 tap63 pb pa3 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMC4 ibias pb pa4 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMC5 vbn pb pa5 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* MC1 to MC4 are 10 um wide in two 5 um fingers, MC5 one finger
+{cascodes}
 
 * cascode bias resistor, {cascode_units} units of {cascode_l} um, {cascode_kohm:.0f} kOhm at 27 C
 * its PTAT drop, about 0.2 V at 27 C, holds the main devices just out of triode
@@ -57,12 +56,13 @@ XMC5 vbn pb pa5 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1.25 ad=1.45 as=1.45 pd=
 * MK1 as a diode gives MN1 the same drain voltage as MN2
 * L=0.85 lowers MN2's drain, so MK2 keeps its margin under the stacked mains when cold
 * longer would take it from the natives, whose margin is least at ff, 85 C (0.12 V)
-XMK1 d1 d1 d1n VSSA sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.85 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMK2 pb d1 d2 VSSA sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.85 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 10 um wide in two 5 um fingers
+{nmos_cascodes}
 
 * level shift follower
 * moderate inversion at 0.5 uA, 0.1 to 0.3 V more gate drive than the cascodes
-XMF VDDA d1 vg VSSA sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 10 um wide in two 5 um fingers
+{follower}
 XMFS vg vbn VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * follower bridge
@@ -74,13 +74,13 @@ XMB vbn vbn VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8
 
 * start-up
 * four long devices in series limit the pull-up to about 0.4 uA
-* XMSK mirrors it 16 to 1 from XMSD and draws at most about 11 uA from pa, which takes the
-* 35 pF of the mirror gates down in a few us. At 2 um it drew 0.8 uA and the core needed 40 to
-* 80 us. Pulling pa to ground with no bound lifted the taps to 2 V at power-up.
+* XMSK, two 8 um fingers, mirrors it 16 to 1 from XMSD and draws at most about 11 uA from pa,
+* which takes the 35 pF of the mirror gates down in a few us. At 2 um it drew 0.8 uA and the core
+* needed 40 to 80 us. Pulling pa to ground with no bound lifted the taps to 2 V at power-up.
 {pullup}
 XMSS sx vbn VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMSD sx sx VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSK pa sx VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+{kick}
 
 * pnp array, Q1 in the centre, Q2 in the ring
 XQ1 VSSA VSSA e1 sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -114,23 +114,37 @@ def mos(name, drain, gate, source, body, model, w, l):
             f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}")
 
 
-def stack(name, drain, gate, source, body, model, w, l, count):
-    """Return count equal devices in series, the one named name at the drain."""
+def fingers(name, drain, gate, source, body, model, w, l, count):
+    """Return one device of width w as count instances of one finger each, named name_0 on.
+
+    The kit's models are binned by W and L, and a device as wide as all its fingers can take
+    another bin than the fingers that the layout draws, so the netlist writes the fingers.
+    """
+    return [mos(f"{name}_{k}", drain, gate, source, body, model, w / count, l) for k in range(count)]
+
+
+def stack(name, drain, gate, source, body, model, w, l, count, parts=1):
+    """Return count equal devices in series, the one named name at the drain, each in parts fingers."""
     nodes = [drain] + [f"{name.lower()[1:]}s{k}" for k in range(1, count)] + [source]
     names = [name] + [f"{name}S{k}" for k in range(1, count)]
-    return [mos(names[k], nodes[k], gate, nodes[k + 1], body, model, w, l) for k in range(count)]
+    return [line for k in range(count)
+            for line in fingers(names[k], nodes[k], gate, nodes[k + 1], body, model, w, l, parts)]
 
 
 def mains_block():
     """Return the mirror's main devices: three matched stacks, the bias copy and the half unit."""
     area = MAIN_W * MAIN_L * MAIN_STACK
+    finger = MAIN_W / MAIN_FINGERS
     lines = [f"* stacks of {MAIN_STACK} devices of {MAIN_W} x {MAIN_L} um, {area} um2 a branch",
              "* their current ratios set a constant error at VREF, which the trim turns into slope",
-             "* the drain-side device of each stack carries half of its error"]
+             "* the drain-side device of each stack carries half of its error",
+             f"* each device in {MAIN_FINGERS} fingers of {finger:g} um, as drawn"]
     for index, drain in [(2, "pa2"), (1, "pa1"), (3, "pa3")]:
-        lines += stack(f"XMP{index}", drain, "pa", "VDDA", "VDDA", "pfet_g5v0d10v5", MAIN_W, MAIN_L, MAIN_STACK)
+        lines += stack(f"XMP{index}", drain, "pa", "VDDA", "VDDA", "pfet_g5v0d10v5", MAIN_W, MAIN_L, MAIN_STACK,
+                       MAIN_FINGERS)
     lines += ["* buffer bias copy at the stacks' W/L, so ibias stays at the branch current",
-              mos("XMP4", "pa4", "pa", "VDDA", "VDDA", "pfet_g5v0d10v5", SPARE_W, SPARE_L),
+              "* two fingers as wide as XMP5",
+              *fingers("XMP4", "pa4", "pa", "VDDA", "VDDA", "pfet_g5v0d10v5", SPARE_W, SPARE_L, 2),
               "* half unit for the nmos bias reference",
               mos("XMP5", "pa5", "pa", "VDDA", "VDDA", "pfet_g5v0d10v5", SPARE_W / 2, SPARE_L)]
     return "\n".join(lines)
@@ -138,9 +152,12 @@ def mains_block():
 
 def natives_block():
     lines = [f"* {NATIVE_W} x {NATIVE_L} um for {6 / (NATIVE_W * NATIVE_L) ** 0.5:.2f} mV threshold sigma, "
-             "a constant error that the string's gain of about 10 carries to VREF"]
-    lines.append(mos("XMN1", "d1n", "vg", "e1", "VSSA", "nfet_05v0_nvt", NATIVE_W, NATIVE_L))
-    lines.append(mos("XMN2", "d2", "vg", "r1top", "VSSA", "nfet_05v0_nvt", NATIVE_W, NATIVE_L))
+             "a constant error that the string's gain of about 10 carries to VREF",
+             f"* each in {NATIVE_FINGERS} fingers of {NATIVE_W / NATIVE_FINGERS:g} um, as drawn",
+             "* A single 100 um device falls in the fingers' model bin but misses their narrow-width terms,",
+             "* which moved VREF by 0.14 mV."]
+    lines += fingers("XMN1", "d1n", "vg", "e1", "VSSA", "nfet_05v0_nvt", NATIVE_W, NATIVE_L, NATIVE_FINGERS)
+    lines += fingers("XMN2", "d2", "vg", "r1top", "VSSA", "nfet_05v0_nvt", NATIVE_W, NATIVE_L, NATIVE_FINGERS)
     return "\n".join(lines)
 
 
@@ -152,10 +169,20 @@ def main():
         "sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42"
         for k in range(4))
     q2 = "\n".join(f"XQ2_{k} VSSA VSSA e2 sky130_fd_pr__pnp_05v5_W3p40L3p40" for k in range(8))
+    cascodes = [line for name, drain, source in [("XMC2", "pa", "pa2"), ("XMC1", "d1", "pa1"),
+                                                 ("XMC3", "tap63", "pa3"), ("XMC4", "ibias", "pa4")]
+                for line in fingers(name, drain, "pb", source, "VDDA", "pfet_g5v0d10v5", 10, 1.25, 2)]
+    cascodes.append(mos("XMC5", "vbn", "pb", "pa5", "VDDA", "pfet_g5v0d10v5", 5, 1.25))
+    nmos_cascodes = (fingers("XMK1", "d1", "d1", "d1n", "VSSA", "nfet_g5v0d10v5", 10, 0.85, 2)
+                     + fingers("XMK2", "pb", "d1", "d2", "VSSA", "nfet_g5v0d10v5", 10, 0.85, 2))
+    follower = fingers("XMF", "VDDA", "d1", "vg", "VSSA", "nfet_g5v0d10v5", 10, 2, 2)
+    kick = fingers("XMSK", "pa", "sx", "VSSA", "VSSA", "nfet_g5v0d10v5", 16, 4, 2)
     string = [unit(f"T{k}", f"tap{k}", f"tap{k - 1}") for k in range(TAPS - 1, 0, -1)]
     string += chain("B", "tap0", "e3", BASE_UNITS)
     text = TEMPLATE.format(
         taps=taps, pullup=pullup, q2=q2, mains=mains_block(), natives=natives_block(),
+        cascodes="\n".join(cascodes), nmos_cascodes="\n".join(nmos_cascodes), follower="\n".join(follower),
+        kick="\n".join(kick),
         cascode="\n".join(chain("C", "pa", "pb", CASCODE_UNITS, "VDDA", CASCODE_L)),
         cascode_units=CASCODE_UNITS, cascode_l=CASCODE_L, cascode_kohm=CASCODE_UNITS * CASCODE_UNIT_KOHM,
         r1="\n".join(chain("R", "r1top", "e2", R1_UNITS)), r1_units=R1_UNITS,

@@ -11,7 +11,9 @@ sys.path.insert(0, os.path.join(HERE, "..", "circuit"))
 import gen_core  # noqa: E402
 
 # device table
-# w and l in um as in circuit/bulref_core.spice, split into equal fingers
+# w and l in um of each device, drawn as equal fingers
+# circuit/gen_core.py writes one instance a finger, so that the schematic takes the same model
+# bins and narrow-width terms as the extracted core. A change here must be made there too.
 DEVICES = {
     "MP": (60, 20, 4),      # every device of the MP1 to MP3 stacks, two fingers in each of two units
     "MP4": (18, 20, 2),
@@ -663,8 +665,8 @@ def main():
     stacks = [[(w / f, l) + stack_unit(drain[name], inner[name])] for name in ("MP1", "MP2", "MP3")]
 
     # MP4 MP5 MP4 in three diffusions, every finger as wide as MP5
-    # Keep these fingers at 9 um. Fingers of 4.5 um fall in another model bin than the netlist's
-    # 9 and 18 um devices and raised core_startup at slow_cold from 0.75 to 0.95 %.
+    # Keep these fingers at 9 um. The kit's models are binned by width, and fingers of 4.5 um fall
+    # in another bin than 9 um, which raised core_startup at slow_cold from 0.75 to 0.95 %.
     w, l, f = DEVICES["MP5"]
     assert f == 1 and DEVICES["MP4"] == (2 * w, l, 2)
     middle = [(w, l, ["VDDA", "VDDA", "pa4"], ["VDDA", "pa"]), (w, l, ["VDDA", "pa5"], ["pa"]),

@@ -1,4 +1,4 @@
-"""Offset budget slope tests."""
+"""Offset budget tests: slope after trim and the fingers of one device."""
 
 import sys
 from pathlib import Path
@@ -7,7 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
-from offset_budget import slope_after_trim  # noqa: E402
+from offset_budget import gate_step, mos_devices, slope_after_trim  # noqa: E402
 
 KELVIN = {"cold": 233.15, "27": 300.15, "hot": 358.15}
 VREF = 1.225
@@ -59,3 +59,40 @@ def test_zero_step_fails():
 def test_missing_temperature_fails():
     with pytest.raises(KeyError):
         slope_after_trim({"27": 1e-3, "hot": 1e-3}, ptat(2.5e-3), VREF)
+
+
+# fingers of one device
+FINGERS = """\
+XMP1_0 pa1 pa mp1s1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMP1_1 pa1 pa mp1s1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMP5 pa5 pa VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=9 l=20 ad=2.61 as=2.61 pd=18.58 ps=18.58
+"""
+
+
+def cells_of(core):
+    return {"bulref_core": core, "bulref_buffer": "XM1 a b c d sky130_fd_pr__nfet_g5v0d10v5 w=80 l=4\n"}
+
+
+def test_fingers_fold_into_one_device():
+    devices = mos_devices(cells_of(FINGERS))
+    assert devices[("bulref_core", "XMP1")] == ("pfet_g5v0d10v5", 30.0, 20.0, 1.0, ["XMP1_0", "XMP1_1"])
+    assert devices[("bulref_core", "XMP5")] == ("pfet_g5v0d10v5", 9.0, 20.0, 1.0, ["XMP5"])
+    assert devices[("bulref_buffer", "XM1")][1:3] == (80.0, 4.0)
+
+
+def test_finger_order_does_not_matter():
+    swapped = "\n".join(reversed(FINGERS.splitlines())) + "\n"
+    assert mos_devices(cells_of(swapped))[("bulref_core", "XMP1")][:4] == ("pfet_g5v0d10v5", 30.0, 20.0, 1.0)
+
+
+def test_fingers_of_unequal_length_fail():
+    with pytest.raises(ValueError):
+        mos_devices(cells_of(FINGERS.replace("w=15 l=20 ad=4.35", "w=15 l=10 ad=4.35", 1)))
+
+
+def test_one_step_moves_every_finger():
+    lines = [gate_step(["XMP1_0", "XMP1_1"], 1e-3)(line) for line in FINGERS.splitlines()]
+    text = "\n".join(lines)
+    assert text.count("Vstep pa_step pa 0.001") == 1
+    assert text.count(" pa_step ") == 3
+    assert lines[2] == FINGERS.splitlines()[2]

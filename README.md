@@ -94,7 +94,8 @@ the core's own supply rejection are missed as well. The sigma of the untrimmed e
 samples reads 3.18 mV against 1.95 mV in the run before the core's last resize: the change of
 the cascode bias resistor's unit count redraws every mismatch sample, and the offset budget
 (`doc/offset_budget.md`) gives 3.1 mV. The runs at the crossings of the ranges are in
-`doc/crossings.md`, and each finding with its fix in `doc/design_review.rst`.
+`doc/crossings.md`, and each finding with its fix in `doc/design_review.rst`. The load and line
+transients, which no row judges, are in `doc/records.md` (`make transients`).
 
 ## Layout
 
@@ -102,7 +103,8 @@ The core is drawn by one script, `layout/bulref_core.py`, with KLayout's Python 
 layout` writes `build/gds/bulref_core.gds`, and `make layout-png` renders the picture below
 (`doc/layout_core.png`, written by that target with KLayout's own renderer). Device sizes and
 finger counts are in the table at the top of the script, and the resistor counts come from
-`circuit/gen_core.py`, so a resized device is a one-line change that LVS checks.
+`circuit/gen_core.py`, so a resized device is a change to that table and to the generator, which
+LVS and the pytest suite check.
 
 ![bulref_core layout](doc/layout_core.png)
 
@@ -132,8 +134,14 @@ branch therefore has the array's centroid, and the inner nodes of each stack (mp
 the two units through the channel. The gate tracks of the seven rows join on a metal3 spine over
 their n-wells, so a single stub of pa crosses the quiet tracks. The middle row holds MP5, one 9 um finger, between the two 9 um
 fingers of MP4. Each finger has a diffusion of its own, and the two of MP4 carry the row's dummy
-fingers. Fingers of 4.5 um would fall in another model bin than the netlist's devices (see
-`doc/failures.md`).
+fingers.
+
+The kit's models are binned by W and L, and inside a bin they still depend on W, so a device
+simulated as wide as all its fingers is not the device that is drawn. `circuit/gen_core.py`
+therefore writes every device of the core as one instance a drawn finger (XMP1_0 to XMP1_3 for
+the 60 um XMP1, and so on), and the schematic core gives the extracted core's VREF at tt within
+0.1 uV (see `doc/failures.md`). When you change a size or a finger count in the layout's device
+table, change it in the generator too. `tests/test_core_fingers.py` fails until both agree.
 
 Every array and row has its own guard ring: p-tap rings at VSSA around the PNP arrays, the string
 and the NMOS rows, and n-tap rings at VDDA in the n-wells of the PMOS rows and the cascode bias
@@ -226,6 +234,7 @@ from the fitted model through `make records` and are kept in `doc/records.md`.
     make flow-png     doc/flow_trim.png from the routed register's GDS
     make plots        the datasheet's curves in doc/plots/ from signoff sim runs (outside CI)
     make records      the model bench at each corner, then the model's long records (outside CI)
+    make transients   load and line transients at three corners into doc/records.md (outside CI)
     make test         the project's tests, then signoff run on each configuration in signoff/
 
 Each command builds what it needs first (the Verilator library of the trim register for d_cosim,

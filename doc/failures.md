@@ -325,7 +325,9 @@ diffusion, MP4 MP5 MP4. `signoff run signoff/bulref_core.toml` gave 1.059 % in c
 slow_cold, over the 1 % limit, against 0.745 % for the schematic. Scratch runs of that bench's deck
 with parts of the extraction put back into the schematic found the cause. Splitting XMP4 and
 XMP5 of the schematic into 4.5 um fingers alone gave 0.949 %, and 9 um fingers gave 0.745 %,
-because the kit's models are binned by width and 4.5 um falls in another bin than 9 and 18 um.
+because the kit's models are binned by width and 4.5 um falls in another bin (3 to 7 um) than
+9 um (7 to 15 um). The netlist's 18 um XMP4 lay in a third bin (15 to 20 um) until the netlist was
+written in drawn fingers (see the last entry).
 Splitting the mains into 15 um fingers and the natives into 12.5 or 25 um fingers moved it by
 less than 0.02 %.
 MP4 is now two 9 um fingers on either side of MP5, each in its own diffusion, and the extracted
@@ -400,7 +402,8 @@ of VDDA) and gives no overshoot of the tap (0.1 mV over its settled value).
 In `core_startup` at slow_cold, XMSK at w=8 gave 0.087 % and w=32 gave 0.025 %. At w=32, pa fell
 0.17 V below its settled value at 10 us while the native gates were still at 0 V, so every branch
 ran above its settled current before the core took over. That is the start of the tap overshoot
-that the unbounded XMSK gave, so w=16 was kept. The layout still draws XMSK at w=2 and must follow.
+that the unbounded XMSK gave, so w=16 was kept. The layout draws XMSK as two 8 um fingers, and
+the netlist writes them as two instances.
 
 ## VREF overshoot after a return from a brown-out
 With the core's faster start-up in place, `brownout` still gives the following overshoot with
@@ -501,3 +504,34 @@ VREF to 0.1 nV at codes 0 to 2 in a third of the time. The windows are those of
 benches/settled_op.inc. The schematic runs of the settled benches may still read up to 0.14 mV
 low at a code whose op ends in the transient op. A transient op of 200 or 300 us instead of 1 ms
 left code 32 8 to 11 mV off on the schematic, so the 1 ms window stays.
+
+## Schematic core in other model bins than the drawn fingers
+The netlist wrote each device of the core whole, while the layout draws most of them as fingers,
+so the schematic and the extracted core were simulated with different model parameters. ngspice's
+`showmod` on every size of circuit/bulref_core.spice and of the extracted core gave these bins. A
+size on a bin edge took the lower bin (W of 15 um in 7 to 15 um, L of 4 um in 2 to 4 um).
+
+| Device | Netlist W x L, um | Its bin | Drawn finger, um | Finger's bin |
+|---|---|---|---|---|
+| XMP1 to XMP3 stacks, 9 devices | 60 x 20 | phv_model.1 (W 20 um and up) | 4 of 15 | phv_model.15 (W 7 to 15 um) |
+| XMP4 | 18 x 20 | phv_model.8 (W 15 to 20 um) | 2 of 9 | phv_model.15 |
+| XMC1 to XMC4 | 10 x 1.25 | phv_model.18 | 2 of 5 | phv_model.25 |
+| XMK1, XMK2 | 10 x 0.85 | nhv_model.19 | 2 of 5 | nhv_model.33 |
+| XMF | 10 x 2 | nhv_model.18 | 2 of 5 | nhv_model.32 |
+| XMSK | 16 x 4 | nhv_model.10 | 2 of 8 | nhv_model.17 |
+| XMN1, XMN2 | 100 x 24 | nhvnative_model.1 | 8 of 12.5 | nhvnative_model.1 |
+
+Every other device is drawn as one finger of its netlist size. `signoff sim signoff/bulref.toml
+untrimmed --corner tt --samples 0` gave an error of -0.288 mV (VREF 1.225683 V) on the extracted
+core before and after the change, because the layout did not change. With `--schematic` it gave
+-0.289 mV with the whole devices, -0.427 mV with every device but the natives in fingers, and
+-0.288 mV with the natives in fingers too, within 0.1 uV of the extracted core. The close first
+figure was two errors that cancelled. The natives keep one bin either way, but the model's
+narrow-width terms still depend on W inside a bin, and a 100 um device reads VREF 0.14 mV lower
+than eight 12.5 um fingers.
+
+circuit/gen_core.py now writes every device as one instance a drawn finger (NAME_0, NAME_1 and on),
+with the nets unchanged. LVS matches 377 devices, `core_startup` is unchanged (the extracted core
+is the same), and `tests/test_core_fingers.py` checks each instance against the layout's device
+table. The offset budget folds the fingers of a device back into one step, since a common step with
+the sigma of the whole width gives the same share at VREF as the fingers' own draws.

@@ -1,4 +1,4 @@
-# Model records
+# Records
 
 The real-valued model (model/bulref_model.sv) is fitted at each corner by the `model` bench,
 from runs of the extracted core and the schematic buffer, and then stands in for the transistors
@@ -54,14 +54,14 @@ The lowest TC falls at code 32 at every corner without mismatch, and each code a
 about 6 to 7 ppm/C. These runs have no mismatch, so they say nothing of the spread of the
 trimmed TC, which the `tc` bench judges on the transistors.
 
-## Known limits
+## Known limits of the model
 
 The model's supply and load terms are single slopes, and its temperature terms hold one curvature
 for VEB3 and a constant error in delta VBE. The -40 and 85 C errors of up to 0.29 mV above come
 from those terms. The start-up threshold of 2.5 V is set, not fitted, and the start-up is fitted
 from one supply ramp at mid-code.
 
-## Failures
+## Failures of the model records
 
 None of the record runs failed. The `model` bench misses its own aim of 60 s a run, as given
 above, and the records carry the limits of the model listed above.
