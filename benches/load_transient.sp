@@ -1,11 +1,13 @@
 Bulref load transient
+.include benches/supply.inc
 .include benches/hold_code.inc
 .include circuit/bulref.spice
 .param cload=50p t_up=10u t_down=50u t_end=90u
 .csparam t_up={t_up} t_down={t_down} t_end={t_end}
 
 * supplies, 0 to 100 uA at t_up and back at t_down with 100 ns edges
-VDDA vdda 0 {vdd}
+VDDA vdda_source 0 {vdd}
+Xsupply_vdda vdda_source vdda 0 supply_network
 Iload vref 0 pwl(0 0 {t_up} 0 {t_up + 100n} 100u {t_down} 100u {t_down + 100n} 0)
 Cload vref 0 {cload}
 

@@ -127,12 +127,12 @@ rewrites this section:
 ```
 
 CI does not run these benches, because no row of signoff/bulref.toml uses them. Both hold
-mid-code at the level-shifter inputs and start from the checked operating point of
-benches/settled_op.inc. `load_transient` steps the load from 0 to 100 uA in 100 ns at 10 us and
-back at 50 us, at the corner's supply. `line_transient` raises VDDA by 0.3 V in 1 us at 10 us and
-lowers it again at 90 us, through the supply network of benches/supply.inc and with no load. The
-step starts at the corner's supply, or at 3.3 V where that would pass 3.6 V, so VDDA stays within
-3.0 to 3.6 V.
+mid-code at the level-shifter inputs, feed VDDA through the supply network of benches/supply.inc
+and start from the checked operating point of benches/settled_op.inc. `load_transient` steps the
+load from 0 to 100 uA in 100 ns at 10 us and back at 50 us, at the corner's supply.
+`line_transient` raises VDDA by 0.3 V in 1 us at 10 us and lowers it again at 90 us, with no
+load. The step starts at the corner's supply, or at 3.3 V where that would pass 3.6 V, so VDDA
+stays within 3.0 to 3.6 V.
 
 The peak is the largest excursion of VREF, either way, from its value settled before the edge.
 The settling time runs from the start of the edge to the last time step at which VREF lies more
