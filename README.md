@@ -156,13 +156,13 @@ two groups, or from a following net to the substrate, costs supply rejection (se
 | VDDA, VSSA, ibias | metal3 | upper end of its channel track |
 | tap63 to tap0 | metal4 | upper edge, in order from left to right, where the mux sits |
 
-`signoff run signoff/bulref_core.toml`, run on 2026-12-25 on commit e8fb9f2, ended `SIGNOFF PASS`.
-Its figures are of the extracted layout, with capacitance only.
+`signoff run signoff/bulref_core.toml`, run on 2026-12-26 on commit 9c97b1f (the netlist in drawn
+fingers), ended `SIGNOFF PASS`. Its figures are of the extracted layout, with capacitance only.
 
 | Check | Result |
 |---|---|
 | DRC (KLayout deck and Magic's full rules) | no violation |
-| LVS | 327 devices and 67 ports match |
+| LVS | 377 devices and 67 ports match |
 | Size | 202.5 by 437.5 um, bulref_core.area_um2 = 88598 |
 | Extracted wiring capacitance | 7011 fF |
 | core_startup error at 100 us (at most 1 %) | 0.0011 to 0.0371 %, worst at slow_cold |

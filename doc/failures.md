@@ -508,17 +508,21 @@ left code 32 8 to 11 mV off on the schematic, so the 1 ms window stays.
 ## Schematic core in other model bins than the drawn fingers
 The netlist wrote each device of the core whole, while the layout draws most of them as fingers,
 so the schematic and the extracted core were simulated with different model parameters. ngspice's
-`showmod` on every size of circuit/bulref_core.spice and of the extracted core gave these bins. A
-size on a bin edge took the lower bin (W of 15 um in 7 to 15 um, L of 4 um in 2 to 4 um).
+`showmod` on every size of circuit/bulref_core.spice and of the extracted core gave the bins below.
+They hold in the compatibility mode of every run in the project (`set ngbehavior=hsa`, in the
+.spiceinit that sign-off writes and in that of benches/spice.py), where a size on a bin edge takes
+the upper bin: W of 15 um falls in 15 to 20 um, an NMOS W of 5 um in 5 to 7 um, L of 2 um in 2
+to 4 um and L of 4 um in 4 to 8 um. ngspice started without that .spiceinit takes the lower bin
+at every edge, so read the bins with the .spiceinit of a run.
 
 | Device | Netlist W x L, um | Its bin | Drawn finger, um | Finger's bin |
 |---|---|---|---|---|
-| XMP1 to XMP3 stacks, 9 devices | 60 x 20 | phv_model.1 (W 20 um and up) | 4 of 15 | phv_model.15 (W 7 to 15 um) |
-| XMP4 | 18 x 20 | phv_model.8 (W 15 to 20 um) | 2 of 9 | phv_model.15 |
+| XMP1 to XMP3 stacks, 9 devices | 60 x 20 | phv_model.1 (W 20 um and up) | 4 of 15 | phv_model.8 (W 15 to 20 um) |
+| XMP4 | 18 x 20 | phv_model.8 | 2 of 9 | phv_model.15 (W 7 to 15 um) |
 | XMC1 to XMC4 | 10 x 1.25 | phv_model.18 | 2 of 5 | phv_model.25 |
-| XMK1, XMK2 | 10 x 0.85 | nhv_model.19 | 2 of 5 | nhv_model.33 |
-| XMF | 10 x 2 | nhv_model.18 | 2 of 5 | nhv_model.32 |
-| XMSK | 16 x 4 | nhv_model.10 | 2 of 8 | nhv_model.17 |
+| XMK1, XMK2 | 10 x 0.85 | nhv_model.19 | 2 of 5 | nhv_model.26 |
+| XMF | 10 x 2 | nhv_model.17 | 2 of 5 | nhv_model.24 |
+| XMSK | 16 x 4 | nhv_model.9 | 2 of 8 | nhv_model.16 |
 | XMN1, XMN2 | 100 x 24 | nhvnative_model.1 | 8 of 12.5 | nhvnative_model.1 |
 
 Every other device is drawn as one finger of its netlist size. `signoff sim signoff/bulref.toml
