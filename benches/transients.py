@@ -5,6 +5,7 @@ import datetime
 import re
 import subprocess
 import sys
+import textwrap
 import time
 from pathlib import Path
 
@@ -92,7 +93,7 @@ def load_table(runs):
     for corner in CORNERS:
         for load in LOADS:
             figures = runs[("load_transient", corner, load)]
-            lines.append(f"| {corner} | {load}F | " + edge_cells(figures) + " |")
+            lines.append(f"| {corner} | {capacitance(load)} | " + edge_cells(figures) + " |")
     return lines
 
 
@@ -104,8 +105,12 @@ def line_table(runs):
         for load in LOADS:
             figures = runs[("line_transient", corner, load)]
             supply = f"{figures['vdda_low']:.1f} to {figures['vdda_high']:.1f} V"
-            lines.append(f"| {corner} | {supply} | {load}F | " + edge_cells(figures) + " |")
+            lines.append(f"| {corner} | {supply} | {capacitance(load)} | " + edge_cells(figures) + " |")
     return lines
+
+
+def capacitance(load):
+    return f"{load[:-1]} {load[-1]}F"
 
 
 def edge_cells(figures):
@@ -141,7 +146,12 @@ Transient steps are at most 10 ns. A run stops with an error if VREF lay outside
 or moved by more than 0.1 mV in the 5 us before the first edge, or had not settled 5 us before
 the end of a window.
 
-Run on {date}, on commit {commit}, with {view}. The run took {minutes} min {rest} s.
+After a supply step the core's taps move by a few millivolts and recover over tens of
+microseconds, and the tap filter passes that to VREF as a slow tail. Where the tail stays near
+the 1 mV band it sets the settling time, so the supply step's settling time differs more between
+corners than its peak does.
+
+{textwrap.fill(f"Run on {date}, on commit {commit}, with {view}. The run took {minutes} min {rest} s.", 100)}
 
 ### Load step
 

@@ -184,8 +184,8 @@ def test_missing_view_fails():
 def test_section_replaced_in_place():
     runs = transients.parse_runs(full_output())
     text = transients.section(runs, "a view", "2000-01-01", "abc1234", 125)
-    assert "| slow_cold | 50pF | 33.1 | 0.51 | 38.9 | 0.51 |" in text
-    assert "| fast_hot | 3.3 to 3.6 V | 5pF |" in text
+    assert "| slow_cold | 50 pF | 33.1 | 0.51 | 38.9 | 0.51 |" in text
+    assert "| fast_hot | 3.3 to 3.6 V | 5 pF |" in text
     assert "2 min 5 s" in text
     document = "# Records\n\n## First\n\nkept\n"
     once = transients.replace_section(document, text)

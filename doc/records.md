@@ -15,6 +15,9 @@ results are written to build/records/: C_temperature.csv (VREF at every code fro
 5 C steps and at 27 C), C_supply.csv (codes 0, 32 and 63 at 27 C from 3.0 to 3.6 V),
 C_load.csv (the same codes at 27 C and the corner's supply, 0 to 100 uA) and summary.csv.
 
+The load and line transients in the last section are not taken from the model. They are runs of
+the transistors, made by `make transients`, and kept here because no row judges them.
+
 ## Agreement of the fit with the transistors
 
 Run on 2026-12-25, on the circuits of commit 84054f1, with `signoff sim signoff/bulref.toml model --corner C --samples 0`, at 27 C
