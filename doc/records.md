@@ -71,3 +71,58 @@ from one supply ramp at mid-code.
 
 None of the record runs failed. The `model` bench misses its own aim of 60 s a run, as given
 above, and the records carry the limits of the model listed above.
+
+## Load and line transients
+
+`make transients` runs the benches `load_transient` and `line_transient` once at each of tt,
+slow_cold and fast_hot, with 5 and 50 pF on VREF and no mismatch, two simulations at a time, and
+rewrites this section:
+
+```
+signoff sim signoff/bulref.toml load_transient line_transient --corner tt,slow_cold,fast_hot --at cload=5p,50p --samples 0 -j 2 --out build/transients
+```
+
+CI does not run these benches, because no row of signoff/bulref.toml uses them. Both hold
+mid-code at the level-shifter inputs, feed VDDA through the supply network of benches/supply.inc
+and start from the checked operating point of benches/settled_op.inc. `load_transient` steps the
+load from 0 to 100 uA in 100 ns at 10 us and back at 50 us, at the corner's supply.
+`line_transient` raises VDDA by 0.3 V in 1 us at 10 us and lowers it again at 90 us, with no
+load. The step starts at the corner's supply, or at 3.3 V where that would pass 3.6 V, so VDDA
+stays within 3.0 to 3.6 V.
+
+The peak is the largest excursion of VREF, either way, from its value settled before the edge.
+The settling time runs from the start of the edge to the last time step at which VREF lies more
+than 1 mV from its new settled value, the mean of the last 5 us before the next edge or the end.
+Transient steps are at most 10 ns. A run stops with an error if VREF lay outside 1.0 to 1.45 V
+or moved by more than 0.1 mV in the 5 us before the first edge, or had not settled 5 us before
+the end of a window.
+
+After a supply step the core's taps move by a few millivolts and recover over tens of
+microseconds, and the tap filter passes that to VREF as a slow tail. Where the tail stays near
+the 1 mV band it sets the settling time, so the supply step's settling time differs more between
+corners than its peak does.
+
+Run on 2026-12-26, on commit dadddd9, with the extracted core (capacitance only) and the other
+blocks as schematics. The run took 5 min 5 s.
+
+### Load step
+
+| corner | load capacitance | 0 to 100 uA: peak, mV | 0 to 100 uA: settling, us | 100 to 0 uA: peak, mV | 100 to 0 uA: settling, us |
+|---|---|---:|---:|---:|---:|
+| tt | 5 pF | 33.2 | 0.48 | 38.9 | 0.48 |
+| tt | 50 pF | 34.9 | 0.46 | 34.8 | 0.36 |
+| slow_cold | 5 pF | 35.5 | 0.66 | 42.6 | 0.64 |
+| slow_cold | 50 pF | 35.9 | 0.62 | 36.8 | 0.48 |
+| fast_hot | 5 pF | 29.7 | 0.36 | 34.8 | 0.35 |
+| fast_hot | 50 pF | 32.7 | 0.33 | 32.2 | 0.45 |
+
+### Supply step
+
+| corner | VDDA | load capacitance | up: peak, mV | up: settling, us | down: peak, mV | down: settling, us |
+|---|---|---|---:|---:|---:|---:|
+| tt | 3.3 to 3.6 V | 5 pF | 11.4 | 7.96 | 12.1 | 7.86 |
+| tt | 3.3 to 3.6 V | 50 pF | 12.1 | 7.96 | 13.1 | 7.86 |
+| slow_cold | 3.0 to 3.3 V | 5 pF | 13.4 | 1.95 | 14.6 | 2.06 |
+| slow_cold | 3.0 to 3.3 V | 50 pF | 14.1 | 1.92 | 15.6 | 2.02 |
+| fast_hot | 3.3 to 3.6 V | 5 pF | 9.5 | 7.59 | 10.0 | 7.53 |
+| fast_hot | 3.3 to 3.6 V | 50 pF | 10.3 | 7.59 | 10.9 | 7.53 |
