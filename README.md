@@ -95,7 +95,8 @@ samples reads 3.18 mV against 1.95 mV in the run before the core's last resize: 
 the cascode bias resistor's unit count redraws every mismatch sample, and the offset budget
 (`doc/offset_budget.md`) gives 3.1 mV. The runs at the crossings of the ranges are in
 `doc/crossings.md`, and each finding with its fix in `doc/design_review.rst`. The load and line
-transients, which no row judges, are in `doc/records.md` (`make transients`).
+transients, which no row judges, are in `doc/records.md` (`make transients`) and in the
+datasheet.
 
 ## Layout
 
