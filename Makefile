@@ -34,17 +34,18 @@ FORCE:
 # core layout, drawn with KLayout's Python module
 PYTHON_EXE ?= $(PYTHON)
 LAYOUT_GDS := $(BUILD)/gds/bulref_core.gds
+LAYOUT_PARTS := $(BUILD)/gds/bulref_core.parts.json
 
 layout: $(LAYOUT_GDS)
 
 $(LAYOUT_GDS): layout/bulref_core.py circuit/gen_core.py
 	$(PYTHON_EXE) layout/bulref_core.py
 
-# picture of the core from KLayout's own renderer
+# picture of the core from KLayout's own renderer, labelled from the outlines that the layout script writes
 layout-png: doc/layout_core.png
 
 doc/layout_core.png: $(LAYOUT_GDS) layout/render.py
-	$(PYTHON_EXE) layout/render.py $(LAYOUT_GDS) $@
+	$(PYTHON_EXE) layout/render.py $(LAYOUT_GDS) $@ --parts $(LAYOUT_PARTS) --scale 50
 
 
 # trim register for d_cosim

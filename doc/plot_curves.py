@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """Bulref datasheet curves"""
 
+import argparse
+import math
 import os
 import re
 import shutil
@@ -23,6 +25,8 @@ CONFIG = "signoff/bulref.toml"
 CORNERS = ["tt", "slow_cold", "fast_hot"]
 JOBS = os.environ.get("JOBS", "2")
 TEMPERATURES = [-40, -30, -20, -10, 0, 10, 20, 30, 40, 50, 60, 70, 80, 85]
+SHOWN_US = 100
+runs_from = None
 
 
 def progress(message):
@@ -36,6 +40,13 @@ def fail(message):
 
 def simulate(bench, corner):
     """Run one bench at one corner without mismatch and return its run folder."""
+    if runs_from:
+        out = runs_from / f"{bench}_{corner}"
+        if not (out / "spec" / bench).is_dir():
+            fail(f"{out / 'spec' / bench} is missing; make it with "
+                 f"signoff sim {CONFIG} {bench} --corner {corner} --samples 0 --out {out}")
+        progress(f"{bench} at {corner} from {out}")
+        return out / "spec" / bench
     out = BUILD / f"{bench}_{corner}"
     progress(f"signoff sim {bench} at {corner}")
     result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
@@ -97,41 +108,117 @@ def temperature_curve():
     plt.close(figure)
 
 
-# power-up with 1 and 10 us ramps at codes 0 and 63
+# power-up with 1 and 10 us ramps at codes 0 and 63, with the supplies and the fuse load
 def startup_curve():
     folder = simulate("startup", "tt")
-    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
-    control = "\n".join(["tran 50n 250u uic", "wrdata startup_curve.txt v(vref) v(vdda)"])
+    figure, (supplies, reset, code, vref) = plt.subplots(4, 1, figsize=(6, 6.4), dpi=100, sharex=True,
+                                                         gridspec_kw={"height_ratios": [1.1, 0.8, 0.8, 1.8]})
+    bits = " ".join(f"v(c{bit})" for bit in range(6))
+    control = "\n".join(["set wr_singlescale", "tran 50n 250u uic",
+                         f"wrdata startup_curve.txt v(vdda) v(vddd) v(rst_n) v(clk) {bits} v(vref)"])
     for ramp, style in (("1u", "-"), ("10u", "--")):
-        for code in (0, 63):
-            run = folder / f"tt_cload_50p_ramp_{ramp}_trim_code_{code}"
+        for trim_code, colour in ((0, "C0"), (63, "C3")):
+            run = folder / f"tt_cload_50p_ramp_{ramp}_trim_code_{trim_code}"
+            if not run.exists():
+                fail(f"{run} is missing")
             rows = rerun(run, "run.sp", control, "startup_curve")
+            rows = [row for row in rows if row[0] <= SHOWN_US * 1e-6]
             times = [row[0] * 1e6 for row in rows]
-            axis.plot(times, [row[1] for row in rows], style, label=f"VREF, code {code}, {ramp[:-1]} us ramp")
-    axis.set_xlabel("time (us)")
-    axis.set_ylabel("VREF (V)")
-    axis.set_title("Power-up, fuse load at 22.5 us, 50 pF, tt")
-    axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=8)
+
+            # fuse load on the third rising clk edge
+            edges = [row[0] * 1e6 for before, row in zip(rows, rows[1:]) if before[4] < row[2] / 2 <= row[4]]
+            if len(edges) < 3:
+                fail(f"{run.name}: {len(edges)} rising clk edges in the first {SHOWN_US} us, expected 3")
+            fuse_load_us = edges[2]
+
+            # code in force, read from the register's outputs once VDDD can drive them
+            forced = []
+            for row in rows:
+                vddd = row[2]
+                value = sum(2 ** bit for bit in range(6) if row[5 + bit] > vddd / 2)
+                forced.append(value if vddd > 1.0 else math.nan)
+
+            ramp_label = f"{ramp[:-1]} us ramp"
+            if trim_code == 0:
+                supplies.plot(times, [row[1] for row in rows], style, color="C2", label=f"VDDA, {ramp_label}")
+                supplies.plot(times, [row[2] for row in rows], style, color="C4", label=f"VDDD, {ramp_label}")
+            if trim_code == 0 and ramp == "1u":
+                reset.plot(times, [row[3] for row in rows], color="C1", label="rst_n")
+                reset.plot(times, [row[4] for row in rows], color="C7", linewidth=0.8, label="clk")
+            code.plot(times, forced, style, color=colour, label=f"fuses for {trim_code}, {ramp_label}")
+            vref.plot(times, [row[11] for row in rows], style, color=colour,
+                      label=f"code {trim_code}, {ramp_label}")
+
+    # mark the fuse load on every panel
+    for axis in (supplies, reset, code, vref):
+        axis.axvline(fuse_load_us, color="k", linestyle=":", linewidth=0.8)
+        axis.grid(True, alpha=0.3)
+    reset.annotate(f"fuse load, third clk edge, {fuse_load_us:.1f} us", xy=(fuse_load_us, 0.9),
+                   xytext=(fuse_load_us + 10, 0.9), fontsize=8, va="center",
+                   arrowprops={"arrowstyle": "->", "linewidth": 0.8})
+
+    supplies.set_ylabel("supply (V)")
+    supplies.set_title("Power-up and fuse load, 50 pF, tt")
+    supplies.legend(fontsize=7, ncol=2, loc="lower right")
+    reset.set_ylabel("VDDD\ninputs (V)")
+    reset.legend(fontsize=7, loc="lower right")
+    code.set_ylabel("code")
+    code.set_yticks([0, 32, 63])
+    code.set_ylim(-8, 71)
+    code.legend(fontsize=7, ncol=2, loc="center right")
+    vref.set_ylabel("VREF (V)")
+    vref.set_xlabel("time (us)")
+    vref.set_xlim(0, SHOWN_US)
+    vref.legend(fontsize=7, ncol=2, loc="lower right")
+    figure.align_ylabels()
     figure.tight_layout()
     figure.savefig(PLOTS / "startup.png")
     plt.close(figure)
 
 
-# buffer loop gain and phase at no load
+# buffer loop gain and phase at no load, unity gain and phase margin marked
 def loop_curve():
     folder = simulate("stability", "tt")
-    figure, (gain, phase) = plt.subplots(2, 1, figsize=(6, 4.6), dpi=100, sharex=True)
+    figure, (gain, phase) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
     control = "\n".join(["let loop_db = db(loop)", "let loop_phase = 180 / pi * cph(loop)",
                          "wrdata loop_curve.txt loop_db loop_phase"])
-    for cload in ("5p", "50p"):
+    gain_offsets = {"5p": (14, 14), "50p": (-14, -26)}
+    phase_offsets = {"5p": (-16, -14), "50p": (-16, -40)}
+    for cload, colour in (("5p", "C0"), ("50p", "C1")):
         run = folder / f"tt_cload_{cload}_iload_0"
         if not run.exists():
             fail(f"{run} is missing")
         rows = rerun(run, "run.sp", control, "loop_curve")
         frequencies = [row[0] for row in rows]
-        gain.semilogx(frequencies, [row[1] for row in rows], label=f"{cload[:-1]} pF")
-        phase.semilogx(frequencies, [row[3] for row in rows], label=f"{cload[:-1]} pF")
+        gains = [row[1] for row in rows]
+        phases = [row[3] for row in rows]
+        ugf_hz, phase_ugf = unity_gain(frequencies, gains, phases)
+        pm_deg = 180 + phase_ugf
+        check_margin(run, ugf_hz, pm_deg)
+        progress(f"loop at {cload[:-1]} pF: unity gain at {ugf_hz / 1e6:.3g} MHz, "
+                 f"phase margin {pm_deg:.1f} deg")
+
+        label = f"{cload[:-1]} pF"
+        gain.semilogx(frequencies, gains, color=colour, label=label)
+        phase.semilogx(frequencies, phases, color=colour, label=label)
+
+        # mark both curves at the unity-gain frequency
+        dx, dy = gain_offsets[cload]
+        gain.plot([ugf_hz], [0], "o", color=colour, markersize=5)
+        gain.annotate(f"unity gain {ugf_hz / 1e6:.2f} MHz", xy=(ugf_hz, 0), xytext=(dx, dy),
+                      textcoords="offset points", ha="left" if dx > 0 else "right", fontsize=8, color=colour,
+                      arrowprops={"arrowstyle": "-", "color": colour})
+        dx, dy = phase_offsets[cload]
+        phase.plot([ugf_hz], [phase_ugf], "o", color=colour, markersize=5)
+        phase.vlines(ugf_hz, -180, phase_ugf, color=colour, linewidth=2, alpha=0.5)
+        phase.annotate(f"PM {pm_deg:.1f} deg", xy=(ugf_hz, phase_ugf), xytext=(dx, dy),
+                       textcoords="offset points", ha="right", va="center", fontsize=8, color=colour,
+                       arrowprops={"arrowstyle": "-", "color": colour})
+        for axis in (gain, phase):
+            axis.axvline(ugf_hz, color=colour, linestyle=":", linewidth=0.8)
+
+    gain.axhline(0, color="k", linewidth=0.6)
+    phase.axhline(-180, color="k", linewidth=0.6)
     gain.set_ylabel("loop gain (dB)")
     gain.set_title("Buffer loop at mid-code, no load, tt")
     gain.grid(True, which="both", alpha=0.3)
@@ -142,6 +229,31 @@ def loop_curve():
     figure.tight_layout()
     figure.savefig(PLOTS / "loop.png")
     plt.close(figure)
+
+
+def unity_gain(frequencies, gains, phases):
+    """Return the first falling 0 dB crossing and the phase there, interpolated in log frequency."""
+    for index in range(1, len(gains)):
+        if gains[index - 1] > 0 >= gains[index]:
+            share = gains[index - 1] / (gains[index - 1] - gains[index])
+            low, high = math.log10(frequencies[index - 1]), math.log10(frequencies[index])
+            phase = phases[index - 1] + share * (phases[index] - phases[index - 1])
+            return 10 ** (low + share * (high - low)), phase
+    fail("the loop gain never falls through 0 dB")
+
+
+def check_margin(run, ugf_hz, pm_deg):
+    """Stop if the marked crossing disagrees with the figures that the bench printed."""
+    log = (run / "run.log").read_text()
+    printed = {}
+    for name in ("ugf_hz", "pm_deg"):
+        match = re.search(rf"^{name} = (\S+)", log, re.M)
+        if not match:
+            fail(f"{name} missing in {run / 'run.log'}")
+        printed[name] = float(match.group(1))
+    if abs(ugf_hz / printed["ugf_hz"] - 1) > 0.02 or abs(pm_deg - printed["pm_deg"]) > 0.5:
+        fail(f"{run.name}: the curve crosses 0 dB at {ugf_hz:.4g} Hz with {pm_deg:.2f} deg, "
+             f"the bench printed {printed['ugf_hz']:.4g} Hz and {printed['pm_deg']:.2f} deg")
 
 
 # supply rejection against frequency
@@ -197,16 +309,33 @@ def code_curve():
     plt.close(figure)
 
 
+CURVES = {"temperature": temperature_curve, "startup": startup_curve, "psrr": psrr_curve,
+          "loop": loop_curve, "code": code_curve}
+
+
 def main():
+    global runs_from
+    parser = argparse.ArgumentParser(description="Write the datasheet curves to doc/plots.")
+    parser.add_argument("curves", nargs="*", metavar="curve",
+                        help=f"curves to write, of {', '.join(CURVES)}; every one if none is named")
+    parser.add_argument("--runs", type=Path, metavar="folder",
+                        help="read the BENCH_CORNER folders that signoff sim --out wrote under this folder, "
+                             "instead of simulating")
+    args = parser.parse_args()
+    unknown = [name for name in args.curves if name not in CURVES]
+    if unknown:
+        parser.error(f"unknown curve {', '.join(unknown)}; the curves are {', '.join(CURVES)}")
+    if args.runs:
+        runs_from = args.runs.resolve()
+
     os.chdir(ROOT)
     PLOTS.mkdir(parents=True, exist_ok=True)
     BUILD.mkdir(parents=True, exist_ok=True)
-    temperature_curve()
-    startup_curve()
-    psrr_curve()
-    loop_curve()
-    code_curve()
-    progress(f"wrote {', '.join(sorted(path.name for path in PLOTS.glob('*.png')))}")
+    names = args.curves or list(CURVES)
+    for name in names:
+        progress(f"{name} curve")
+        CURVES[name]()
+    progress(f"wrote the {', '.join(names)} curves to {PLOTS.relative_to(ROOT)}")
 
 
 if __name__ == "__main__":

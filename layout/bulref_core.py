@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Bulref core layout"""
 
+import json
 import os
 import sys
 
@@ -73,6 +74,17 @@ FLIP = {"top": "bottom", "bottom": "top"}
 layout = db.Layout()
 layout.dbu = 0.001
 top = layout.create_cell("bulref_core")
+parts = []
+
+
+def part(name, outline, side="right"):
+    """Note the outline of a part for the labels of the layout picture; a repeated name widens the last."""
+    x1, y1, x2, y2 = outline
+    if parts and parts[-1]["name"] == name:
+        px1, py1, px2, py2 = parts[-1]["box"]
+        x1, y1, x2, y2 = min(x1, px1), min(y1, py1), max(x2, px2), max(y2, py2)
+        parts.pop()
+    parts.append({"name": name, "box": [round(value, 3) for value in (x1, y1, x2, y2)], "side": side})
 
 
 def grid(value):
@@ -596,6 +608,7 @@ def main():
         wire(top, "m4", [(hx, hy), (hx, sy2 + 0.5)], 0.4)
         label(top, "m4", "tap%d" % (gen_core.TAPS - 1 - k), hx, sy2 + 0.3)
 
+    part("tap string and R1", (sx1, sy1, sx2, sy2))
     print("layout: string array, %d rows of %d stripes" % (len(string_rows()), STRING_COLUMNS + 2))
 
     # cascode bias resistor over its own n-well
@@ -612,6 +625,7 @@ def main():
     via(top, cx1 + RING / 2, ring_y, "m1", "m2")
     stubs.append(("VDDA", ring_y, cx1 + RING / 2, cx1 + RING / 2))
 
+    part("cascode bias resistor", (cx1, cy1, cx2, cy2))
     print("layout: cascode bias resistor, %d rows of %d stripes" % (len(cascode_rows()), CASCODE_COLUMNS + 2))
 
     # pnp array, Q1 in the centre and the eight Q2 around it, dummies outside
@@ -653,6 +667,9 @@ def main():
     drop(top, (mx1 + 3.0, py1 + 26.0), px1 - 6.0, "m4", "d1", stubs)
     drop(top, (mx1 + 0.5, py1 + 6.0), px1 - 8.0, "m3", "vg", stubs)
 
+    part("PNP array, Q1 and Q2", (px1, py1, px2, py2))
+    part("Q3", (qx1, qy1, qx2, qy2))
+    part("bridge capacitor XCB", (mx1, my1, mx2, my2))
     print("layout: pnp arrays and bridge capacitor")
 
     # pmos mirror, stack units in rows MP1 MP2 MP3 over MP4 MP5 MP4 over MP3 MP2 MP1
@@ -671,6 +688,8 @@ def main():
               (w, l, ["pa4", "VDDA", "VDDA"], ["pa", "VDDA"])]
     rows = [("p", "VDDA", islands) for islands in stacks + [middle] + stacks[::-1]]
     mirror_rows = len(rows)
+    row_names = ["%s stack" % name for name in ("MP1", "MP2", "MP3")]
+    row_names += ["MP4 MP5 MP4"] + row_names[::-1]
 
     # pmos cascodes and start-up pull-up
     w, l, f = DEVICES["MC"]
@@ -681,6 +700,7 @@ def main():
     w, l, f = DEVICES["MSW"]
     cascodes.append((w, l, ["VDDA", "sw1", "sw2", "sw3", "sx"], ["VSSA"] * f))
     rows.append(("p", "VDDA", cascodes))
+    row_names.append("PMOS cascodes, pull-up")
 
     # native pair, AB over BA over BA over AB
     # Fingers of 25 um left the middle of the diffusion more than 15 um from the p-tap ring (LU.2).
@@ -691,6 +711,7 @@ def main():
               "-": (w / f, l, ["VSSA", "VSSA"], ["VSSA"])}
     for order in ("-AB-", "-BA-", "-BA-", "-AB-"):
         rows.append(("nvt", "VSSA", [native[k] for k in order]))
+        row_names.append("native pair MN1, MN2")
 
     # start-up kick, nmos cascodes, follower and bias
     # MSK comes first, so the mirror gate's track in this row stays short over the substrate
@@ -703,6 +724,7 @@ def main():
         w, l, f = DEVICES[name]
         nmos.append((w / f, l, nets, [gate] * f))
     rows.append(("n", "VSSA", nmos))
+    row_names.append("start-up, NMOS cascodes,\nfollower and bias")
 
     # rows top down under one thick-oxide marker, n-wells of neighbouring pmos rows merged
     rows_top = min(py1, my1) - 3.0
@@ -720,6 +742,7 @@ def main():
         if kind == "p" and above:
             box(top, "nwell", rx1 - 0.4, ry2, min(rx2, above[2]) + 0.4, above[1])
         above = (rx1, ry1, rx2, ry2) if kind == "p" else None
+        part(row_names[index], (rx1, ry1, rx2, ry2))
         right = max(right, rx2)
         y = ry1 - 2.0
     box(top, "hvi", -0.9, ry1 - 0.9, right + 0.9, rows_top + 0.9)
@@ -740,6 +763,8 @@ def main():
     track_x, spans = channel(top, px1 - 9.0 - channel_width(stubs, ports), stubs, ports)
     for net in ("VDDA", "VSSA", "ibias"):
         label(top, "m3", net, track_x[net], spans[net][1])
+    part("routing channel", (min(track_x.values()) - CHANNEL_PITCH, min(low for low, _ in spans.values()),
+                             max(track_x.values()), max(high for _, high in spans.values())), "left")
     print("layout: channel of %d tracks for %d stubs" % (len(track_x), len(stubs)))
 
     out = os.path.join(HERE, "..", "build", "gds", "bulref_core.gds")
@@ -747,6 +772,12 @@ def main():
     layout.write(out)
     box_um = top.dbbox()
     print("layout: wrote %s, %.1f x %.1f um" % (os.path.relpath(out), box_um.width(), box_um.height()))
+
+    # outlines of the parts for the layout picture
+    outlines = os.path.splitext(out)[0] + ".parts.json"
+    with open(outlines, "w") as handle:
+        json.dump(parts, handle, indent=1)
+    print("layout: wrote %s, %d parts" % (os.path.relpath(outlines), len(parts)))
 
 
 def drop(cell, start, x, metal, net, stubs):

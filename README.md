@@ -100,9 +100,12 @@ the cascode bias resistor's unit count redraws every mismatch sample, and the of
 
 The core is drawn by one script, `layout/bulref_core.py`, with KLayout's Python module. `make
 layout` writes `build/gds/bulref_core.gds`, and `make layout-png` renders the picture below
-(`doc/layout_core.png`, written by that target with KLayout's own renderer). Device sizes and
-finger counts are in the table at the top of the script, and the resistor counts come from
-`circuit/gen_core.py`, so a resized device is a one-line change that LVS checks.
+(`doc/layout_core.png`, written by that target with KLayout's own renderer). The picture names
+each part and carries a 50 um scale bar. The layout script writes the outline of each part as it
+places it to `build/gds/bulref_core.parts.json`, and `layout/render.py` sets the labels beside the
+parts from that file, so a moved part keeps its label. Device sizes and finger counts are in the
+table at the top of the script, and the resistor counts come from `circuit/gen_core.py`, so a
+resized device is a one-line change that LVS checks.
 
 ![bulref_core layout](doc/layout_core.png)
 
@@ -218,8 +221,8 @@ from the fitted model through `make records` and are kept in `doc/records.md`.
 
 ## Commands
 
-    make layout       the core's GDS, build/gds/bulref_core.gds
-    make layout-png   doc/layout_core.png from that GDS
+    make layout       the core's GDS, build/gds/bulref_core.gds, and the outlines of its parts
+    make layout-png   doc/layout_core.png from that GDS, labelled from the outlines
     make netlists     rewrite the committed generated netlists from their generators
     make trim         production trim at 27 C on the typical corner, from blank fuses
     make budget       offset budget of the matched devices (doc/offset_budget.md)
@@ -228,7 +231,8 @@ from the fitted model through `make records` and are kept in `doc/records.md`.
     make reset        the trim register's reset test under Icarus
     make flow         the trim register through OpenROAD-flow-scripts on sky130hd (flow/README.md)
     make flow-png     doc/flow_trim.png from the routed register's GDS
-    make plots        the datasheet's curves in doc/plots/ from signoff sim runs (outside CI)
+    make plots        the datasheet's curves in doc/plots/ from signoff sim runs (outside CI;
+                      the datasheet's Curves section tells how to draw some from your own runs)
     make records      the model bench at each corner, then the model's long records (outside CI)
     make test         the project's tests, then signoff run on each configuration in signoff/
 

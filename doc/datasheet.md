@@ -188,9 +188,22 @@ at mid-code keeps code 32 and blank fuses.
 The curves are written by `make plots` (`doc/plot_curves.py`), which runs `signoff sim` on each
 bench without mismatch and plots what those runs printed or, for the swept curves, what a copy of
 the bench's own deck writes with its last control block replaced by a sweep. They are of the
-extracted core with the other blocks as schematics, made on 2026-12-25 on the circuits of commit
-e8fb9f2. Each corner runs at its own supply: 3.3 V at tt, 3.0 V at slow_cold (ss) and 3.6 V at
-fast_hot (ff).
+extracted core with the other blocks as schematics. Each corner runs at its own supply: 3.3 V at
+tt, 3.0 V at slow_cold (ss) and 3.6 V at fast_hot (ff). The temperature, code and supply
+rejection curves were made on 2026-12-25 on the circuits of commit e8fb9f2. The power-up and loop
+curves were drawn on the circuits of commit bfb6a22 from `signoff sim signoff/bulref.toml startup
+--corner tt --samples 0` and the same for `stability`.
+
+You can draw some of the curves from runs that you made yourself. Name the curves and give the
+folder that holds one `BENCH_CORNER` run folder of each bench they need, as written by `signoff
+sim ... --out FOLDER/BENCH_CORNER`:
+
+    signoff sim signoff/bulref.toml stability --corner tt --samples 0 -j 2 --out runs/stability_tt
+    signoff sim signoff/bulref.toml startup --corner tt --samples 0 -j 2 --out runs/startup_tt
+    python3 doc/plot_curves.py --runs runs loop startup
+
+The curves are temperature, code, startup, psrr and loop. A missing run folder stops the script
+with the command that makes it.
 
 ![VREF against temperature after the trim](plots/vref_temperature.png)
 
@@ -205,10 +218,14 @@ model fitted at the same corner (dashed), and the model's error (at most 1 mV is
 
 ![Power-up](plots/startup.png)
 
-Power-up at tt with both supplies ramped in 1 and 10 us, rst_n released at 20 us, and the fuse
-load at the third clock edge (22.5 us), for fuse words that give codes 0 and 63. The buffer's
-output stage is held off until its input is inside the input pair's range, so VREF does not
-overshoot.
+Power-up at tt with 50 pF, for fuse words that give codes 0 and 63. From the top, the picture
+shows VDDA and VDDD ramped together in 1 and 10 us, rst_n and clk as the bench drives them, the
+code that the register drives (read from its outputs once VDDD is above 1 V), and VREF. rst_n
+rises at 20 us, and the fuse load on the third clk edge (dotted, 22.5 us) moves the code from 32
+to the fused value. The buffer's output stage is held off until its input is inside the input
+pair's range, so VREF stays under 0.1 V until 22.6 us after the 1 us ramp and 29 to 30 us after
+the 10 us ramp, and then rises to the level of the loaded code without overshoot. It is within
+1 % of its final value 50 to 64 us after the ramp starts.
 
 ![Supply rejection](plots/psrr.png)
 
@@ -217,14 +234,19 @@ Rejection of a small signal on VDDA at VREF, mid-code, no load, 5 pF. The rows h
 ![Buffer loop](plots/loop.png)
 
 Loop gain and phase of the buffer, broken at its sense input, at mid-code and no load with 5 and
-50 pF at tt. The phase margin is 63 to 85 deg and the gain margin 12 to 17 dB over the corners
-and the four load points of the rows.
+50 pF at tt. The markers give the unity-gain frequency on the gain curve and the phase margin
+above -180 deg on the phase curve, read from the plotted data: 1.20 MHz and 80.3 deg with 5 pF,
+1.17 MHz and 67.0 deg with 50 pF. The script stops if they differ from the `ugf_hz` and `pm_deg`
+that the bench printed by more than 2 % or 0.5 deg. Over the corners and the four load points of
+the rows, the phase margin is 63 to 85 deg and the gain margin 12 to 17 dB.
 
 ![Core layout](layout_core.png)
 
-The drawn core (`make layout-png`), 202.5 by 437.5 um: the tap string and R1 on top, the cascode
-bias resistor, the PNP arrays and the bridge capacitor, the PMOS mirror rows, and the NMOS rows at
-the bottom, with the routing channel on the left. The README describes it part by part.
+The drawn core (`make layout-png`), 202.5 by 437.5 um, with a 50 um scale bar. Each part is
+labelled: the tap string and R1 on top, the cascode bias resistor, the PNP array of Q1 and Q2, Q3
+and the bridge capacitor XCB, the seven rows of the PMOS mirror, the row of PMOS cascodes and the
+start-up pull-up, the native pair, and the row of the start-up, NMOS cascodes, follower and bias
+at the bottom, with the routing channel on the left. The README describes it part by part.
 
 ## Area
 
