@@ -67,46 +67,71 @@ the VDDA domain.
 
 | Supply | Range | Current | Notes |
 |---|---|---|---|
-| VDDA | 3.0 to 3.6 V | 54.1 uA at 3.3 V, tt, no load (60 uA at most), plus the load | core, mux, level shifters and buffer |
+| VDDA | 3.0 to 3.6 V | 41.8 uA at 3.3 V, tt, no load (60 uA at most), 29.5 to 56.3 uA over the corners, plus the load | core, mux, level shifters and buffer |
 | VDDD | 1.6 to 1.95 V | about 4 nA static at tt (register leakage in the `iq` run) | trim register only; it may come up after VDDA |
 | VSSA | 0 V | | analog ground and substrate |
 
-The VDDA figure is from the `iq` bench of the sign-off run named under Key parameters. The
+The VDDA figures are from the `iq` bench of the sign-off run named under Key parameters. The
 register's clock current is not simulated, because the bench clocks it only in bursts.
+
+Most of the current follows the core's PTAT branch current, which rises by a factor of about 1.35
+from tt to fast_hot, because the buffer's bias is a copy of it. The table splits the VDDA current
+by block at the checked operating point of mid-code, from `signoff sim signoff/bulref.toml
+iq_blocks --corner tt,slow_cold,fast_hot --samples 0` on the circuits of commit 2ba1f4c (extracted
+core, the other blocks as schematics, no mismatch). Each buffer group is read from the source
+currents of its PMOS devices at VDDA, which feed its NMOS legs, and the core's row is the rest.
+
+| Block | tt, 27 C, 3.3 V | slow_cold | fast_hot | Unit |
+|---|---:|---:|---:|---|
+| core, with the buffer's bias copy and the level shifters | 10.1 | 7.2 | 13.6 | uA |
+| buffer first stage and its return leg (XM3, XM4, XMP, XMPD) | 4.3 | 3.4 | 5.4 | uA |
+| buffer limit leg (XMLD) | 1.0 | 0.7 | 1.4 | uA |
+| buffer output stage (XMS and XM6, into XMD) | 25.5 | 17.7 | 34.6 | uA |
+| buffer hold and headroom detector | 0.9 | 0.6 | 1.2 | uA |
+| total | 41.8 | 29.5 | 56.3 | uA |
 
 ## Key parameters
 
-Limits are the specification's. Unless a row says otherwise, the figures are the least and
-greatest over the tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V,
-85 C) corners and the mismatch samples that each row draws, from the `signoff run
-signoff/bulref.toml` made on 2026-12-25 on commit e8fb9f2, with the extracted core and the other
-blocks as schematics. Typical is the tt figure where the row has one.
+Limits are the specification's, except where a row says design target or stretch. Min and max are
+the least and greatest figures over the tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and
+fast_hot (ff, 3.6 V, 85 C) corners, over every condition of the row and the mismatch samples that
+it draws. Typ is the figure at tt: the median of the tt samples for a row that draws mismatch,
+and the worst of its conditions otherwise. Every figure comes from the `signoff run
+signoff/bulref.toml` made on 2026-12-26 on commit 2ba1f4c, with the extracted core and the other
+blocks as schematics (view E), unless the view column says otherwise.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit | View |
 |---|---|---:|---:|---:|---|---|---|
 | Trim target | fixed, `trim/target.inc` | | 1.225971 | | | V | constant |
 | Trim step (LSB) | nominal, `trim/target.inc` | | 2.475 | | | mV | constant |
-| Trim range | codes 0 to 63 about mid-code | -79 | | +77 | | mV | E |
-| Error after the production trim | 27 C, 10 samples a corner | -1.02 | | 1.27 | +-3 | mV | E |
-| Error before trim | mid-code, 10 samples a corner | -8.74 | | 1.83 | +-64 | mV | E |
+| Trim range | codes 0 and 63 about mid-code | -79 | | +77 | | mV | E |
+| Error after the production trim | 27 C, 10 samples a corner | -1.21 | 0.21 | 1.13 | +-3 | mV | E |
+| Error before trim | mid-code, 10 samples a corner | -8.67 | -1.80 | 1.75 | +-64 | mV | E |
 | Sigma of the error before trim | tt, 30 samples | | 3.18 | | 4 (design target) | mV | E |
-| Temperature coefficient after trim | box, -40 to 85 C, 10 samples a corner | 17.5 | 17.9 | 29.0 | 80 | ppm/C | E |
-| Temperature coefficient after trim | tt, 30 samples | 17.0 | | 31.3 | 60 (design target) | ppm/C | E |
-| Supply rejection | 10 kHz, 0 and 100 uA | 43.9 | | 46.3 | at least 40 | dB | E |
-| Load step | 0 to 100 uA, settled, 5 and 50 pF | 0.22 | | 0.29 | 2 | mV | E |
-| Output current, VREF shorted | | 351 | | 703 | 1000 | uA | E |
-| Buffer phase margin | 0 and 100 uA, 5 and 50 pF | 63.0 | | 84.5 | at least 50 | deg | E |
-| Buffer gain margin | same points | 12.3 | | 16.5 | at least 10 (design target) | dB | E |
-| Error 100 us after power-up | 10 us ramp, codes 0 and 63 | 0.001 | | 0.141 | 1 | % | E |
-| Overshoot at power-up | 1 and 10 us ramps, codes 0 and 63 | | 0 | 0 | 1 (design target) | % | E |
-| Supply current | no load, tt | | 54.1 | | 60 | uA | E |
-| Output noise | 10 kHz, estimated from .noise | 458 | | 549 | 300 (stretch, missed) | nV/rtHz | E |
-| Whole-circuit trim and read-back | 27 C, every corner | -0.29 | | 1.21 | +-3 | mV | E |
-| Model agreement | 64 codes, 27 C | 0.085 | | 0.118 | 1 | mV | E and model |
-| Model away from its fit | codes 0, 32, 63 at -40 and 85 C, 3.0 and 3.6 V, 100 uA | 0.224 | | 0.285 | 1 (design target) | mV | E and model |
-| Core supply rejection | mid tap, 10 kHz | 47.0 | | 49.3 | 55 (design target, stretch, missed) | dB | E |
-| Overshoot after a VDDA dip to 1.0 V | 1 us edges, 10 us at 1.0 V, codes 0 and 63 | 0.01 | | 35.9 | 1 (design target, missed) | % | E |
-| Overshoot after a VDDA dip to 2.0 or 2.5 V | code 63 | 0.04 | | 40.6 | 1 (design target, missed) | % | E |
+| Temperature coefficient after trim | box, -40 to 85 C, 10 samples a corner | 16.5 | 19.5 | 29.8 | 80 | ppm/C | E |
+| Temperature coefficient after trim | tt, 30 samples | 16.3 | 19.9 | 30.3 | 60 (design target) | ppm/C | E |
+| Temperature coefficient after trim | tt, no mismatch | | 16.9 | | 30 (stretch) | ppm/C | E |
+| Supply rejection | 10 kHz, 0 and 100 uA | 48.9 | 49.9 | 50.3 | at least 40 | dB | E |
+| Load step | 0 to 100 uA, settled, 5 and 50 pF | 0.26 | 0.28 | 0.32 | 2 | mV | E |
+| Output current, VREF shorted | | 350 | 511 | 703 | 1000 | uA | E |
+| Buffer phase margin | 0 and 100 uA, 5 and 50 pF | 56.5 | 62.5 | 85.4 | at least 50 | deg | E |
+| Buffer gain margin | same points | 11.2 | 13.2 | 15.2 | at least 10 (design target) | dB | E |
+| Error 100 us after power-up | 10 us ramp, codes 0 and 63, 5 and 50 pF | 0.001 | 0.034 | 0.141 | 1 | % | E |
+| Overshoot at power-up | 1 and 10 us ramps, codes 0 and 63 | 0 | 0 | 0 | 1 (design target) | % | E |
+| VREF with VDDD still down | 100 us, against mid-code | 0.003 | 0.020 | 0.086 | 1 (design target) | % | E |
+| Supply current | no load | 29.6 | 41.8 | 56.3 | 60 at tt; 60 at every corner (stretch) | uA | E |
+| Output noise | 10 kHz, estimated from .noise | 457 | 511 | 549 | 300 (stretch, missed) | nV/rtHz | E |
+| Whole-circuit trim and read-back | 27 C | -1.21 | -0.23 | 0.94 | +-3 | mV | E |
+| Model agreement | 64 codes, 27 C | 0.19 | 0.22 | 0.28 | 1 | mV | E and model |
+| Model away from its fit | codes 0, 32, 63 at -40 and 85 C, 3.0 and 3.6 V, 100 uA | 0.22 | 0.25 | 0.28 | 1 (design target) | mV | E and model |
+| Core supply rejection | mid tap, 10 kHz | 47.0 | 48.6 | 49.3 | 55 (design target, stretch, missed) | dB | E |
+| Native pair headroom | VDS - Vdsat, -40 to 85 C | 0.119 | 0.127 | 0.133 | at least 0.1 (design target) | V | E |
+| Mirror and cascode headroom | VDS - Vdsat, -40 to 85 C | 0.068 | 0.069 | 0.069 | at least 0.05 (design target) | V | E |
+| Core loop phase margin | | 65.1 | 70.9 | 74.0 | at least 50 (design target) | deg | E |
+| Core loop gain margin | | 17.4 | 19.4 | 20.6 | at least 10 (design target) | dB | E |
+| Overshoot after a VDDA dip to 1.0 V | 1 us edges, 10 us at 1.0 V, codes 0 and 63, 50 pF | 0.01 | 0.47 | 0.77 | 1 (design target) | % | E |
+| Overshoot after a VDDA dip to 2.0 or 2.5 V | same, codes 0 and 63, 50 pF | 0.00 | 0.45 | 0.65 | 1 (design target) | % | E |
+| Error 100 us after a VDDA dip | to 1.0 and 2.0 V, 100 uA, 50 pF | 0 | 0.006 | 0.026 | 1 (design target) | % | E |
 | Register bench failures | 907 checks, Verilator | | 0 | | 0 | | RTL and model |
 | Unknown outputs after reset | Icarus | | 0 | | 0 | | RTL |
 | Register setup slack | slow / fast Liberty, 5 % derate | 9.34 | | 9.73 | at least 0 | ns | routed |
@@ -115,13 +140,19 @@ blocks as schematics. Typical is the tt figure where the row has one.
 
 View E is the extracted core with the other blocks as schematics, constant a committed value,
 RTL a run of the register's SystemVerilog, model the fitted real-valued model, and routed the
-register after the flow. The row of the model away from its fit comes from `signoff sim
-signoff/bulref.toml model --corner C` at each corner on the circuits of commit 62e76b9, not from
-the sign-off run. Two stretch rows are missed: the output
-noise (458 to 549 nV/rtHz against 300) and the core's own supply rejection (47.0 to 49.3 dB
-against the 55 dB design target). The stretch row on the typical temperature coefficient (at
-most 30 ppm/C at tt) is met with 17.9 ppm/C. The trim range is taken from the code-0 and code-63 levels of the `startup` bench at tt (1.1465
-and 1.3024 V against 1.2257 V at mid-code).
+register after the flow. Two stretch rows are missed: the output noise and the core's own supply
+rejection. The trim range is taken from the code-0 and code-63 levels of the `startup` bench at
+tt (1.1465 and 1.3024 V against 1.2257 V at mid-code).
+
+The +-3 mV of the specification holds at 27 C, where the part is trimmed. Over temperature,
+VREF moves with the bow that the trim leaves: the part without mismatch at tt, trimmed at code
+32, reads -2.91 mV at -40 C and -2.93 mV at 85 C against the target (the `tc` run at tt in the
+sign-off run above), and a part with mismatch moves further by its temperature coefficient.
+
+A mismatch sample number names one draw of one bench. The same number in two benches is not the
+same part, because the draws follow the order of the kit devices in each deck, and the `trim`
+deck holds more of them (the register's drivers) than the `tc` and `untrimmed` decks. Sample 1
+at tt reads -6.26 mV at mid-code in `trim` and -1.02 mV in `tc` and `untrimmed`.
 
 ## Load and line transients
 
@@ -205,9 +236,9 @@ The production trim is a single correction at 27 C, simulated by `make trim`:
 Vtarget and the nominal LSB are fixed constants in `trim/target.inc`, taken once from the
 zero-TC point of the typical corner by `make target`: Vtarget = 1.225971 V and LSB = 2.4751 mV.
 
-As an example, mismatch sample 1 at tt in the sign-off run reads 1.219647 V at mid-code, 6.324 mV
-under the target. The code is 32 + round(6.324 / 2.4751) = 32 + 3 = 35. After the scan, VREF
-is 1.019 mV above the target, within half an LSB (1.24 mV), so no correction follows. The fuse
+As an example, mismatch sample 1 of the `trim` bench at tt in the sign-off run reads 1.219707 V
+at mid-code, 6.264 mV under the target. The code is 32 + round(6.264 / 2.4751) = 32 + 3 = 35.
+After the scan, VREF is 1.080 mV above the target, within half an LSB (1.24 mV), so no correction follows. The fuse
 word to program is 35 XOR 32 = 100011 XOR 100000 = 000011. A part that reads within half an LSB
 at mid-code keeps code 32 and blank fuses.
 
@@ -217,10 +248,10 @@ The curves are written by `make plots` (`doc/plot_curves.py`), which runs `signo
 bench without mismatch and plots what those runs printed or, for the swept curves, what a copy of
 the bench's own deck writes with its last control block replaced by a sweep. They are of the
 extracted core with the other blocks as schematics. Each corner runs at its own supply: 3.3 V at
-tt, 3.0 V at slow_cold (ss) and 3.6 V at fast_hot (ff). The temperature, code and supply
-rejection curves were made on 2026-12-25 on the circuits of commit e8fb9f2. The power-up and loop
-curves were drawn on the circuits of commit bfb6a22 from `signoff sim signoff/bulref.toml startup
---corner tt --samples 0` and the same for `stability`.
+tt, 3.0 V at slow_cold (ss) and 3.6 V at fast_hot (ff). The temperature and code curves were made on
+2026-12-25 on the circuits of commit e8fb9f2. The power-up, supply rejection and loop curves
+were drawn on the circuits of commit 2ba1f4c from `signoff sim signoff/bulref.toml startup
+--corner tt --samples 0` and the same for `stability` and, at each corner, `psrr`.
 
 You can draw some of the curves from runs that you made yourself. Name the curves and give the
 folder that holds one `BENCH_CORNER` run folder of each bench they need, as written by `signoff
@@ -251,9 +282,8 @@ shows VDDA and VDDD ramped together in 1 and 10 us, rst_n and clk as the bench d
 code that the register drives (read from its outputs once VDDD is above 1 V), and VREF. rst_n
 rises at 20 us, and the fuse load on the third clk edge (dotted, 22.5 us) moves the code from 32
 to the fused value. The buffer's output stage is held off until its input is inside the input
-pair's range, so VREF stays under 0.1 V until 22.6 us after the 1 us ramp and 29 to 30 us after
-the 10 us ramp, and then rises to the level of the loaded code without overshoot. It is within
-1 % of its final value 50 to 64 us after the ramp starts.
+pair's range, so VREF stays under 0.1 V until about 25 us after the 1 us ramp and 31 us after
+the 10 us ramp, and then rises to the level of the loaded code without overshoot.
 
 ![Supply rejection](plots/psrr.png)
 
@@ -263,10 +293,10 @@ Rejection of a small signal on VDDA at VREF, mid-code, no load, 5 pF. The rows h
 
 Loop gain and phase of the buffer, broken at its sense input, at mid-code and no load with 5 and
 50 pF at tt. The markers give the unity-gain frequency on the gain curve and the phase margin
-above -180 deg on the phase curve, read from the plotted data: 1.20 MHz and 80.3 deg with 5 pF,
-1.17 MHz and 67.0 deg with 50 pF. The script stops if they differ from the `ugf_hz` and `pm_deg`
+above -180 deg on the phase curve, read from the plotted data: 1.19 MHz and 81.2 deg with 5 pF,
+1.16 MHz and 62.5 deg with 50 pF. The script stops if they differ from the `ugf_hz` and `pm_deg`
 that the bench printed by more than 2 % or 0.5 deg. Over the corners and the four load points of
-the rows, the phase margin is 63 to 85 deg and the gain margin 12 to 17 dB.
+the rows, the phase margin is 56.5 to 85.4 deg and the gain margin 11.2 to 15.2 dB.
 
 ![Core layout](layout_core.png)
 
@@ -289,23 +319,27 @@ known. The core's size is set by the matching of its mirror stacks, native pair 
 
 ## Limitations
 
-- Brown-out: when VDDA dips and returns while VDDD stays up, VREF overshoots before it settles,
-  by up to 36 % at fast_hot after a dip to 1.0 V and up to 41 % at slow_cold after a dip to
-  2.0 V (own rows `startup_overshoot_brownout` and `brownout_shallow_overshoot`, missed). The
-  buffer's second stage is held by charge while its first stage recovers. If a load cannot
-  stand this, hold it off with the supply supervisor until VREF has settled, about 100 us after
-  VDDA returns.
-- Noise: 458 to 549 nV/rtHz at 10 kHz against the 300 nV/rtHz stretch target, set by the 2 uA
+- Supply dips: after VDDA dips to 1.0, 2.0 or 2.5 V for 10 us and returns in 1 us, VREF
+  overshoots its settled value by at most 0.77 % with 50 pF (rows `startup_overshoot_brownout`
+  and `brownout_shallow_overshoot`). During a dip below about VREF + 1 V the output stage and its
+  pull-down are held off, so VREF keeps the charge of the load capacitor, and after a dip to
+  1.0 V it follows the core's restart for some tens of microseconds (within 0.03 % 100 us after
+  the return, with 100 uA of load). The hold balances the charge that it couples into VREF
+  against 50 pF. With 5 pF, scratch runs of the `brownout` deck gave overshoots of 9.5 to 12.6 %
+  after dips to 1.0 V and 4.0 to 8.1 % after dips to 2.0 V over the corners, and 0.5 % after dips
+  to 2.5 V. If a load on a small capacitor cannot stand this, hold it off with the supply
+  supervisor until about 100 us after VDDA returns.
+- Noise: 457 to 549 nV/rtHz at 10 kHz against the 300 nV/rtHz stretch target, set by the 2 uA
   core's devices and the string's gain of about 10.
 - Only the core and the trim register are laid out. The mux, level shifters, filter and buffer
   are simulated as schematics with estimated wire loads.
-- The model (`model/bulref_model.sv`) agrees with the transistors within 0.12 mV over the codes at
-  27 C, and within 0.29 mV at -40 and 85 C, 3.0 and 3.6 V and 100 uA (`doc/records.md`). At
+- The model (`model/bulref_model.sv`) agrees with the transistors within 0.28 mV over the codes at
+  27 C, and within 0.28 mV at -40 and 85 C, 3.0 and 3.6 V and 100 uA (sign-off run above). At
   27 C the fit takes VEB3 and the PTAT gain from the same core run that the 64 codes are compared
   with, so only the row `model_away` judges the model's temperature, supply and load terms. It
   allows 1 mV at codes 0, 32 and 63 at those five points, at every corner. The model's
   start-up threshold is a set value, not a fit.
 - The model does not cover supply dips. Its start-up envelope describes a power-up from zero
   only: a dip below 2.5 V takes VREF to zero at once and repeats the fitted start-up, and a
-  shallower dip moves VREF only by the supply slope. Neither shows the overshoot of the
-  brown-out rows above, so judge a dip on the transistors (`brownout` bench).
+  shallower dip moves VREF only by the supply slope. Neither shows the hold and the overshoot
+  described above, so judge a dip on the transistors (`brownout` bench).

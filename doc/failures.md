@@ -539,3 +539,64 @@ with the nets unchanged. LVS matches 377 devices, `core_startup` is unchanged (t
 is the same), and `tests/test_core_fingers.py` checks each instance against the layout's device
 table. The offset budget folds the fingers of a device back into one step, since a common step with
 the sigma of the whole width gives the same share at VREF as the fingers' own draws.
+
+## VREF through supply dips, second round
+The first hold (previous entry) left the two brown-out rows missed. Its rework gave XMH a third
+condition, a headroom detector (XMDT against XMDS) that trips once VDDA - VREF falls below about
+one PMOS VSG and empties the hold node through XMHU, and switched XMD off with that detector. In
+`signoff sim signoff/bulref.toml brownout` with the extracted core and no mismatch, every dip to
+1.0 V then read at most 0.04 %, but dips to 2.0 and 2.5 V still read up to 2.85 % (fast_hot,
+2.0 V, code 0) and 1.70 % (fast_hot, 2.5 V, code 0). Two faults remained.
+
+XMD came back with the detector, as soon as VDDA returned, while XMH still held stage1 for the
+10 us that the limit leg takes to charge XMS's gate. XMD then emptied the 50 pF to 0 V, and VREF
+came back only with the core's restart. That passed the overshoot rows, but not the intent of
+the hold. XMD is now switched by the hold itself, through two inverters (held, run) whose first
+stage switches only with the hold node near VDDA, so XMD returns after XMH has let go.
+
+The shallow dips are a supply rejection problem near 1 MHz. XM6 runs near weak inversion, so
+1 mV of error between stage1 and VDDA moves its current by about 1 uA, and VREF by 20 mV/us at
+50 pF. A small-signal copy of the dip (the `psrr` deck at tt, 50 pF, VDDA raised by 10 mV in 1 us,
+scaled to 1 V) separated the cases in 15 s each:
+
+| Stage1 follows VDDA through | VREF during and after a 1 V/us edge, mV per V | Rejection at 1 MHz |
+|---|---|---|
+| 1.25 pF to VSSA on the return diode (XCR, mirrored into stage1 by XMP) | -42 to +22 | 12.6 dB |
+| the same at 0.6 pF | -13 to +28 | 14.0 dB |
+| the same with XMPD and XMP at l=4 | -11 to +14 | 19.7 dB |
+| 0.8 pF from stage1 to VDDA, no XCR | -4 to +50 | 10.4 dB |
+| 0.8 pF from the cascode source (drain_inp) to VDDA | -5 to +9 | 26.5 dB |
+
+The return mirror acted about 0.2 us after the edge began and went on after it ended, because
+its diode at 1 uA needs that long to move its gate, and it stopped altogether on a fall faster
+than 1 uA over XCR. Earlier scratch runs of the same mirror with a 2 uA leg and XMX and XMY at
+w=240 gave 0.58 to 1.26 % at 2.5 V and 3.4 % at fast_hot, 2.0 V, and with 1.8 pF 0.38 to 1.05 %
+and 5.0 %. An edge path of its own (a 25 nA diode copied ten times) was slower still and left a
+4.7 mV offset. A capacitor from the cascode's source to VDDA acts through XMC2 at once and both
+ways, without loading stage1. It is the fix (XCV). The gain margin at fast_hot, 50 pF fell from
+13.2 to 11.2 dB and the phase margin stayed at 62 deg.
+
+With XMD off for the whole hold, VREF keeps its charge, but the hold itself moves it. XMH holds
+stage1 at VDDA, a VSG above its level in operation, and XCD (0.8 pF) carries that into VREF, while
+XCV lifts the cascode source at the return and XCC (1.7 pF) carries that too. After a dip to 1.0 V
+at tt (code 63) VREF stood 24 mV (1.9 %) above its settled value at the end of the return, and
+dips to 2.0 V read up to 1.45 % at slow_cold. Three changes were tried in scratch runs of the
+`brownout` deck:
+
+- An NMOS that pulled the cascode source to VSSA during the hold turned XMC2 fully on against
+  XMH, and the buffer stayed at VREF = VDDA after the power-up, a second stable state.
+- A PMOS diode between XMH and stage1, to hold stage1 a threshold under VDDA instead of at it,
+  let XM6 conduct whenever the first stage pulled on stage1: 32 % at tt and 75 % at fast_hot.
+- XCV on a node of its own, with its own cascode carrying XMX's 1 uA, removed the lift of the
+  cascode source (0.73 to 1.2 %), but left XMC2 with 1 uA and a gain margin of 10.3 dB.
+
+The fix is XCQ, 0.55 pF from VREF to the hold node. The hold node falls from VDDA to 0 V as stage1
+rises to VDDA and rises again as stage1 is released, so it takes back the charge of the hold and
+gives it back on release. 0.25, 0.36, 0.45 and 0.55 pF gave peaks of 1.19, 0.80, 0.57 and
+0.50 % after the dip to 1.0 V at tt. The same runs with XMD at 24 units instead of 36 (supply
+current, see the next entry) read at most 0.76 % at fast_hot.
+
+The balance is a ratio of capacitors, so it holds for 50 pF on VREF, where the rows judge it, but
+not for 5 pF, where the coupled charge is ten times the voltage. In scratch runs at 5 pF, dips to
+1.0 V read 9.5 to 12.6 % and dips to 2.0 V 4.0 to 8.1 % over the corners. The datasheet gives this
+as a limitation.
