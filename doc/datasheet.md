@@ -160,25 +160,25 @@ The table gives the peak and the settling time of VREF for a load step of 0 to 1
 edges, and for a step of VDDA by 0.3 V in 1 us, each one way and back, at mid-code. Each cell
 spans the runs with 5 and 50 pF on VREF. The supply step runs from 3.3 to 3.6 V at tt and
 fast_hot and from 3.0 to 3.3 V at slow_cold, with no load. The figures come from `make
-transients`, run on 2026-12-26 on commit dadddd9 without mismatch, with the extracted core and
+transients`, run on 2026-12-26 on commit ea7712a without mismatch, with the extracted core and
 the other blocks, the buffer among them, as schematics. `doc/records.md` gives every run
 separately, with the benches' definitions.
 
 | Figure | Edge | tt | slow_cold | fast_hot | Unit |
 |---|---|---|---|---|---|
-| Load step, peak | 0 to 100 uA | 33.2 to 34.9 | 35.5 to 35.9 | 29.7 to 32.7 | mV |
-| Load step, peak | 100 to 0 uA | 34.8 to 38.9 | 36.8 to 42.6 | 32.2 to 34.8 | mV |
-| Load step, settling to 1 mV | 0 to 100 uA | 0.46 to 0.48 | 0.62 to 0.66 | 0.33 to 0.36 | us |
-| Load step, settling to 1 mV | 100 to 0 uA | 0.36 to 0.48 | 0.48 to 0.64 | 0.35 to 0.45 | us |
-| Supply step, peak | up | 11.4 to 12.1 | 13.4 to 14.1 | 9.5 to 10.3 | mV |
-| Supply step, peak | down | 12.1 to 13.1 | 14.6 to 15.6 | 10.0 to 10.9 | mV |
-| Supply step, settling to 1 mV | up | 7.96 | 1.92 to 1.95 | 7.59 | us |
-| Supply step, settling to 1 mV | down | 7.86 | 2.02 to 2.06 | 7.53 | us |
+| Load step, peak | 0 to 100 uA | 38.9 to 44.6 | 41.4 to 44.9 | 35.1 to 42.5 | mV |
+| Load step, peak | 100 to 0 uA | 42.2 to 49.6 | 43.8 to 53.1 | 39.8 to 44.6 | mV |
+| Load step, settling to 1 mV | 0 to 100 uA | 0.51 to 0.53 | 0.69 to 0.70 | 0.36 to 0.39 | us |
+| Load step, settling to 1 mV | 100 to 0 uA | 0.51 to 0.58 | 0.67 to 0.69 | 0.38 to 0.64 | us |
+| Supply step, peak | up | 2.5 to 2.6 | 2.5 to 2.7 | 2.3 to 2.4 | mV |
+| Supply step, peak | down | 2.2 | 2.1 | 2.2 | mV |
+| Supply step, settling to 1 mV | up | 7.89 | 1.19 to 1.28 | 7.54 | us |
+| Supply step, settling to 1 mV | down | 7.72 | 1.18 to 1.27 | 7.43 | us |
 
 The peak is the largest excursion from the value settled before the edge, and the settling time
 runs from the start of the edge until VREF stays within 1 mV of its new settled value. A load
-step dips or lifts VREF by about 30 to 43 mV for well under 1 us, while the buffer's loop takes up
-the new current. After a supply step, VREF recovers within 2 us to about 1 mV, and the rest is a
+step dips or lifts VREF by about 35 to 53 mV for well under 1 us, while the buffer's loop takes up
+the new current. A supply step moves VREF by under 3 mV, and VREF recovers within 2 us to about 1 mV, and the rest is a
 slow tail of the core's taps through the tap filter. At tt and fast_hot that tail stays just
 above 1 mV for some microseconds, which sets the longer settling time there.
 

@@ -102,27 +102,27 @@ microseconds, and the tap filter passes that to VREF as a slow tail. Where the t
 the 1 mV band it sets the settling time, so the supply step's settling time differs more between
 corners than its peak does.
 
-Run on 2026-12-26, on commit dadddd9, with the extracted core (capacitance only) and the other
-blocks as schematics. The run took 5 min 5 s.
+Run on 2026-12-26, on commit ea7712a, with the extracted core (capacitance only) and the other
+blocks as schematics. The run took 5 min 51 s.
 
 ### Load step
 
 | corner | load capacitance | 0 to 100 uA: peak, mV | 0 to 100 uA: settling, us | 100 to 0 uA: peak, mV | 100 to 0 uA: settling, us |
 |---|---|---:|---:|---:|---:|
-| tt | 5 pF | 33.2 | 0.48 | 38.9 | 0.48 |
-| tt | 50 pF | 34.9 | 0.46 | 34.8 | 0.36 |
-| slow_cold | 5 pF | 35.5 | 0.66 | 42.6 | 0.64 |
-| slow_cold | 50 pF | 35.9 | 0.62 | 36.8 | 0.48 |
-| fast_hot | 5 pF | 29.7 | 0.36 | 34.8 | 0.35 |
-| fast_hot | 50 pF | 32.7 | 0.33 | 32.2 | 0.45 |
+| tt | 5 pF | 38.9 | 0.53 | 49.6 | 0.51 |
+| tt | 50 pF | 44.6 | 0.51 | 42.2 | 0.58 |
+| slow_cold | 5 pF | 41.4 | 0.70 | 53.1 | 0.67 |
+| slow_cold | 50 pF | 44.9 | 0.69 | 43.8 | 0.69 |
+| fast_hot | 5 pF | 35.1 | 0.39 | 44.6 | 0.38 |
+| fast_hot | 50 pF | 42.5 | 0.36 | 39.8 | 0.64 |
 
 ### Supply step
 
 | corner | VDDA | load capacitance | up: peak, mV | up: settling, us | down: peak, mV | down: settling, us |
 |---|---|---|---:|---:|---:|---:|
-| tt | 3.3 to 3.6 V | 5 pF | 11.4 | 7.96 | 12.1 | 7.86 |
-| tt | 3.3 to 3.6 V | 50 pF | 12.1 | 7.96 | 13.1 | 7.86 |
-| slow_cold | 3.0 to 3.3 V | 5 pF | 13.4 | 1.95 | 14.6 | 2.06 |
-| slow_cold | 3.0 to 3.3 V | 50 pF | 14.1 | 1.92 | 15.6 | 2.02 |
-| fast_hot | 3.3 to 3.6 V | 5 pF | 9.5 | 7.59 | 10.0 | 7.53 |
-| fast_hot | 3.3 to 3.6 V | 50 pF | 10.3 | 7.59 | 10.9 | 7.53 |
+| tt | 3.3 to 3.6 V | 5 pF | 2.5 | 7.89 | 2.2 | 7.72 |
+| tt | 3.3 to 3.6 V | 50 pF | 2.6 | 7.89 | 2.2 | 7.72 |
+| slow_cold | 3.0 to 3.3 V | 5 pF | 2.5 | 1.19 | 2.1 | 1.18 |
+| slow_cold | 3.0 to 3.3 V | 50 pF | 2.7 | 1.28 | 2.1 | 1.27 |
+| fast_hot | 3.3 to 3.6 V | 5 pF | 2.3 | 7.54 | 2.2 | 7.43 |
+| fast_hot | 3.3 to 3.6 V | 50 pF | 2.4 | 7.54 | 2.2 | 7.43 |
