@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BUILD := build
 
-.PHONY: all circuit netlists cosim layout layout-png setup test pytest signoff trim target budget crossings plots plots-setup clean
+.PHONY: all circuit netlists cosim layout layout-png setup test pytest signoff trim target nodeset budget crossings plots plots-setup clean
 
 all: circuit cosim layout
 
@@ -85,6 +85,11 @@ trim: all
 # trim target from the typical corner's zero-TC point, committed in trim/target.inc
 target: all
 	$(PYTHON) trim/find_target.py
+
+# operating-point seed of the settled benches, committed in benches/nodeset.inc
+# Rerun after a change to a block's nets or bias; pytest checks that every seeded net exists.
+nodeset: all
+	$(PYTHON) benches/gen_nodeset.py
 
 # offset budget of the matched devices at the typical corner, for doc/offset_budget.md
 budget: all

@@ -17,6 +17,7 @@ Xcode 0 c0 c1 c2 c3 c4 c5 cn0 cn1 cn2 cn3 cn4 cn5 hold_code code=32 level={vdd_d
 
 * operating point with the 100 uA that the load rows need, VREF still following
 .include benches/core_current.inc
+.include benches/nodeset.inc
 .include benches/settled_op.inc
 
 .control

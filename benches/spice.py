@@ -135,20 +135,24 @@ def settled_parts():
     windows, of benches/settled_op.inc."""
     _, _, rest = include("benches/settled_op.inc").partition(".control")
     control, _, _ = rest.partition(".endc")
-    commands = [line for line in control.splitlines() if line.strip() and not line.startswith("*")]
-    if not commands or commands[0].split()[0] not in ("op", "optran") or "op" not in control.split():
-        raise SpiceError("benches/settled_op.inc has no control block that starts with op")
+    commands = [line.split()[0] for line in control.splitlines() if line.strip() and not line.startswith("*")]
+    if "op" not in commands or "reset" not in commands[:commands.index("op")]:
+        raise SpiceError("benches/settled_op.inc has no control block that resets the seed before its op")
     return include("benches/core_current.inc").strip(), control.strip()
 
 
-def settled_deck(title, control, load="Cload vref 0 50p", netlist=None):
-    """Whole circuit with the code held at the level-shifter inputs by the global parameter code."""
+def settled_deck(title, control, load="Cload vref 0 50p", netlist=None, seed=True):
+    """Whole circuit with the code held at the level-shifter inputs by the global parameter code.
+
+    seed=False leaves out the operating-point seed of benches/nodeset.inc, for the runs that write it."""
     reference, _ = settled_parts()
+    seed_lines = include("benches/nodeset.inc") if seed else ""
     return f"""{title}
 {header(netlist)}
 {include("benches/supply.inc")}
 {include("benches/hold_code.inc")}
 {include("circuit/bulref.spice")}
+{seed_lines}
 .param code=32
 
 * supplies and load
@@ -177,7 +181,7 @@ def op_reads(codes):
     _, checked_op = settled_parts()
     lines = []
     for index, code in enumerate(codes):
-        lines += [f"alterparam code={code}", "reset", checked_op,
+        lines += [f"alterparam code={code}", checked_op,
                   f"let vref_{index} = v(vref)",
                   f"let core_{index} = core_ua",
                   f"print vref_{index}",

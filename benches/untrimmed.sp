@@ -13,6 +13,7 @@ Xref vdda 0 vref vref c0 c1 c2 c3 c4 c5 cn0 cn1 cn2 cn3 cn4 cn5 bulref
 Xcode 0 c0 c1 c2 c3 c4 c5 cn0 cn1 cn2 cn3 cn4 cn5 hold_code code=32 level={vdd_dig}
 
 .include benches/core_current.inc
+.include benches/nodeset.inc
 .include benches/settled_op.inc
 
 .control
