@@ -9,7 +9,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import spice
 
-SWEEP = (-40, 85, 5)
+# one checked operating point a temperature, as in the tc bench
+TEMPERATURES = list(range(-40, 86, 5))
 
 # devices by model and terminal nets (drain, gate, source, None for any), which survive extraction
 # A mirror branch may be a series stack, whose drain-side device alone must stay saturated.
@@ -64,43 +65,72 @@ def group_members(devices):
     return members
 
 
+def window():
+    """The core current window of benches/settled_op.inc, in uA."""
+    match = re.search(r"if core_ua < ([0-9.]+) or core_ua > ([0-9.]+)", spice.include("benches/settled_op.inc"))
+    if not match:
+        raise spice.SpiceError("benches/settled_op.inc has no core current window")
+    return float(match.group(1)), float(match.group(2))
+
+
+def margin_lines(group, devices, index):
+    """Control lines for the least VDS - Vdsat of a group at the present operating point."""
+    name = f"{group}_{index}"
+    lines = [f"let {name} = 10"]
+    for device, model in devices:
+        path = f"@m.xref.xcore.{device}.m{model}"
+        lines.append(f"let {name} = min({name}, abs({path}[vds]) - abs({path}[vdsat]))")
+    return lines + [f"print {name}"]
+
+
 def control(members):
     _, checked_op = spice.settled_parts()
     lines = [checked_op,
+             "let corner_core_ua = core_ua",
+             "let corner_vmid = vmid",
+             "print corner_core_ua corner_vmid",
              "alter @vdda[acmag] = 1",
              "ac lin 1 10k 10k",
              "let core_psrr_db = -20 * log10(abs(v(xref.tap32)))",
-             "echo \"core_psrr_db = $&core_psrr_db\"",
-             "save v(xref.tap63) v(xref.tap0) v(runit)"]
-    for group in members.values():
-        for name, model in group:
-            path = f"@m.xref.xcore.{name}.m{model}"
-            lines.append(f"save {path}[vds] {path}[vdsat]")
-    lines.append(f"dc temp {SWEEP[0]} {SWEEP[1]} {SWEEP[2]}")
-    for group, devices in members.items():
-        lines.append(f"let {group}_margin_v = 10")
-        for name, model in devices:
-            path = f"@m.xref.xcore.{name}.m{model}"
-            lines.append(f"let {group}_margin_v = min({group}_margin_v, "
-                         f"vecmin(abs({path}[vds]) - abs({path}[vdsat])))")
-        lines.append(f"echo \"{group}_margin_v = ${group}_margin_v\"".replace("$", "$&"))
-    lines += ["let core_min_ua = vecmin((v(xref.tap63) - v(xref.tap0)) / (63 * v(runit)))",
-              "echo \"core_min_ua = $&core_min_ua\""]
+             "echo \"core_psrr_db = $&core_psrr_db\""]
+    for index, celsius in enumerate(TEMPERATURES):
+        lines += [f"* read {celsius} C", f"option temp={celsius}", checked_op]
+        for group, devices in members.items():
+            lines += margin_lines(group, devices, index)
+        lines += [f"let core_{index} = core_ua", f"print core_{index}"]
     return "\n".join(lines)
 
 
 def main():
     directory = spice.work_dir("build/core_dc")
     try:
+        low, high = window()
         members = group_members(core_instances(spice.netlist_text()))
         for group, devices in members.items():
             progress(f"{group}: {', '.join(name for name, _ in devices)}")
+        progress(f"checked operating points at {len(TEMPERATURES)} temperatures")
         deck = spice.settled_deck("Bulref core headroom", control(members))
         figures = spice.run(directory, "core_dc", deck)
-        names = ["core_ua", "vmid", "core_psrr_db", "native_margin_v", "mirror_margin_v", "core_min_ua"]
-        values = spice.need_all(figures, names, run_name="core_dc")
+        corner_core, corner_vmid, psrr = spice.need(figures, "corner_core_ua", "corner_vmid", "core_psrr_db",
+                                                    run_name="core_dc")
+        curve = {}
+        for index, celsius in enumerate(TEMPERATURES):
+            curve[celsius] = spice.need_all(figures, [f"{group}_{index}" for group in members] + [f"core_{index}"],
+                                            run_name="core_dc")
     except spice.SpiceError as error:
         spice.fail(str(error))
+
+    for index, celsius in enumerate(TEMPERATURES):
+        row = curve[celsius]
+        progress(f"{celsius:4d} C: core {row[f'core_{index}']:.4f} uA, "
+                 + ", ".join(f"{group} {row[f'{group}_{index}']:.4f} V" for group in members))
+    values = {"core_ua": corner_core, "vmid": corner_vmid, "core_psrr_db": psrr}
+    for group in members:
+        values[f"{group}_margin_v"] = min(curve[c][f"{group}_{k}"] for k, c in enumerate(TEMPERATURES))
+    values["core_min_ua"] = min(curve[c][f"core_{k}"] for k, c in enumerate(TEMPERATURES))
+    if not low <= values["core_min_ua"] <= high:
+        spice.fail(f"least core current of {values['core_min_ua']:.4f} uA over temperature, "
+                   f"outside {low} to {high} uA")
     spice.print_figures(values)
 
 
