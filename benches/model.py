@@ -25,10 +25,6 @@ HOT = 85
 FEW_CODES = [0, 32, 63]
 OFF_FIT = ["load", "vmin", "vmax", "cold", "hot"]
 VDDA_START_V = 2.5
-# Skip gmin stepping in the whole circuit's operating points. It fails at every code, and source
-# stepping then converges to the same VREF (within 0.1 nV at tt) in a third of the time.
-SETTLED_OPTRAN = "optran 1 1 1 1u 1m 0"
-MODEL_OPTRAN = "optran 1 0 1 1u 1m 0"
 TAP_NODES = " ".join(f"tap{k}" for k in range(TAPS))
 
 
@@ -49,6 +45,7 @@ alterparam vin={vin}
 alterparam iload={iload}
 reset
 option temp={celsius}
+option reltol=1e-6 vntol=1e-9
 op
 let core_ua = (v(tap63) - v(tap0)) / (63 * v(runit))
 let vmid = v(tap32)
@@ -183,11 +180,8 @@ print delay
 def circuit_read(tag, code, celsius, vdd, iload):
     """Control lines of one checked operating point of the whole circuit."""
     _, checked_op = spice.settled_parts()
-    if SETTLED_OPTRAN not in checked_op:
-        raise spice.SpiceError(f"benches/settled_op.inc has no '{SETTLED_OPTRAN}' line")
-    checked_op = checked_op.replace(SETTLED_OPTRAN, MODEL_OPTRAN)
     return "\n".join([f"* read {tag}", f"alterparam code={code}", f"alterparam vdd={vdd}",
-                      f"alterparam iload={iload}", "reset", f"option temp={celsius}", checked_op,
+                      f"alterparam iload={iload}", f"option temp={celsius}", checked_op,
                       f"let {tag} = v(vref)", f"print {tag}"])
 
 
