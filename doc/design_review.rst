@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by working concrete cases through it. Each
 finding below names the failing case, its severity, the fix that the design carries and the run
 that covers it. A second set of cases (S1 to S4) came from a later reading of the plan and was
-checked by simulation on the first-cut circuits. A third set (S5 to S21) came from a review of the
+checked by simulation on the first-cut circuits. A third set (S5 to S22) came from a review of the
 first-cut circuits and benches that ran cases outside the project's own, and from the work that
 followed it. No limit of the specification was changed by
 any finding.
@@ -75,8 +75,8 @@ any finding.
    * - R8
      - Free-running clocks and one transient per settled figure would take 1 to 3 hours of CI.
      - serious
-     - Clock bursts at 1 MHz, settled figures from operating points and one .dc sweep with the
-       code held at the level-shifter inputs, and a core-started check in every such bench.
+     - Clock bursts at 1 MHz, settled figures from checked operating points with the code held
+       at the level-shifter inputs, and a core-started check in every such bench.
      - bench CPU times in ``doc/bench_times.md``, CI wall time in the README
    * - R9
      - Fully-on nfet_g5v0d10v5 switches give negative thermal noise, so .noise reads low or nan.
@@ -245,3 +245,12 @@ any finding.
      - The peak is taken against the higher of the mid-code and loaded-code levels (both from
        the settled taps), and from 60 us on against the loaded code's level alone.
      - ``startup`` at every corner, own row ``startup_overshoot``
+   * - S22
+     - With the buffer's hold and headroom detector, every settled operating point failed Newton,
+       gmin and source stepping and ended in the transient op, which read up to 0.14 mV off by
+       its solver path. The ``model`` bench took 419 s at tt.
+     - serious
+     - A seed of the design's own operating point (``benches/nodeset.inc``, written by ``make
+       nodeset``) and a tighter convergence test in the settled op. ``core_dc`` reads checked
+       operating points.
+     - the settled benches at every corner, ``tests/test_nodeset.py``

@@ -492,12 +492,106 @@ The same runs showed two answers at one code. On the schematic at tt, code 33 re
 after failed gmin and source stepping and the transient op, and 1.2281564 V from the transient op
 alone (`.options gminsteps=0 srcsteps=0`). Code 32, whose op converged by true gmin stepping, read
 1.2256819 V, on the line of the second set. Every tap moved by 0.134 mV while e3 moved by 9 uV,
-so the Q3 branch current differed by about 0.5 nA. The cause was not pinned down. Note that the
-`optran 1 1 1` line of benches/settled_op.inc, which each read runs after its reset, switches gmin
-and source stepping back on over any .options line. With the extracted core at tt, gmin stepping fails at every code and source
-stepping then converges for 72 of the bench's 79 operating points. The bench now runs its
-whole-circuit operating points with `optran 1 0 1`, which skips gmin stepping and gave the same
-VREF to 0.1 nV at codes 0 to 2 in a third of the time. The windows are those of
-benches/settled_op.inc. The schematic runs of the settled benches may still read up to 0.14 mV
-low at a code whose op ends in the transient op. A transient op of 200 or 300 us instead of 1 ms
-left code 32 8 to 11 mV off on the schematic, so the 1 ms window stays.
+so the Q3 branch current differed by about 0.5 nA. The cause, ngspice's convergence test, and the
+fix are in the next entry. A transient op of 200 or 300 us instead of 1 ms left code 32 8 to 11 mV
+off on the schematic, so the fallback keeps its 1 ms window.
+
+## Whole-circuit operating points reached only by the transient op
+Once the buffer held its output stage off on a starved tail and on low headroom (XMHS, XMHU and the
+detector XMDT to XMDK), every settled operating point of the whole circuit failed Newton, dynamic
+and true gmin stepping and source stepping, and ended in ngspice's transient op. At tt, 78 of the
+`model` bench's 79 whole-circuit reads did, and the bench took 419 s. The figures carried the
+error of the previous entry, so `untrimmed` read -0.421 mV at tt where the converged op gives
+-0.289 mV.
+
+The op was run at tt on growing parts of the circuit with the extracted core, from ngspice's
+default start and with each method alone.
+
+| Blocks | Newton | gmin stepping | source stepping |
+|---|---|---|---|
+| core, ibias held at 1.8 V | fails | converges | converges |
+| and mux, select lines from ideal sources | fails | converges | converges |
+| and level shifters driven by the code sources | fails | converges | converges |
+| and filter | fails | converges | converges |
+| and buffer | fails | fails | fails |
+| and the buffer of commit 62e76b9, before the hold was reworked | fails | fails | converges |
+| buffer alone, ideal input and 2 uA bias | fails | converges | fails |
+
+Newton fails from the default start with the core alone, whose zero-current state lies at that
+start. The two stepping methods fail on the buffer's hold, which has hysteresis. Swept alone at
+tt, the buffer stays held with VREF near 0 V up to an input of 0.81 V going up, and follows its
+input down to 0.885 V going down, and neither .dc sweep converges past those points. XMHS closes
+a positive loop. With the hold on, VREF and the gate of XM1 fall, the 2 uA tail runs through XM2 alone, and
+the tail node drops, which turns XMHS on harder. Both stepping methods start from a circuit with no
+current, where the tail is starved and the hold is on, so both must cross that fold. Dynamic gmin
+stepping stalled at 4.25 nS with the core's taps pulled down to put the filter output at 0.83 V,
+and source stepping stalled at 64 % of the supplies. With XMHS taken out of a scratch copy of the
+buffer, gmin stepping converged at all 39 points tried (the three corners at codes 0, 32 and 63,
+-40 to 85 C, 3.0 and 3.6 V, 100 uA of load), where gmin and source stepping together reached 3 of
+the 39 with it.
+
+Newton alone converges only from a start close to the answer. A nodeset of every net, taken from
+the op at tt, 27 C, 3.3 V and code 32, converged at 9 of 24 other points. Codes 0 and 63 flip
+level-shifter latches that such a nodeset holds, and at -40 C the emitters start 0.12 V below their
+VBE. At slow_cold, a start 0.08 to 0.24 V off in any one of ibias, the buffer's bias, its tail or
+stage1 made Newton diverge.
+
+The two answers at one code come from ngspice's convergence test. At its default reltol of 1e-3
+and vntol of 1 uV, an op is accepted once the branch currents agree within about 2 nA, and the
+core's loop leaves a direction in which VREF moves by tenths of a millivolt inside that band. After
+failed source stepping, the transient op of code 33 settled 0.138 mV low and stayed there at 1 and
+10 ms and with gear integration, and Newton restarted from that state returned to 1.2281560 V.
+Newton from three starts seeded between 15 and 40 C spread by 95 uV at reltol 1e-3, 2.9 uV at 1e-4
+and 23 nV at 1e-6. In the settled deck, reltol 1e-6 alone still left 1 uV between starts, which a
+vntol of 1 nV brought to 0.4 uV.
+
+The three integers of ngspice's `optran` command are, in order, whether the first Newton iteration
+runs (1) or is skipped (0), the number of gmin steps (0 for none, 1 for dynamic and then true gmin
+stepping) and the number of source steps, and they override `.options noopiter`, `gminsteps` and
+`srcsteps`. The former `optran 1 0 1` of the `model` bench therefore did skip both kinds of gmin
+stepping. Source stepping runs a short gmin ladder of its own only when the circuit with every
+source at zero does not converge, which it did here. Its source stepping failed at 78 of the 79
+reads once the buffer had its hold, so those reads came from the transient op.
+
+The settled benches now start Newton from a seed of the design's own operating point,
+`benches/nodeset.inc`. `make nodeset` runs `benches/gen_nodeset.py`, which takes the transient op
+alone (3 ms) of the schematic at mid-code on the typical corner at 3.0, 3.3 and 3.6 V and -40, 27
+and 85 C, fits each net as a quadratic in temperature and linear in supply, and fails unless Newton
+alone converges from the written seed at five other codes, supplies and temperatures. The seed
+holds every net of the buffer, whatever its name, with vref, vfilt, vtap, ibias and the core's pa,
+pb, vg, d1, vbn, e1, e2, r1top and sx. It leaves out the taps, the mux and the select lines, which
+follow the code. `benches/settled_op.inc` sets op_temp to the run's temperature and resets, so that
+the seed follows a temperature set with option temp, and takes its op at reltol 1e-6 and vntol 1 nV.
+The fallbacks and the windows are unchanged. A net renamed in a block leaves the seed stale, which
+`tests/test_nodeset.py` reports, and you then run `make nodeset` again. `core_dc` now takes the
+core's headroom from 26 checked operating points from -40 to 85 C, as `tc` does, instead of a .dc
+temperature sweep, and stops if the least core current lies outside the window of
+`benches/settled_op.inc` (1.0 to 4.0 uA).
+
+Newton alone from the seed converged at all 75 points of a scratch run on the extracted core: the
+codes from 0 to 63 in steps of 7 at tt, -40 to 85 C in 15 C steps, codes 0 and 63 at both ends and
+3.0 and 3.6 V at each corner, and codes 0, 32 and 63 and 100 uA at the five crossings of
+`crossings/bulref_crossings.toml`. It converged in all ten mismatch samples of `untrimmed` at tt. At
+code 33 on the schematic at tt, the seeded op and a 3 ms transient op alone agree within 0.5 nV, and
+starts 20 or 40 C off within 0.4 uV. No run of the benches below ends in the transient op. Their
+times are those of `signoff sim signoff/bulref.toml BENCH --corner C --samples 0 -j 2` on the
+circuits of commit bfb6a22 with the extracted core, one bench at a time.
+
+| Bench | tt before, s | tt, s | slow_cold before, s | slow_cold, s | fast_hot before, s | fast_hot, s |
+|---|---:|---:|---:|---:|---:|---:|
+| untrimmed | 13 | 6 | 12 | 5 | 13 | 5 |
+| psrr | 22 | 9 | 28 | 5 | 28 | 5 |
+| load | 25 | 10 | 37 | 10 | 32 | 9 |
+| stability | 49 | 8 | 41 | 9 | 38 | 6 |
+| core_dc | 202 | 17 | 279 | 15 | 273 | 11 |
+| tc | 153 | 13 | 179 | 12 | 150 | 10 |
+| model | 419 | 47 | 432 | 45 | 433 | 50 |
+| short | 62 | 64 | not run | 53 | not run | 52 |
+| core_loop | 26 | 8 | 27 | 7 | 29 | 7 |
+| noise | 18 | 6 | 88 | 8 | 18 | 6 |
+
+The figures moved by about the error of the old path. `untrimmed` reads -0.289, -1.687 and
+-3.742 mV (tt, slow_cold, fast_hot) against -0.421, -1.844 and -3.849 mV before, and the largest
+difference of the model over the 64 codes is 0.085, 0.118 and 0.085 mV against 0.218, 0.281 and
+0.188 mV. The headroom of `core_dc` agrees with the old sweep's within 10 uV, and the phase margins
+of `stability` move by at most 0.18 deg.

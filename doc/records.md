@@ -33,10 +33,16 @@ figures to the digits given, and model_away read 0.2235 mV at tt, 0.2321 mV at s
 | fast_hot | 0.085 | 0.285 | 0.152 | 0.099 | 0.085 | 0.088 | 2 min 10 s |
 
 The run times are wall-clock times with two of these runs sharing the machine. Alone, the tt run
-took 2 min 15 s (`time signoff sim signoff/bulref.toml model --corner tt --samples 0`). About 90 % of each
-run is the 79 checked operating points of the whole circuit, about 1.6 s each, because ngspice's
-op of the whole circuit fails its first Newton iteration at every code and needs source stepping
-or the transient op. The bench therefore misses its aim of 60 s a run.
+took 2 min 15 s (`time signoff sim signoff/bulref.toml model --corner tt --samples 0`). About 90 % of
+those runs went into the 79 checked operating points of the whole circuit, which failed Newton at
+every code and fell back to source stepping or the transient op.
+
+The whole circuit's operating points now start Newton from the seed of `benches/nodeset.inc`
+(`doc/failures.md`), and every one of the 79 converges by Newton. On the circuits of commit
+bfb6a22, `signoff sim signoff/bulref.toml model --corner C --samples 0 -j 2` took 47 s at tt, 45 s
+at slow_cold and 50 s at fast_hot, one corner at a time. The 64 codes agreed within 0.085, 0.118 and
+0.085 mV, as in the table, and model_away read 0.224 mV at tt, 0.138 mV at slow_cold and 0.285 mV
+at fast_hot.
 
 The fitted start-up is a delay of 18.2 us (tt), 23.7 us (slow_cold) and 14.7 us (fast_hot) from
 VDDA crossing 2.5 V, followed by a time constant of 5.2, 6.5 and 4.2 us.
@@ -66,5 +72,5 @@ from one supply ramp at mid-code.
 
 ## Failures
 
-None of the record runs failed. The `model` bench misses its own aim of 60 s a run, as given
-above, and the records carry the limits of the model listed above.
+None of the record runs failed. The `model` bench now meets its own aim of 60 s a run, and the
+records carry the limits of the model listed above.
