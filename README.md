@@ -221,6 +221,7 @@ from the fitted model through `make records` and are kept in `doc/records.md`.
     make layout       the core's GDS, build/gds/bulref_core.gds
     make layout-png   doc/layout_core.png from that GDS
     make netlists     rewrite the committed generated netlists from their generators
+    make nodeset      rewrite benches/nodeset.inc, the settled benches' operating-point seed
     make trim         production trim at 27 C on the typical corner, from blank fuses
     make budget       offset budget of the matched devices (doc/offset_budget.md)
     make crossings    each block's shortest bench at the crossings of the ranges (outside CI)
@@ -235,7 +236,10 @@ from the fitted model through `make records` and are kept in `doc/records.md`.
 Each command builds what it needs first (the Verilator library of the trim register for d_cosim,
 the generated netlists in build/circuit/, which sign-off compares with the committed ones, and
 the core's GDS). `make target` takes the trim target again from the typical corner's zero-TC
-point and rewrites `trim/target.inc`, which is committed.
+point and rewrites `trim/target.inc`, which is committed. Every settled bench starts Newton from
+`benches/nodeset.inc`, which is committed too. Run `make nodeset` after you rename a net or change
+the bias of a block, because a stale seed lets the operating point fall back to ngspice's transient
+op, and the seed's pytest names the nets that are gone.
 
 `make trim` reads VREF at mid-code, computes the code with `trim/trim_code.py`, scans it in
 through the register, reads again, corrects by at most one code, and prints each reading, the
