@@ -4,10 +4,13 @@ Design review
 The plan was reviewed before design work by working concrete cases through it. Each
 finding below names the failing case, its severity, the fix that the design carries and the run
 that covers it. A second set of cases (S1 to S4) came from a later reading of the plan and was
-checked by simulation on the first-cut circuits. A third set (S5 to S22) came from a review of the
+checked by simulation on the first-cut circuits. A third set (S5 to S21) came from a review of the
 first-cut circuits and benches that ran cases outside the project's own, and from the work that
-followed it. No limit of the specification was changed by
-any finding.
+followed it. A fourth set (E3, E4 and S22 to S29) came from the review of the plan's extension and
+from runs of the signed-off design outside the project's benches. The runs named for it are
+``signoff run signoff/bulref.toml`` on commit 2ba1f4c (extracted core, the other blocks as
+schematics) unless the row says otherwise. No limit of the specification was changed by any
+finding.
 
 .. list-table::
    :header-rows: 1
@@ -254,3 +257,81 @@ any finding.
        nodeset``) and a tighter convergence test in the settled op. ``core_dc`` reads checked
        operating points.
      - the settled benches at every corner, ``tests/test_nodeset.py``
+   * - E3
+     - About 80 % of the supply current follows the core's PTAT current, so the macro drew 54.1 uA
+       at tt, 63.6 uA at tt and 85 C and 73.0 uA at fast_hot, and a flat bias alone would leave
+       fast_hot near 62 uA.
+     - serious
+     - The current comes from the output stage: XMD at 24 units instead of 36, which the
+       charge-balanced hold allows, with the phase margin at 56.5 deg. A table of current by
+       block at tt and fast_hot in the datasheet, and the stretch row
+       ``supply_current_corners``.
+     - ``iq`` at every corner (41.8 uA at tt, 29.6 at slow_cold, 56.3 at fast_hot);
+       ``signoff sim signoff/bulref.toml iq_blocks --corner tt,slow_cold,fast_hot``
+   * - E4
+     - Releasing stage1 and the pull-down on one event: XMD, back with its bias while XMH still
+       held stage1 during the limit leg's 10 us recovery, emptied VREF to 0 V after every dip to
+       1.0 V, which the overshoot rows passed.
+     - serious
+     - The limit leg recovers on its own leg (XMHC against XMHB), and XMD is switched by the hold
+       through two inverters (held, run), so it returns only after XMH lets stage1 go. The own row
+       ``brownout_recovery``.
+     - ``brownout`` at every corner, dips to 1.0 and 2.0 V, codes 0 and 63, 100 uA and 50 pF:
+       at most 0.026 % 100 us after the return
+   * - S23
+     - A dip of VDDA to 1.0 V left XM6 fully on, so VREF followed VDDA down and overshot by 35.9 %
+       at fast_hot on the return.
+     - serious
+     - XMH holds stage1 at VDDA while the tail is starved, the limit leg lags or the headroom
+       detector (XMDT, XMDS) sees VDDA within a VSG of VREF. XCQ returns the charge that the hold
+       couples into VREF through XCD and XCC.
+     - own row ``startup_overshoot_brownout`` at every corner, codes 0 and 63: at most 0.77 %
+   * - S24
+     - Dips to 2.0 and 2.5 V left the core running, but stage1 could not follow a 1 V/us return,
+       because XM6 near weak inversion turns 1 mV of lag into 20 mV/us at VREF (40.6 % at
+       slow_cold, 2.0 V, before the hold was reworked; 1.70 % at fast_hot, 2.5 V after).
+     - serious
+     - XCV, 0.8 pF from the cascode source to VDDA, makes XMC2 sink C*dV/dt less while VDDA
+       rises, which lifts the buffer's rejection at 1 MHz from 12.6 to 26.5 dB. The shallow row
+       covers codes 0 and 63 at both dip levels.
+     - own row ``brownout_shallow_overshoot`` at every corner: at most 0.65 %; scratch runs of
+       the ``brownout`` deck at dips to 1.5 and 2.8 V and returns of 0.3 and 5 us (at most 0.64 %,
+       ``doc/failures.md``)
+   * - S25
+     - The row ``model_agreement`` could not fail on the model's temperature, supply or load
+       terms, because at 27 C the fit pins VEB3 and the PTAT gain to the same core run.
+     - serious
+     - The own row ``model_away`` compares the model with the transistors at codes 0, 32 and 63
+       at -40 and 85 C, 3.0 and 3.6 V and 100 uA.
+     - ``model`` at every corner: at most 0.28 mV
+   * - S26
+     - The schematic's mirror mains (60 by 20 um) and other whole devices fell in other model
+       bins than the drawn fingers, and the two errors cancelled to within 1 uV at tt.
+     - minor
+     - ``circuit/gen_core.py`` writes one instance a drawn finger, checked against the layout's
+       device table.
+     - ``tests/test_core_fingers.py``; ``signoff sim signoff/bulref.toml untrimmed --corner tt
+       --schematic`` within 0.1 uV of the extracted core; LVS of ``signoff/bulref_core.toml``
+       (377 devices)
+   * - S27
+     - ``trim/trim_code.py`` ended in a traceback for a code of 5,000 digits and echoed the
+       converted value instead of what was typed.
+     - minor
+     - Each bad input is refused in a plain sentence that quotes the input.
+     - ``tests/test_trim_code.py``
+   * - S28
+     - The datasheet gave no transient response to a load or supply step.
+     - minor
+     - Benches ``load_transient`` and ``line_transient``, run by ``make transients`` outside CI
+       and kept in ``doc/records.md``.
+     - ``make transients`` on commit ea7712a, three corners, 5 and 50 pF
+   * - S29
+     - Cases outside the rows: a return of VDDA faster than about 2 V/us from a dip that leaves
+       the core running (1.2 to 5.1 % in 0.5 and 0.3 us from 2.5 V, 16 % in 0.3 us from 2.0 V at
+       fast_hot, code 0), and 5 pF on VREF, where the charge of the hold gives ten times the
+       voltage (up to 19.8 % after a dip to 1.0 V).
+     - serious
+     - Not fixed. Twice XMX's current halved the error of fast returns but unbalanced the hold's
+       charge at the dip to 1.0 V (1.39 % at fast_hot). The datasheet gives both cases as
+       limitations with a supervisor hold-off of 100 us.
+     - scratch runs of the ``brownout`` deck at every corner, codes 0 and 63 (``doc/failures.md``)

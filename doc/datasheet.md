@@ -324,11 +324,14 @@ known. The core's size is set by the matching of its mirror stacks, native pair 
   and `brownout_shallow_overshoot`). During a dip below about VREF + 1 V the output stage and its
   pull-down are held off, so VREF keeps the charge of the load capacitor, and after a dip to
   1.0 V it follows the core's restart for some tens of microseconds (within 0.03 % 100 us after
-  the return, with 100 uA of load). The hold balances the charge that it couples into VREF
-  against 50 pF. With 5 pF, scratch runs of the `brownout` deck gave overshoots of 9.5 to 12.6 %
-  after dips to 1.0 V and 4.0 to 8.1 % after dips to 2.0 V over the corners, and 0.5 % after dips
-  to 2.5 V. If a load on a small capacitor cannot stand this, hold it off with the supply
-  supervisor until about 100 us after VDDA returns.
+  the return, with 100 uA of load). Scratch runs of the `brownout` deck outside the rows
+  (`doc/failures.md`) found two cases that overshoot by more:
+  - a faster return of VDDA from a dip that leaves the core running: 1.2 to 2.0 % for a return in
+    0.5 us from 2.5 V, 3.4 to 5.1 % in 0.3 us, and 16 % for a return in 0.3 us from 2.0 V at
+    fast_hot, code 0;
+  - 5 pF on VREF: 9.4 to 19.8 % after a dip to 1.0 V and 4.4 to 10.8 % after a dip to 2.0 V.
+  If a load cannot stand this, hold it off with the supply supervisor until about 100 us after
+  VDDA returns, or keep VDDA's return slower than about 2 V/us and the load capacitance near 50 pF.
 - Noise: 457 to 549 nV/rtHz at 10 kHz against the 300 nV/rtHz stretch target, set by the 2 uA
   core's devices and the string's gain of about 10.
 - Only the core and the trim register are laid out. The mux, level shifters, filter and buffer

@@ -691,7 +691,22 @@ gives it back on release. 0.25, 0.36, 0.45 and 0.55 pF gave peaks of 1.19, 0.80,
 0.50 % after the dip to 1.0 V at tt. The same runs with XMD at 24 units instead of 36 (supply
 current, see the next entry) read at most 0.76 % at fast_hot.
 
-The balance is a ratio of capacitors, so it holds for 50 pF on VREF, where the rows judge it, but
-not for 5 pF, where the coupled charge is ten times the voltage. In scratch runs at 5 pF, dips to
-1.0 V read 9.5 to 12.6 % and dips to 2.0 V 4.0 to 8.1 % over the corners. The datasheet gives this
-as a limitation.
+The circuit was then run outside the rows in scratch copies of the `brownout` deck at every corner,
+codes 0 and 63, with the buffer as committed (XMD at 24 units). With 50 pF, dips to 1.5 and 2.8 V,
+a dip of 100 us to 1.0 V, 0.2 us edges to 1.0 V and 5 us returns read at most 0.76 %. Two cases
+miss the 1 %:
+
+- Faster returns from a dip that leaves the core running. XCV lets stage1 follow VDDA as long as
+  XMC2's 2 uA covers C*dV/dt, about 2.5 V/us, and the error left grows with the slope. Returns in
+  0.5 us read 1.2 to 2.0 % after dips to 2.5 V at tt and fast_hot, and returns in 0.3 us 3.4 to
+  5.1 %. At fast_hot, code 0, the core's output falls to about 1.0 V during a dip to 2.0 V, the
+  headroom detector lets go, and a return in 0.3 us then reads 16 %. slow_cold reads at most 1.4 %.
+  Twice XMX's current (3 uA in XMC2) halved the rise error of the small-signal copy and gave 0.2 to
+  0.9 % for 0.5 us returns, but the charge of the hold no longer balanced: 1.16 to 1.39 % after
+  the dip to 1.0 V at fast_hot, with XCQ at 0.55 to 0.76 pF. XCQ moved from the hold node to run,
+  which rises only after XMH lets go, gave up to 1.2 % at tt and slow_cold.
+- 5 pF on VREF. The balance of the hold is a ratio of capacitors, set for 50 pF, and with 5 pF the
+  coupled charge gives ten times the voltage: 9.4 to 19.8 % after dips to 1.0 V and 4.4 to 10.8 %
+  after dips to 2.0 V over the corners, and at most 0.63 % after dips to 2.5 V.
+
+Neither case has a row. The datasheet gives both as limitations.
