@@ -295,8 +295,8 @@ finding.
        rises, which lifts the buffer's rejection at 1 MHz from 12.6 to 26.5 dB. The shallow row
        covers codes 0 and 63 at both dip levels.
      - own row ``brownout_shallow_overshoot`` at every corner: at most 0.65 %; scratch runs of
-       the ``brownout`` deck at dips to 1.5 and 2.8 V and returns of 0.3 and 5 us (at most 0.64 %,
-       ``doc/failures.md``)
+       the ``brownout`` deck at dips to 1.5 and 2.8 V and returns of 5 us (at most 0.76 %,
+       ``doc/failures.md``); faster returns in S29
    * - S25
      - The row ``model_agreement`` could not fail on the model's temperature, supply or load
        terms, because at 27 C the fit pins VEB3 and the PTAT gain to the same core run.
