@@ -8,8 +8,8 @@ checked by simulation on the first-cut circuits. A third set (S5 to S21) came fr
 first-cut circuits and benches that ran cases outside the project's own, and from the work that
 followed it. A fourth set (E3, E4 and S22 to S29) came from the review of the plan's extension and
 from runs of the signed-off design outside the project's benches. The runs named for it are
-``signoff run signoff/bulref.toml`` on commit 2ba1f4c (extracted core, the other blocks as
-schematics) unless the row says otherwise. No limit of the specification was changed by any
+``signoff run signoff/bulref.toml`` inside the CI run on commit 7620c61 (extracted core, the
+other blocks as schematics) unless the row says otherwise. No limit of the specification was changed by any
 finding.
 
 .. list-table::
@@ -265,7 +265,8 @@ finding.
      - The current comes from the output stage: XMD at 24 units instead of 36, which the
        charge-balanced hold allows, with the phase margin at 56.5 deg. A table of current by
        block at tt and fast_hot in the datasheet, and the stretch row
-       ``supply_current_corners``.
+       ``supply_current_corners``. No flat bias was added, because every corner is under 60 uA
+       without one.
      - ``iq`` at every corner (41.8 uA at tt, 29.6 at slow_cold, 56.3 at fast_hot);
        ``signoff sim signoff/bulref.toml iq_blocks --corner tt,slow_cold,fast_hot``
    * - E4
@@ -303,7 +304,7 @@ finding.
      - serious
      - The own row ``model_away`` compares the model with the transistors at codes 0, 32 and 63
        at -40 and 85 C, 3.0 and 3.6 V and 100 uA.
-     - ``model`` at every corner: at most 0.28 mV
+     - ``model`` at every corner: at most 0.29 mV
    * - S26
      - The schematic's mirror mains (60 by 20 um) and other whole devices fell in other model
        bins than the drawn fingers, and the two errors cancelled to within 1 uV at tt.

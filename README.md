@@ -42,30 +42,30 @@ corner from block runs of the transistors. The datasheet is `doc/datasheet.md`.
 
 ## Results
 
-The table below is `spec/table.md` of a `signoff run signoff/bulref.toml` made on 2026-12-25 on
-commit e8fb9f2, outside CI, with a column added for the view. E marks a figure simulated with the
-extracted core and the other blocks as schematics; sign-off words such a status "on the
-schematic", because the mux, level shifters, filter and buffer are not drawn. RTL marks a run of
-the trim register's SystemVerilog, routed the trim register after the flow, and model the fitted
-real-valued model. The run ended `SIGNOFF OPEN`: the two brown-out rows are missed and stand in
-`signoff/pending` with their reasons, and the two missed stretch rows gate nothing.
+The table below is `spec/table.md` of the `signoff run signoff/bulref.toml` inside the CI run of
+2026-12-26 on commit 7620c61, with a column added for the view. E marks a figure simulated with
+the extracted core (capacitance only) and the other blocks as schematics. The sign-off reports such
+a row as met "on the schematic", because the mux, level shifters, filter and buffer are not drawn.
+RTL marks a run of the trim register's SystemVerilog, routed a check of the trim register as the
+flow placed and routed it, and model the fitted real-valued model. The run ended `SIGNOFF PASS`.
+The two missed stretch rows gate nothing and stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | View |
 |---|---|---|---|---|---|---|---|---|
-| VREF against the fixed target after the production trim at 27 C | at least -3, at most 3 | 1.271 | mV | fast_hot temp=27 sample 5 | -1.024 | 1.271 | met on the schematic | E |
-| VREF against the fixed target at mid-code, before trim | at least -64, at most 64 | -8.7357 | mV | fast_hot sample 8 | -8.7357 | 1.8262 | met on the schematic | E |
-| box-method temperature coefficient from -40 to 85 C after the trim at 27 C | at most 80 | 29.049 | ppm/C | fast_hot temp=27 sample 4 | 17.483 | 29.049 | met on the schematic | E |
-| supply rejection at VREF at 10 kHz | at least 40 | 43.934 | dB | slow_cold iload=100u | 43.934 | 46.315 | met on the schematic | E |
-| settled VREF change for a 0 to 100 uA load step | at most 2 | 0.287 | mV | slow_cold cload=5p | 0.221 | 0.287 | met on the schematic | E |
-| output current with VREF shorted to ground | at most 1000 | 703 | uA | fast_hot | 350.73 | 703 | met on the schematic | E |
-| buffer loop phase margin | at least 50 | 62.998 | deg | fast_hot cload=50p iload=0 | 62.998 | 84.519 | met on the schematic | E |
-| VREF error against its settled value 100 us after a 10 us supply ramp | at most 1 | 0.14106 | % | slow_cold cload=5p trim_code=63 | 0.001419 | 0.14106 | met on the schematic | E |
-| supply current with no load, from a transient | at most 60 | 54.096 | uA | tt | 54.096 | 54.096 | met on the schematic | E |
-| box-method temperature coefficient at the typical corner after trim | at most 30 | 17.901 | ppm/C | tt temp=27 | 17.901 | 17.901 | met on the schematic (stretch) | E |
-| output noise density at 10 kHz, estimated from .noise | at most 300 | 549.2 | nV/rtHz | fast_hot | 457.63 | 549.2 | missed on the schematic (stretch) | E |
-| whole circuit, power-up, fuse load, serial trim and read-back at the typical corner | at least -3, at most 3 | -0.288 | mV | tt temp=27 | -0.288 | -0.288 | met on the schematic | E |
-| whole circuit, power-up, fuse load, serial trim and read-back at every corner | at least -3, at most 3 | 1.211 | mV | fast_hot temp=27 | -0.288 | 1.211 | met on the schematic | E |
-| largest difference between the fitted model and the transistors over all 64 codes at 27 C | at most 1 | 0.11754 | mV | slow_cold temp=27 | 0.084675 | 0.11754 | met on the schematic | E and model |
+| VREF against the fixed target after the production trim at 27 C | at least -3, at most 3 | -1.212 | mV | fast_hot temp=27 sample 5 | -1.212 | 1.129 | met on the schematic | E |
+| VREF against the fixed target at mid-code, before trim | at least -64, at most 64 | -8.5602 | mV | fast_hot sample 8 | -8.5602 | 1.8846 | met on the schematic | E |
+| box-method temperature coefficient from -40 to 85 C after the trim at 27 C | at most 80 | 29.138 | ppm/C | fast_hot temp=27 sample 4 | 17.111 | 29.138 | met on the schematic | E |
+| supply rejection at VREF at 10 kHz | at least 40 | 48.944 | dB | slow_cold iload=100u | 48.944 | 50.299 | met on the schematic | E |
+| settled VREF change for a 0 to 100 uA load step | at most 2 | 0.323 | mV | slow_cold cload=5p | 0.262 | 0.323 | met on the schematic | E |
+| output current with VREF shorted to ground | at most 1000 | 702.51 | uA | fast_hot | 350.39 | 702.51 | met on the schematic | E |
+| buffer loop phase margin | at least 50 | 56.792 | deg | fast_hot cload=50p iload=0 | 56.792 | 85.365 | met on the schematic | E |
+| VREF error against its settled value 100 us after a 10 us supply ramp | at most 1 | 0.14114 | % | slow_cold cload=50p trim_code=63 | 0.0014189 | 0.14114 | met on the schematic | E |
+| supply current with no load, from a transient | at most 60 | 41.822 | uA | tt | 41.822 | 41.822 | met on the schematic | E |
+| box-method temperature coefficient at the typical corner after trim | at most 30 | 16.92 | ppm/C | tt temp=27 | 16.92 | 16.92 | met on the schematic (stretch) | E |
+| output noise density at 10 kHz, estimated from .noise | at most 300 | 549.56 | nV/rtHz | fast_hot | 457.48 | 549.56 | missed on the schematic (stretch) | E |
+| whole circuit, power-up, fuse load, serial trim and read-back at the typical corner | at least -3, at most 3 | -0.229 | mV | tt temp=27 | -0.229 | -0.229 | met on the schematic | E |
+| whole circuit, power-up, fuse load, serial trim and read-back at every corner | at least -3, at most 3 | -1.21 | mV | fast_hot temp=27 | -1.21 | 0.937 | met on the schematic | E |
+| largest difference between the fitted model and the transistors over all 64 codes at 27 C | at most 1 | 0.1175 | mV | slow_cold temp=27 | 0.084655 | 0.1175 | met on the schematic | E and model |
 | failed checks of the trim register bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met | RTL and model |
 | unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met | RTL |
 | worst setup slack at the slow Liberty corner with a 5% derate | at least 0 | 9.3394 | ns | tt | 9.3394 | 9.3394 | met | routed |
@@ -73,30 +73,48 @@ real-valued model. The run ended `SIGNOFF OPEN`: the two brown-out rows are miss
 | worst setup slack at the fast Liberty corner with a 5% derate | at least 0 | 9.7288 | ns | tt | 9.7288 | 9.7288 | met | routed |
 | worst hold slack at the fast Liberty corner with a 5% derate | at least 0 | 0.2864 | ns | tt | 0.2864 | 0.2864 | met | routed |
 | detailed-routing DRC markers left in the routed trim register | at most 0 | 0 |  | tt | 0 | 0 | met | routed |
-| buffer loop gain margin, at the phase margin's load points | at least 10 | 12.282 | dB | slow_cold cload=5p iload=100u | 12.282 | 16.545 | met on the schematic | E |
+| buffer loop gain margin, at the phase margin's load points | at least 10 | 11.221 | dB | fast_hot cload=50p iload=0 | 11.221 | 15.176 | met on the schematic | E |
 | least VDS - Vdsat of the native pair from -40 to 85 C | at least 0.1 | 0.11919 | V | fast_hot | 0.11919 | 0.13309 | met on the schematic | E |
-| least VDS - Vdsat of the core mirrors and cascodes from -40 to 85 C | at least 0.05 | 0.068174 | V | fast_hot | 0.068174 | 0.069417 | met on the schematic | E |
-| supply rejection of the core at the mid tap, 10 kHz | at least 55 | 46.971 | dB | slow_cold | 46.971 | 49.322 | missed on the schematic (stretch) | E |
+| least VDS - Vdsat of the core mirrors and cascodes from -40 to 85 C | at least 0.05 | 0.06817 | V | fast_hot | 0.06817 | 0.069414 | met on the schematic | E |
+| supply rejection of the core at the mid tap, 10 kHz | at least 55 | 46.973 | dB | slow_cold | 46.973 | 49.328 | missed on the schematic (stretch) | E |
 | peak of VREF over a power-up with 1 and 10 us supply ramps, above the settled level of the code in force (mid-code until the fuse load) | at most 1 | 0 | % | tt cload=50p ramp=1u trim_code=0 | 0 | 0 | met on the schematic | E |
-| peak of VREF after VDDA returns from 1.0 V, above its settled value | at most 1 | 35.941 | % | fast_hot cload=50p trim_code=0 | 0.013246 | 35.941 | missed on the schematic | E |
-| peak of VREF after VDDA returns from a dip to 2.0 or 2.5 V, above its settled value | at most 1 | 40.561 | % | slow_cold cload=50p dip=2.0 trim_code=63 | 0.044809 | 40.561 | missed on the schematic | E |
-| box-method temperature coefficient after the trim at 27 C, every one of 30 mismatch samples | at most 60 | 31.34 | ppm/C | tt temp=27 sample 30 | 16.96 | 31.34 | met on the schematic | E |
-| sigma of VREF against the fixed target at mid-code over 30 mismatch samples, mostly constant offset that the trim turns into TC | at most 4 | 3.1771 | mV | tt, sigma of 30 samples | 3.1771 | 3.1771 | met on the schematic | E |
-| VREF at 100 us with VDDD still down, against its mid-code value just before the fuse load | at most 1 | 0.086422 | % | slow_cold cload=5p trim_code=0 | 0.0029454 | 0.086422 | met on the schematic | E |
-| phase margin of the core loop through the native gates, follower and MN1 | at least 50 | 67.217 | deg | fast_hot | 67.217 | 73.996 | met on the schematic | E |
-| gain margin of the core loop through the native gates, follower and MN1 | at least 10 | 18.752 | dB | fast_hot | 18.752 | 20.577 | met on the schematic | E |
+| peak of VREF after VDDA returns from 1.0 V, above its settled value | at most 1 | 0.7663 | % | fast_hot cload=50p trim_code=0 | 0.013159 | 0.7663 | met on the schematic | E |
+| peak of VREF after VDDA returns from a dip to 2.0 or 2.5 V, above its settled value | at most 1 | 0.65225 | % | fast_hot cload=50p dip=2.5 trim_code=0 | 0.00026604 | 0.65225 | met on the schematic | E |
+| VREF against its settled value 100 us after VDDA returns from a dip to 1.0 or 2.0 V, with 100 uA of load | at most 1 | 0.026111 | % | slow_cold cload=50p dip=2.0 iload=100u trim_code=63 | 0 | 0.026111 | met on the schematic | E |
+| box-method temperature coefficient after the trim at 27 C, every one of 30 mismatch samples | at most 60 | 30.319 | ppm/C | tt temp=27 sample 30 | 16.769 | 30.319 | met on the schematic | E |
+| sigma of VREF against the fixed target at mid-code over 30 mismatch samples, mostly constant offset that the trim turns into TC | at most 4 | 3.1773 | mV | tt, sigma of 30 samples | 3.1773 | 3.1773 | met on the schematic | E |
+| supply current with no load, at every corner | at most 60 | 56.301 | uA | fast_hot | 29.551 | 56.301 | met on the schematic (stretch) | E |
+| VREF at 100 us with VDDD still down, against its mid-code value just before the fuse load | at most 1 | 0.086337 | % | slow_cold cload=5p trim_code=0 | 0.0029453 | 0.086337 | met on the schematic | E |
+| phase margin of the core loop through the native gates, follower and MN1 | at least 50 | 67.211 | deg | fast_hot | 67.211 | 73.995 | met on the schematic | E |
+| gain margin of the core loop through the native gates, follower and MN1 | at least 10 | 18.757 | dB | fast_hot | 18.757 | 20.575 | met on the schematic | E |
+| largest difference between the fitted model and the transistors at codes 0, 32 and 63, read at -40 and 85 C, at 3.0 and 3.6 V, and with 100 uA of load | at most 1 | 0.28708 | mV | fast_hot temp=27 | 0.1399 | 0.28708 | met on the schematic | E and model |
 
-The own rows `startup_overshoot_brownout` and `brownout_shallow_overshoot` are missed: after VDDA
-returns from a dip, VREF overshoots by up to 36 % at fast_hot after a dip to 1.0 V and 41 % at
-slow_cold after a dip to 2.0 V, because the buffer's second stage is held by charge rather than by
-a current while its first stage recovers (`doc/failures.md`). The stretch rows for noise and for
-the core's own supply rejection are missed as well. The sigma of the untrimmed error over 30
-samples reads 3.18 mV against 1.95 mV in the run before the core's last resize: the change of
-the cascode bias resistor's unit count redraws every mismatch sample, and the offset budget
-(`doc/offset_budget.md`) gives 3.1 mV. The runs at the crossings of the ranges are in
-`doc/crossings.md`, and each finding with its fix in `doc/design_review.rst`. The load and line
-transients, which no row judges, are in `doc/records.md` (`make transients`) and in the
-datasheet.
+Every row is met. The stretch rows for noise and for the core's own supply rejection are missed.
+The sigma of the untrimmed error over 30 samples reads 3.18 mV, and the offset budget
+(`doc/offset_budget.md`) gives 3.1 mV. A sample number names one draw of one bench, so sample 5
+of the trim row and sample 5 of the tc rows are different parts: the trim deck holds more kit
+devices (the register's drivers), which shifts the draws (see the datasheet's Key parameters). The brown-out rows are met with 50 pF on VREF and 1 us edges
+of VDDA. Faster returns of VDDA and 5 pF on VREF overshoot by more, which the datasheet gives as
+limitations. The runs at the crossings of the ranges are in `doc/crossings.md`, and each finding
+with its fix in `doc/design_review.rst`. The load and line transients, which no row judges, are in
+`doc/records.md` (`make transients`) and in the datasheet.
+
+## Buffer
+
+`circuit/bulref_buffer.spice` is a two-stage Miller amplifier with a current-limited PMOS output
+stage. Its first stage is an NMOS pair whose Miller capacitor returns to a cascode source, which
+gives the buffer 49 to 50 dB of supply rejection at 10 kHz, and a capacitor from that source to
+VDDA (XCV) lets the output stage's gate follow fast edges of VDDA. The output stage (XM6, in series
+with the current limit XMS) works against a 24-unit pull-down (XMD) that follows the core's PTAT
+current. The buffer takes its bias from the core.
+
+When VDDA falls to within about one PMOS gate voltage of VREF, or while the first stage or the
+current limit has no bias (at power-up and in a deep dip), a hold lifts the output stage's gate to
+VDDA and switches the pull-down off, so VREF keeps the charge of its load capacitor. The hold lets go
+only once the limit leg carries its current again, and the pull-down returns after it. A capacitor
+from VREF to the hold node (XCQ) takes back the charge that the hold couples into VREF, which is
+balanced for 50 pF. `doc/failures.md` gives the runs behind each of these, and the datasheet's
+limitations the cases outside the rows.
 
 ## Layout
 
@@ -241,9 +259,11 @@ from the fitted model through `make records` and are kept in `doc/records.md`.
     make reset        the trim register's reset test under Icarus
     make flow         the trim register through OpenROAD-flow-scripts on sky130hd (flow/README.md)
     make flow-png     doc/flow_trim.png from the routed register's GDS
-    make plots        the datasheet's curves in doc/plots/ from signoff sim runs (outside CI;
-                      the datasheet's Curves section tells how to draw some from your own runs)
-    make records      the model bench at each corner, then the model's long records (outside CI)
+    make plots        the datasheet's curves in doc/plots/ from signoff sim runs (outside CI,
+                      about 6 minutes; the datasheet's Curves section tells how to draw some
+                      from your own runs)
+    make records      the model bench at each corner, then the model's long records (outside CI,
+                      about 2.5 minutes)
     make transients   load and line transients at three corners into doc/records.md (outside CI)
     make test         the project's tests, then signoff run on each configuration in signoff/
 
@@ -282,11 +302,9 @@ distribution's python3-matplotlib), checks for it before anything else runs, and
 ## Time
 
 The whole CI run (`.ci/run` on a clean clone beside a copy of the shared folder, with an empty
-HOME) took 25 minutes of wall time on 2026-12-25, on commit a13cbde and an 8-core machine;
-`make test` took 1492 s of it. Its 165 pytest tests passed, `signoff run signoff/bulref.toml`
-ended `SIGNOFF OPEN` (spec 1175 s, three planted faults caught in 283 s) with a `spec/table.md`
-identical to that of the run on e8fb9f2 in the Results, and `signoff run
-signoff/bulref_core.toml` ended `SIGNOFF PASS`. The commits between e8fb9f2 and a13cbde changed
-documents, plots, the plot and picture scripts with their make targets, and the reasons in
-`signoff/pending`, and no circuit, bench or configuration. The time of each bench
-is in `doc/bench_times.md`.
+HOME) took 629 s, about 10.5 minutes of wall time, on 2026-12-26, on commit 7620c61 and an 8-core
+machine; `make test` took 628 s of it. Its 238 pytest tests passed, `signoff run
+signoff/bulref.toml` ended `SIGNOFF PASS` (spec 517 s, three planted faults caught in 81 s) with
+the `spec/table.md` given under Results, and `signoff run signoff/bulref_core.toml` ended `SIGNOFF
+PASS`. The time of each bench is in `doc/bench_times.md`. The commits after 7620c61 change
+documents, plots and records only, and no circuit, bench or configuration.

@@ -36,6 +36,12 @@ there, except the two stretch rows named below.
 | tc (ppm/C) | 17.4 | 17.8 | 17.1 | 18.1 | 18.3 |
 | noise (nV/rtHz, stretch), replaced terms | 545, 0 | 462, 6 | 466, 69 | 519, 75 | 490, 0 |
 
+The buffer was reworked after this run (supply dips and supply current, `doc/failures.md`).
+`signoff sim crossings/bulref_crossings.toml stability --corner NAME --samples 0` on its circuits
+(commit 2ba1f4c) gave a least phase margin of 56.5, 56.4, 56.4, 66.6 and 67.2 deg and a least gain
+margin of 11.2, 12.1, 12.1, 13.1 and 14.6 dB at the five corners in the order of the table. The
+other benches were not run again at the crossings.
+
 The untrimmed and tc rows judge mismatch samples, so a run without mismatch gives their figures
 and no verdict. Every untrimmed figure lies far inside 64 mV, and every tc figure under 80 ppm/C.
 

@@ -97,8 +97,8 @@ the least and greatest figures over the tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, 
 fast_hot (ff, 3.6 V, 85 C) corners, over every condition of the row and the mismatch samples that
 it draws. Typ is the figure at tt: the median of the tt samples for a row that draws mismatch,
 and the worst of its conditions otherwise. Every figure comes from the `signoff run
-signoff/bulref.toml` made on 2026-12-26 on commit 2ba1f4c, with the extracted core and the other
-blocks as schematics (view E), unless the view column says otherwise.
+signoff/bulref.toml` inside the CI run of 2026-12-26 on commit 7620c61, with the extracted core and
+the other blocks as schematics (view E), unless the view column says otherwise.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit | View |
 |---|---|---:|---:|---:|---|---|---|
@@ -106,29 +106,29 @@ blocks as schematics (view E), unless the view column says otherwise.
 | Trim step (LSB) | nominal, `trim/target.inc` | | 2.475 | | | mV | constant |
 | Trim range | codes 0 and 63 about mid-code | -79 | | +77 | | mV | E |
 | Error after the production trim | 27 C, 10 samples a corner | -1.21 | 0.21 | 1.13 | +-3 | mV | E |
-| Error before trim | mid-code, 10 samples a corner | -8.67 | -1.80 | 1.75 | +-64 | mV | E |
+| Error before trim | mid-code, 10 samples a corner | -8.56 | -1.67 | 1.89 | +-64 | mV | E |
 | Sigma of the error before trim | tt, 30 samples | | 3.18 | | 4 (design target) | mV | E |
-| Temperature coefficient after trim | box, -40 to 85 C, 10 samples a corner | 16.5 | 19.5 | 29.8 | 80 | ppm/C | E |
-| Temperature coefficient after trim | tt, 30 samples | 16.3 | 19.9 | 30.3 | 60 (design target) | ppm/C | E |
+| Temperature coefficient after trim | box, -40 to 85 C, 10 samples a corner | 17.1 | 19.5 | 29.1 | 80 | ppm/C | E |
+| Temperature coefficient after trim | tt, 30 samples | 16.8 | 20.0 | 30.3 | 60 (design target) | ppm/C | E |
 | Temperature coefficient after trim | tt, no mismatch | | 16.9 | | 30 (stretch) | ppm/C | E |
 | Supply rejection | 10 kHz, 0 and 100 uA | 48.9 | 49.9 | 50.3 | at least 40 | dB | E |
 | Load step | 0 to 100 uA, settled, 5 and 50 pF | 0.26 | 0.28 | 0.32 | 2 | mV | E |
 | Output current, VREF shorted | | 350 | 511 | 703 | 1000 | uA | E |
-| Buffer phase margin | 0 and 100 uA, 5 and 50 pF | 56.5 | 62.5 | 85.4 | at least 50 | deg | E |
+| Buffer phase margin | 0 and 100 uA, 5 and 50 pF | 56.8 | 62.5 | 85.4 | at least 50 | deg | E |
 | Buffer gain margin | same points | 11.2 | 13.2 | 15.2 | at least 10 (design target) | dB | E |
 | Error 100 us after power-up | 10 us ramp, codes 0 and 63, 5 and 50 pF | 0.001 | 0.034 | 0.141 | 1 | % | E |
 | Overshoot at power-up | 1 and 10 us ramps, codes 0 and 63 | 0 | 0 | 0 | 1 (design target) | % | E |
 | VREF with VDDD still down | 100 us, against mid-code | 0.003 | 0.020 | 0.086 | 1 (design target) | % | E |
 | Supply current | no load | 29.6 | 41.8 | 56.3 | 60 at tt; 60 at every corner (stretch) | uA | E |
-| Output noise | 10 kHz, estimated from .noise | 457 | 511 | 549 | 300 (stretch, missed) | nV/rtHz | E |
+| Output noise | 10 kHz, estimated from .noise | 458 | 511 | 550 | 300 (stretch, missed) | nV/rtHz | E |
 | Whole-circuit trim and read-back | 27 C | -1.21 | -0.23 | 0.94 | +-3 | mV | E |
-| Model agreement | 64 codes, 27 C | 0.19 | 0.22 | 0.28 | 1 | mV | E and model |
-| Model away from its fit | codes 0, 32, 63 at -40 and 85 C, 3.0 and 3.6 V, 100 uA | 0.22 | 0.25 | 0.28 | 1 (design target) | mV | E and model |
+| Model agreement | 64 codes, 27 C | 0.085 | 0.085 | 0.12 | 1 | mV | E and model |
+| Model away from its fit | codes 0, 32, 63 at -40 and 85 C, 3.0 and 3.6 V, 100 uA | 0.14 | 0.23 | 0.29 | 1 (design target) | mV | E and model |
 | Core supply rejection | mid tap, 10 kHz | 47.0 | 48.6 | 49.3 | 55 (design target, stretch, missed) | dB | E |
 | Native pair headroom | VDS - Vdsat, -40 to 85 C | 0.119 | 0.127 | 0.133 | at least 0.1 (design target) | V | E |
 | Mirror and cascode headroom | VDS - Vdsat, -40 to 85 C | 0.068 | 0.069 | 0.069 | at least 0.05 (design target) | V | E |
-| Core loop phase margin | | 65.1 | 70.9 | 74.0 | at least 50 (design target) | deg | E |
-| Core loop gain margin | | 17.4 | 19.4 | 20.6 | at least 10 (design target) | dB | E |
+| Core loop phase margin | | 67.2 | 70.4 | 74.0 | at least 50 (design target) | deg | E |
+| Core loop gain margin | | 18.8 | 19.6 | 20.6 | at least 10 (design target) | dB | E |
 | Overshoot after a VDDA dip to 1.0 V | 1 us edges, 10 us at 1.0 V, codes 0 and 63, 50 pF | 0.01 | 0.47 | 0.77 | 1 (design target) | % | E |
 | Overshoot after a VDDA dip to 2.0 or 2.5 V | same, codes 0 and 63, 50 pF | 0.00 | 0.45 | 0.65 | 1 (design target) | % | E |
 | Error 100 us after a VDDA dip | to 1.0 and 2.0 V, 100 uA, 50 pF | 0 | 0.006 | 0.026 | 1 (design target) | % | E |
@@ -146,13 +146,13 @@ tt (1.1465 and 1.3024 V against 1.2257 V at mid-code).
 
 The +-3 mV of the specification holds at 27 C, where the part is trimmed. Over temperature,
 VREF moves with the bow that the trim leaves: the part without mismatch at tt, trimmed at code
-32, reads -2.91 mV at -40 C and -2.93 mV at 85 C against the target (the `tc` run at tt in the
+32, reads -2.78 mV at -40 C and -2.79 mV at 85 C against the target (the `tc` run at tt in the
 sign-off run above), and a part with mismatch moves further by its temperature coefficient.
 
 A mismatch sample number names one draw of one bench. The same number in two benches is not the
 same part, because the draws follow the order of the kit devices in each deck, and the `trim`
 deck holds more of them (the register's drivers) than the `tc` and `untrimmed` decks. Sample 1
-at tt reads -6.26 mV at mid-code in `trim` and -1.02 mV in `tc` and `untrimmed`.
+at tt reads -6.26 mV at mid-code in `trim` and -0.89 mV in `tc` and `untrimmed`.
 
 ## Load and line transients
 
@@ -236,7 +236,7 @@ The production trim is a single correction at 27 C, simulated by `make trim`:
 Vtarget and the nominal LSB are fixed constants in `trim/target.inc`, taken once from the
 zero-TC point of the typical corner by `make target`: Vtarget = 1.225971 V and LSB = 2.4751 mV.
 
-As an example, mismatch sample 1 of the `trim` bench at tt in the sign-off run reads 1.219707 V
+As an example, mismatch sample 1 of the `trim` bench at tt in the sign-off run named under Key parameters reads 1.219707 V
 at mid-code, 6.264 mV under the target. The code is 32 + round(6.264 / 2.4751) = 32 + 3 = 35.
 After the scan, VREF is 1.080 mV above the target, within half an LSB (1.24 mV), so no correction follows. The fuse
 word to program is 35 XOR 32 = 100011 XOR 100000 = 000011. A part that reads within half an LSB
@@ -248,10 +248,8 @@ The curves are written by `make plots` (`doc/plot_curves.py`), which runs `signo
 bench without mismatch and plots what those runs printed or, for the swept curves, what a copy of
 the bench's own deck writes with its last control block replaced by a sweep. They are of the
 extracted core with the other blocks as schematics. Each corner runs at its own supply: 3.3 V at
-tt, 3.0 V at slow_cold (ss) and 3.6 V at fast_hot (ff). The temperature and code curves were made on
-2026-12-25 on the circuits of commit e8fb9f2. The power-up, supply rejection and loop curves
-were drawn on the circuits of commit 2ba1f4c from `signoff sim signoff/bulref.toml startup
---corner tt --samples 0` and the same for `stability` and, at each corner, `psrr`.
+tt, 3.0 V at slow_cold (ss) and 3.6 V at fast_hot (ff). Every curve was made by `make plots` on
+2026-12-26 on the circuits of commit 7620c61, in 354 s.
 
 You can draw some of the curves from runs that you made yourself. Name the curves and give the
 folder that holds one `BENCH_CORNER` run folder of each bench they need, as written by `signoff
@@ -267,7 +265,7 @@ with the command that makes it.
 ![VREF against temperature after the trim](plots/vref_temperature.png)
 
 VREF after the production trim at 27 C, from the `tc` bench's 14 checked operating points. The
-curvature left after trim is the bandgap's own (VEB is not linear in temperature), 2.7 to 3.2 mV
+curvature left after trim is the bandgap's own (VEB is not linear in temperature), 2.59 to 2.63 mV
 from -40 to 85 C. The trim sets the level and leaves the curvature.
 
 ![VREF against the trim code](plots/vref_code.png)
@@ -296,7 +294,8 @@ Loop gain and phase of the buffer, broken at its sense input, at mid-code and no
 above -180 deg on the phase curve, read from the plotted data: 1.19 MHz and 81.2 deg with 5 pF,
 1.16 MHz and 62.5 deg with 50 pF. The script stops if they differ from the `ugf_hz` and `pm_deg`
 that the bench printed by more than 2 % or 0.5 deg. Over the corners and the four load points of
-the rows, the phase margin is 56.5 to 85.4 deg and the gain margin 11.2 to 15.2 dB.
+the rows, the phase margin is 56.8 to 85.4 deg and the gain margin 11.2 to 15.2 dB (sign-off run
+named under Key parameters).
 
 ![Core layout](layout_core.png)
 
@@ -332,12 +331,12 @@ known. The core's size is set by the matching of its mirror stacks, native pair 
   - 5 pF on VREF: 9.4 to 19.8 % after a dip to 1.0 V and 4.4 to 10.8 % after a dip to 2.0 V.
   If a load cannot stand this, hold it off with the supply supervisor until about 100 us after
   VDDA returns, or keep VDDA's return slower than about 2 V/us and the load capacitance near 50 pF.
-- Noise: 457 to 549 nV/rtHz at 10 kHz against the 300 nV/rtHz stretch target, set by the 2 uA
+- Noise: 458 to 550 nV/rtHz at 10 kHz against the 300 nV/rtHz stretch target, set by the 2 uA
   core's devices and the string's gain of about 10.
 - Only the core and the trim register are laid out. The mux, level shifters, filter and buffer
   are simulated as schematics with estimated wire loads.
-- The model (`model/bulref_model.sv`) agrees with the transistors within 0.28 mV over the codes at
-  27 C, and within 0.28 mV at -40 and 85 C, 3.0 and 3.6 V and 100 uA (sign-off run above). At
+- The model (`model/bulref_model.sv`) agrees with the transistors within 0.12 mV over the codes at
+  27 C, and within 0.29 mV at -40 and 85 C, 3.0 and 3.6 V and 100 uA (sign-off run above). At
   27 C the fit takes VEB3 and the PTAT gain from the same core run that the 64 codes are compared
   with, so only the row `model_away` judges the model's temperature, supply and load terms. It
   allows 1 mV at codes 0, 32 and 63 at those five points, at every corner. The model's

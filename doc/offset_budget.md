@@ -59,7 +59,9 @@ every instance draws on its own.
 Sigma of VREF at 27 C, and sigma of the slope left after the trim, at the typical corner. The
 first two columns are of the circuits before this budget, from the same script run on the
 circuits of commit 8e88386. The last columns are of the present circuits (`make budget` on
-commit 00efa28).
+commit 00efa28). `make budget` on commit 7620c61, with the core in drawn fingers and the reworked
+buffer, gave the same totals (3.13 mV at 27 C and 10.97 ppm/C) in 31 s. The PMOS cascodes read
+0.17 mV and 0.93 ppm/C there, and every other group within 0.01 mV of the last columns.
 
 | group | before, mV | before, ppm/C | now, mV | now, ppm/C | behaviour |
 |---|---:|---:|---:|---:|---|

@@ -20,47 +20,40 @@ the transistors, made by `make transients`, and kept here because no row judges 
 
 ## Agreement of the fit with the transistors
 
-Run on 2026-12-25, on the circuits of commit 84054f1, with `signoff sim signoff/bulref.toml model --corner C --samples 0`, at 27 C
-and the corner's supply. The circuit figures come from the extracted core with the other blocks as
-schematics, and every error is the model minus the circuit. The row model_agreement allows 1 mV
-on the 64 codes. The other columns take codes 0, 32 and 63 away from the corner's own point, and
-the own row model_away allows 1 mV on the largest of them (`model.away_error_mv`). The runs
-`signoff sim signoff/bulref.toml model --corner C` on the circuits of commit 62e76b9 gave the same
-figures to the digits given, and model_away read 0.2235 mV at tt, 0.2321 mV at slow_cold and
-0.2849 mV at fast_hot.
+Run on 2026-12-26, on the circuits of commit 7620c61, by `make records` (`signoff sim
+signoff/bulref.toml model --corner C --samples 0`, one corner at a time), at 27 C and the corner's
+supply. The circuit figures come from the extracted core with the other blocks as schematics, and
+every error is the model minus the circuit. The row model_agreement allows 1 mV on the 64 codes.
+The other columns take codes 0, 32 and 63 away from the corner's own point, and the own row
+model_away allows 1 mV on the largest of them (`model.away_error_mv`). The sign-off run inside
+the CI run on the same commit gave the same figures to the digits given.
 
-| corner | 64 codes, mV | -40 C, mV | 85 C, mV | 3.0 V, mV | 3.6 V, mV | 100 uA, mV | run time |
-|---|---:|---:|---:|---:|---:|---:|---:|
-| tt | 0.085 | 0.224 | 0.056 | 0.109 | 0.092 | 0.081 | 2 min 25 s |
-| slow_cold | 0.118 | 0.133 | 0.031 | 0.118 | 0.232 | 0.113 | 2 min 25 s |
-| fast_hot | 0.085 | 0.285 | 0.152 | 0.099 | 0.085 | 0.088 | 2 min 10 s |
+| corner | 64 codes, mV | -40 C, mV | 85 C, mV | 3.0 V, mV | 3.6 V, mV | 100 uA, mV |
+|---|---:|---:|---:|---:|---:|---:|
+| tt | 0.085 | 0.226 | 0.195 | 0.109 | 0.092 | 0.081 |
+| slow_cold | 0.118 | 0.135 | 0.140 | 0.118 | 0.099 | 0.112 |
+| fast_hot | 0.085 | 0.287 | 0.263 | 0.100 | 0.085 | 0.089 |
 
-The run times are wall-clock times with two of these runs sharing the machine. Alone, the tt run
-took 2 min 15 s (`time signoff sim signoff/bulref.toml model --corner tt --samples 0`). About 90 % of
-those runs went into the 79 checked operating points of the whole circuit, which failed Newton at
-every code and fell back to source stepping or the transient op.
+The whole circuit's operating points start Newton from the seed of `benches/nodeset.inc`
+(`doc/failures.md`), and every one of the bench's 79 converges by Newton. `make records` took
+143 s in all, the three model benches and the model runs below.
 
-The whole circuit's operating points now start Newton from the seed of `benches/nodeset.inc`
-(`doc/failures.md`), and every one of the 79 converges by Newton. On the circuits of commit
-bfb6a22, `signoff sim signoff/bulref.toml model --corner C --samples 0 -j 2` took 47 s at tt, 45 s
-at slow_cold and 50 s at fast_hot, one corner at a time. The 64 codes agreed within 0.085, 0.118 and
-0.085 mV, as in the table, and model_away read 0.224 mV at tt, 0.138 mV at slow_cold and 0.285 mV
-at fast_hot.
-
-The fitted start-up is a delay of 18.2 us (tt), 23.7 us (slow_cold) and 14.7 us (fast_hot) from
-VDDA crossing 2.5 V, followed by a time constant of 5.2, 6.5 and 4.2 us.
+The fitted start-up is a delay of 23.3 us (tt), 28.9 us (slow_cold) and 19.2 us (fast_hot) from
+VDDA crossing 2.5 V, followed by a time constant of 3.0, 4.2 and 2.3 us. The delay is about 5 us longer than with the
+buffer before its hold was reworked, which keeps the output stage off until the first stage and
+the limit leg carry their currents.
 
 ## VREF over temperature, supply and load
 
-From the model with each corner's fit, `make records-model`, run on 2026-12-25 on the fits above. The temperature
-coefficient is the box method from -40 to 85 C, as in the `tc` bench. Supply and load figures are
-at 27 C.
+From the model with each corner's fit, `make records-model`, run on 2026-12-26 on the fits above.
+The temperature coefficient is the box method from -40 to 85 C, as in the `tc` bench. Supply and
+load figures are at 27 C.
 
 | corner | VREF at code 32, 27 C | TC at code 32 | lowest TC, code | TC at code 0 | TC at code 63 | code 32, 3.0 to 3.6 V | code 32, 0 to 100 uA |
 |---|---:|---:|---:|---:|---:|---:|---:|
-| tt | 1.225762 V | 18.7 ppm/C | 32 | 231.8 ppm/C | 197.4 ppm/C | -0.19 mV/V | -0.24 mV |
-| slow_cold | 1.226937 V | 18.8 ppm/C | 32 | 231.7 ppm/C | 196.7 ppm/C | -0.35 mV/V | -0.29 mV |
-| fast_hot | 1.224785 V | 19.1 ppm/C | 32 | 231.1 ppm/C | 198.7 ppm/C | -0.05 mV/V | -0.20 mV |
+| tt | 1.225822 V | 18.6 ppm/C | 32 | 231.6 ppm/C | 197.5 ppm/C | -0.19 mV/V | -0.28 mV |
+| slow_cold | 1.227003 V | 18.7 ppm/C | 32 | 231.5 ppm/C | 196.8 ppm/C | -0.35 mV/V | -0.33 mV |
+| fast_hot | 1.224840 V | 19.1 ppm/C | 32 | 231.0 ppm/C | 198.9 ppm/C | -0.05 mV/V | -0.23 mV |
 
 The lowest TC falls at code 32 at every corner without mismatch, and each code away from it adds
 about 6 to 7 ppm/C. These runs have no mismatch, so they say nothing of the spread of the
