@@ -72,17 +72,17 @@ XMH stage1 hold VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 p
 XMDT ok out VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.13 uA per square at the trip, XM6 carries 0.1 to 0.3
 XMDS ok bias VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ quarter bias unit, 0.25 uA from the supply in operation
 XMIP bad ok VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter, no static current
-XMIN bad ok VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMIN bad ok VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same size as XMIP, so bad switches near mid-supply
 
 * Switch off the pull-down during the hold
 * Otherwise XMD empties CLOAD while XM6 is held off, and the loop then slews VREF back up at the
 * current limit on release. held rises only once XMH is off, and run follows it slowly, so XMD
 * comes back after stage1 is released.
 XMJP held hold VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong against XMJN, so held falls only with hold near VDDA
-XMJN held hold VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMJN held hold VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ narrow and long, a weak pull-down that lifts the switching point towards VDDA
 XMKP run held VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, delays run
-XMKN run held VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCK run VSSA sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 72 fF
+XMKN run held VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stronger than XMKP, so run falls at once when the hold engages
+XCK run VSSA sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 72 fF, with XMKP delays run by a fraction of a microsecond
 XMDG bias run sink_gate VSSA sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pass to XMD's gate, about 10 kOhm when on
 XMDP sink_gate held VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties XMD's gate
 XMDK out bias VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.1 uA left on, so a held output with VREF above the trip is no operating point
