@@ -302,9 +302,11 @@ distribution's python3-matplotlib), checks for it before anything else runs, and
 ## Time
 
 The whole CI run (`.ci/run` on a clean clone beside a copy of the shared folder, with an empty
-HOME) took 629 s, about 10.5 minutes of wall time, on 2026-12-26, on commit 7620c61 and an 8-core
-machine; `make test` took 628 s of it. Its 238 pytest tests passed, `signoff run
-signoff/bulref.toml` ended `SIGNOFF PASS` (spec 517 s, three planted faults caught in 81 s) with
-the `spec/table.md` given under Results, and `signoff run signoff/bulref_core.toml` ended `SIGNOFF
-PASS`. The time of each bench is in `doc/bench_times.md`. The commits after 7620c61 change
-documents, plots and records only, and no circuit, bench or configuration.
+HOME) took 653 s, about 11 minutes of wall time, on 2026-12-26, on commit 0e255b0 and an 8-core
+machine; `make test` took all of it but a second. Its 238 pytest tests passed, `signoff run
+signoff/bulref.toml` ended `SIGNOFF PASS` (spec 538 s, three planted faults caught in 86 s) with a
+`spec/table.md` identical to the one under Results, and `signoff run signoff/bulref_core.toml`
+ended `SIGNOFF PASS`. No run folder of it holds an operating point that ended in ngspice's
+transient op. Commit 0e255b0 differs from 7620c61, the commit of the Results table, by documents,
+plots, records and the comments beside four devices of the buffer. The time of each bench is in
+`doc/bench_times.md`, from the CI run on 7620c61, which took 629 s.
