@@ -6,7 +6,7 @@ finding below names the failing case, its severity, the fix that the design carr
 that covers it. A second set of cases (S1 to S4) came from a later reading of the plan and was
 checked by simulation on the first-cut circuits. A third set (S5 to S21) came from a review of the
 first-cut circuits and benches that ran cases outside the project's own, and from the work that
-followed it. A fourth set (E3, E4 and S22 to S29) came from the review of the plan's extension and
+followed it. A fourth set (E3, E4 and S22 to S30) came from the review of the plan's extension and
 from runs of the signed-off design outside the project's benches. The runs named for it are
 ``signoff run signoff/bulref.toml`` inside the CI run on commit 7620c61 (extracted core, the
 other blocks as schematics) unless the row says otherwise. No limit of the specification was changed by any
@@ -336,3 +336,9 @@ finding.
        charge at the dip to 1.0 V (1.39 % at fast_hot). The datasheet gives both cases as
        limitations with a supervisor hold-off of 100 us.
      - scratch runs of the ``brownout`` deck at every corner, codes 0 and 63 (``doc/failures.md``)
+   * - S30
+     - After a short of VREF to VSSA is released, VREF overshoots towards VDDA and the hold keeps
+       it high until the load discharges it; undocumented.
+     - minor
+     - Datasheet limitation and README; circuit unchanged, as no row binds it.
+     - none; documents only

@@ -114,7 +114,9 @@ VDDA and switches the pull-down off, so VREF keeps the charge of its load capaci
 only once the limit leg carries its current again, and the pull-down returns after it. A capacitor
 from VREF to the hold node (XCQ) takes back the charge that the hold couples into VREF, which is
 balanced for 50 pF. `doc/failures.md` gives the runs behind each of these, and the datasheet's
-limitations the cases outside the rows.
+limitations the cases outside the rows. The same hold engages when VREF rises to within about one
+PMOS gate voltage of VDDA, for example after a short of VREF to VSSA is released and VREF
+overshoots, and it then keeps VREF high until its load discharges it.
 
 ## Layout
 

@@ -331,6 +331,11 @@ known. The core's size is set by the matching of its mirror stacks, native pair 
   - 5 pF on VREF: 9.4 to 19.8 % after a dip to 1.0 V and 4.4 to 10.8 % after a dip to 2.0 V.
   If a load cannot stand this, hold it off with the supply supervisor until about 100 us after
   VDDA returns, or keep VDDA's return slower than about 2 V/us and the load capacitance near 50 pF.
+- Short of VREF: the output current into a short is limited (Key parameters), but when a short of
+  VREF to VSSA is released, VREF overshoots towards VDDA. Once VDDA - VREF falls below about one
+  PMOS gate voltage, the hold engages and keeps VREF there until the load discharges it to the
+  hold's trip. No row covers this recovery. If a load cannot stand it, hold that load off after a
+  short until VREF is back at its level, as after a supply dip.
 - Noise: 458 to 550 nV/rtHz at 10 kHz against the 300 nV/rtHz stretch target, set by the 2 uA
   core's devices and the string's gain of about 10.
 - Only the core and the trim register are laid out. The mux, level shifters, filter and buffer
