@@ -333,7 +333,7 @@ known. The core's size is set by the matching of its mirror stacks, native pair 
   VDDA returns, or keep VDDA's return slower than about 2 V/us and the load capacitance near 50 pF.
 - Short of VREF: the output current into a short is limited (Key parameters), but when a short of
   VREF to VSSA is released, VREF overshoots towards VDDA. Once VDDA - VREF falls below about one
-  PMOS gate voltage, the hold engages and keeps VREF there until the load discharges it to the
+  PMOS gate voltage, the hold engages and keeps VREF high until the load discharges it to the
   hold's trip. No row covers this recovery. If a load cannot stand it, hold that load off after a
   short until VREF is back at its level, as after a supply dip.
 - Noise: 458 to 550 nV/rtHz at 10 kHz against the 300 nV/rtHz stretch target, set by the 2 uA
